@@ -1,0 +1,117 @@
+#!/usr/bin/env tclsh
+# Tayreceiverdriver tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build tests]
+file delete -force $work
+file mkdir $work
+set passed 0
+set failed 0
+set misses {}
+
+# Cases that fail today and stay listed, name and reason
+set known_misses {}
+
+proc report {name ok detail} {
+    global passed failed known_misses misses
+    if {$ok} {
+        incr passed
+        puts "PASS $name $detail"
+    } elseif {[dict exists $known_misses $name]} {
+        lappend misses $name
+        puts "MISS $name $detail (listed: [dict get $known_misses $name])"
+    } else {
+        incr failed
+        puts "FAIL $name $detail"
+    }
+}
+
+# Run one ngspice deck from tests/cases with substitutions
+proc spice {case name substitutions} {
+    global root work
+    set handle [open [file join $root tests cases $case]]
+    set text [string map $substitutions [read $handle]]
+    close $handle
+    set deck [file join $work $name.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    set log [file join $work $name.log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        puts "ngspice on $name: $message"
+    }
+    return $log
+}
+
+# Run the THD measurement on a log; returns {status figures}
+proc thd_figures {log} {
+    global root
+    set status [catch {exec tclsh [file join $root scripts thd_figures.tcl] $log 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return [list $status $figures $output]
+}
+
+proc within {value low high} {
+    expr {[string is double -strict $value] && $value >= $low && $value <= $high}
+}
+
+# Measure ideal three-level currents
+foreach carrier {205k 297k} {
+    puts "running the ideal three-level load current at $carrier"
+    set log [spice three_level.sp three_level_$carrier [list @FCAR@ $carrier]]
+    lassign [thd_figures $log] status figures output
+    set thd [expr {[dict exists $figures thd_pct] ? [dict get $figures thd_pct] : "none"}]
+    report "ideal_three_level_$carrier" [expr {$status == 0 && [within $thd 0 0.05]}] "thd_pct=$thd (under 0.05)"
+    set gain [expr {[dict exists $figures gain_db] ? [dict get $figures gain_db] : "none"}]
+    report "ideal_three_level_gain_$carrier" [expr {$status == 0 && [within $gain -0.05 0.05]}] "gain_db=$gain"
+}
+
+# Measure a known distortion
+puts "running the known two-harmonic current"
+set log [spice two_harmonics.sp two_harmonics {}]
+lassign [thd_figures $log] status figures output
+set thd [expr {[dict exists $figures thd_pct] ? [dict get $figures thd_pct] : "none"}]
+report known_thd [expr {$status == 0 && [within $thd 1.108 1.128]}] "thd_pct=$thd (1.118)"
+set gain [expr {[dict exists $figures gain_db] ? [dict get $figures gain_db] : "none"}]
+report known_gain [expr {$status == 0 && [within $gain -6.07 -5.97]}] "gain_db=$gain (-6.02)"
+
+# Refuse missing and garbled input
+puts "running the THD measurement on bad input"
+lassign [thd_figures [file join $work no_such.log]] status
+report thd_missing_log [expr {$status != 0}] "must fail"
+set coarse [spice two_harmonics.sp coarse_grid {"set fourgridsize=20000" "set fourgridsize=200"}]
+lassign [thd_figures $coarse] status
+report thd_coarse_grid [expr {$status != 0}] "must fail"
+set short [spice two_harmonics.sp short_list {"set nfreqs=11" "set nfreqs=9"}]
+lassign [thd_figures $short] status
+report thd_short_list [expr {$status != 0}] "must fail"
+set handle [open $log]
+set lines [split [read $handle] \n]
+close $handle
+set cut [lsearch -regexp $lines {^ 6 }]
+set handle [open [file join $work cut.log] w]
+puts $handle [join [lrange $lines 0 [expr {$cut - 1}]] \n]
+close $handle
+lassign [thd_figures [file join $work cut.log]] status
+report thd_cut_table [expr {$status != 0}] "must fail"
+set handle [open [file join $work garbled.log] w]
+puts $handle [string map {"thd_load_ohm = 100.785" "thd_load_ohm = ohm"} [join $lines \n]]
+close $handle
+lassign [thd_figures [file join $work garbled.log]] status
+report thd_garbled_figure [expr {$status != 0}] "must fail"
+
+# Run the logic tests
+if {[file exists [file join $root tests logic run.sh]]} {
+    puts "running the calibration logic tests"
+    set status [catch {exec bash [file join $root tests logic run.sh] >@stdout 2>@1}]
+    report calibration_logic [expr {$status == 0}] ""
+} else {
+    report calibration_logic 0 "tests/logic/run.sh is missing"
+}
+
+if {[llength $misses]} { puts "listed misses: [join $misses {, }]" }
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
