@@ -1,0 +1,48 @@
+* bench fixture: bias, reference, audio and pinned logic
+
+* Bias currents from vdd and the 0.6 V reference
+.subckt bench_bias vdd vss vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car
+iota_p vdd ibias_ota_p 1u
+iota_n vdd ibias_ota_n 1u
+icmp vdd ibias_cmp 1u
+icar vdd ibias_car 1u
+rota_p vdd ibias_ota_p 200meg
+rota_n vdd ibias_ota_n 200meg
+rcmp vdd ibias_cmp 200meg
+rcar vdd ibias_car 200meg
+cota_p ibias_ota_p vss 0.2p
+cota_n ibias_ota_n vss 0.2p
+ccmp ibias_cmp vss 0.2p
+ccar ibias_car vss 0.2p
+vreference vref_source vss 0.6
+rreference vref_source vref 1k
+.ends bench_bias
+
+* Differential tone around vcm, amplitude per side
+.subckt audio inp inn vss params: amplitude=0 frequency=2k
+vplus inp_source vss sin({vcm} {amplitude} {frequency})
+vminus inn_source vss sin({vcm} {-amplitude} {frequency})
+rplus inp_source inp 100
+rminus inn_source inn 100
+.ends audio
+
+* Codes pinned at mid-scale, calibration released at release
+.subckt pinned_logic vdd vss cal rst trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_p5
++ trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 params: release=5u
+vcal cal_source vss pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+vhigh high vss {vdd}
+rcal cal_source cal 100
+rrst rst vss 100
+rp0 trim_p0 vss 100
+rp1 trim_p1 vss 100
+rp2 trim_p2 vss 100
+rp3 trim_p3 vss 100
+rp4 trim_p4 vss 100
+rp5 trim_p5 high 100
+rn0 trim_n0 vss 100
+rn1 trim_n1 vss 100
+rn2 trim_n2 vss 100
+rn3 trim_n3 vss 100
+rn4 trim_n4 vss 100
+rn5 trim_n5 high 100
+.ends pinned_logic
