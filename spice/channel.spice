@@ -1,9 +1,9 @@
 * channel: integrator, PWM comparator, gate driver and bridge leg
 
-.subckt channel in out tri vmid cal rst t0 t1 t2 t3 t4 t5 cmp ibias_ota ibias_cmp vdd vss
+.subckt channel in out fb tri vmid cal rst t0 t1 t2 t3 t4 t5 cmp ibias_ota ibias_cmp vdd vss
 
-* integrator around the bridge pin
-xnetwork in out vg integ vmid cal rst vdd vss loop_network
+* integrator, fed back from the bridge pin through fb
+xnetwork in fb vg integ vmid cal rst vdd vss loop_network
 xota vmid vg integ ibias_ota cal t0 t1 t2 t3 t4 t5 vdd vss ota_trim
 
 * pin high while the integrator is above the carrier

@@ -9,8 +9,8 @@ xtaps vref vhi vmid vlo vss reference_divider
 xcarrier tri ibias_car ibias_cmp cal_a vhi vmid vlo vdd vss carrier
 
 * channels, crossed so that the load follows inp - inn
-xchan_p inn outp tri vmid cal_a rst_a tp0 tp1 tp2 tp3 tp4 tp5 cmpp_a ibias_ota_p ibias_cmp vdd vss channel
-xchan_n inp outn tri vmid cal_a rst_a tn0 tn1 tn2 tn3 tn4 tn5 cmpn_a ibias_ota_n ibias_cmp vdd vss channel
+xchan_p inn outp outp tri vmid cal_a rst_a tp0 tp1 tp2 tp3 tp4 tp5 cmpp_a ibias_ota_p ibias_cmp vdd vss channel
+xchan_n inp outn outn tri vmid cal_a rst_a tn0 tn1 tn2 tn3 tn4 tn5 cmpn_a ibias_ota_n ibias_cmp vdd vss channel
 
 * logic interface
 xbuf_cal cal_a cal vdd vss sg13g2_buf_1

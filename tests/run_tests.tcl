@@ -103,6 +103,31 @@ close $handle
 lassign [thd_figures [file join $work garbled.log]] status
 report thd_garbled_figure [expr {$status != 0}] "must fail"
 
+# Measure a known integrating loop
+proc loop_figures {log} {
+    set figures [dict create]
+    set handle [open $log]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^(unity_gain_khz|unity_gain_ratio) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    close $handle
+    return $figures
+}
+set fragment [file join $root benches loop_gain.ngspice]
+foreach {unity low high ratio_low ratio_high} {41k 40.0 42.0 0.49 0.515 25k 24.3 25.7 0.298 0.315} {
+    puts "running the known integrating loop at $unity"
+    set figures [loop_figures [spice loop_integrator.sp loop_$unity [list @UNITY@ $unity @FRAGMENT@ $fragment]]]
+    set value [expr {[dict exists $figures unity_gain_khz] ? [dict get $figures unity_gain_khz] : "none"}]
+    report loop_unity_$unity [within $value $low $high] "unity_gain_khz=$value"
+    set value [expr {[dict exists $figures unity_gain_ratio] ? [dict get $figures unity_gain_ratio] : "none"}]
+    report loop_ratio_$unity [within $value $ratio_low $ratio_high] "unity_gain_ratio=$value"
+}
+puts "running the loop gain measurement on bad input"
+set figures [loop_figures [spice loop_integrator.sp loop_below [list @UNITY@ 5k @FRAGMENT@ $fragment]]]
+report loop_no_crossing [expr {![dict exists $figures unity_gain_khz]}] "must print no figure"
+set figures [loop_figures [spice loop_integrator.sp loop_missing [list @UNITY@ 41k @FRAGMENT@ $fragment "vtone1 loop_fb" "vtone1 other_fb" "integ 0 loop_fb" "integ 0 other_fb"]]]
+report loop_missing_node [expr {![dict exists $figures unity_gain_khz]}] "must print no figure"
+
 # Run the logic tests
 if {[file exists [file join $root tests logic run.sh]]} {
     puts "running the calibration logic tests"
