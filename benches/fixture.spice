@@ -46,3 +46,11 @@ rn3 trim_n3 vss 100
 rn4 trim_n4 vss 100
 rn5 trim_n5 high 100
 .ends pinned_logic
+
+* Differential tone that stops at a zero crossing
+.subckt audio_burst inp inn vss params: amplitude=0 frequency=2k stop=110u
+bplus inp_source vss v={vcm} + {amplitude} * sin(2 * pi * {frequency} * (time - {stop})) * (time < {stop})
+bminus inn_source vss v={vcm} - {amplitude} * sin(2 * pi * {frequency} * (time - {stop})) * (time < {stop})
+rplus inp_source inp 100
+rminus inn_source inn 100
+.ends audio_burst

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by working failing cases through it by hand. The table
+keeps each finding, how serious it is, what was done about it and which test or run covers it.
+Benches named here are listed in the sign-off configuration, and a row that is still open is listed
+in the pending file with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The carrier swing is 0.2 V plus the carrier comparator's hysteresis plus twice its delay
+       times the slope. With C_tri of 9.5 pF at slow and hot the carrier falls to 192 kHz.
+     - high
+     - C_tri is 8.5 pF, hysteresis is held to 15 to 30 mV and delay to 100 ns.
+     - ``carrier`` and ``comparator`` benches at all four corners
+   * - R2
+     - ``.four`` on its default 200-point grid aliases ripple at twice the carrier onto
+       harmonics 2 to 9, and its default list stops at 18 kHz.
+     - high
+     - The ``thd`` deck uses a 20000-point grid and 11 harmonics, and the THD script refuses a
+       coarser grid or a shorter list.
+     - Test cases ``ideal_three_level_205k`` and ``ideal_three_level_297k`` (under 0.05%),
+       ``known_thd``, and the bad-input cases of ``tests/run_tests.tcl``
+   * - R3
+     - A trial that flips the sign starts with the open-loop OTA output at the opposite rail and
+       may not cross the comparator threshold within the trial.
+     - high
+     - ``rst`` shorts each OTA output to its virtual ground on the first clock of every trial.
+     - ``startup`` rows at four corners and eight mismatch samples
+   * - R4
+     - A sign search truncates, so the residual spans a whole code step (0.57 mV at 70 C).
+     - high
+     - A half-step unit current is on while ``cal`` is high, which centres the residual.
+     - ``startup`` rows at ``slow_hot`` and ``fast_hot``, ``trim_step`` bench
+   * - R5
+     - The trim range shrinks to about 14.3 mV at 0 C, below five sigma of a 3 mV offset.
+     - medium
+     - Input pair, folding sink and mirror areas are sized for at most 2.5 mV sigma.
+     - ``offset`` bench (eight samples), ``startup`` rows at ``slow_cold``
+   * - R6
+     - With only the Rf/2 leg open, a full-scale input pushes current through the ties and the
+       search trims that error in.
+     - medium
+     - Rin, Rf and Rf/2 are all opened at the virtual ground while ``cal`` is high.
+     - ``startup_tone`` bench at typical, held to 1 mV
+   * - R7
+     - The PWM gain falls with the real carrier swing, and the loop unity gain at slow and hot
+       came close to 20 kHz.
+     - medium
+     - C_int is 9 pF with C_tri 8.5 pF.
+     - ``loop`` bench at all four corners
+   * - R8
+     - ngspice takes the print step as its maximum step, so long transients run for tens of
+       minutes, and some runs were not counted.
+     - medium
+     - Every transient sets its maximum step, and each bench's CPU time is measured.
+     - CPU times and CI wall time in the README
+   * - R9
+     - The last trial leaves the OTA outputs at opposite rails, so charge sharing into C_int
+       starts the pins at different duty.
+     - medium
+     - One more ``rst`` clock before release, and C_int is held at 0 V while ``cal`` is high.
+     - ``startup`` prints the duty difference of the pins in the first carrier period
+   * - R10
+     - The plate switch drop opposes the comparator decision at each pin edge.
+     - low
+     - The plate switch stays under 10 kOhm from 0.15 to 0.45 V at slow and cold.
+     - ``plate_switch`` bench, ``thd`` bench at full depth
+   * - R11
+     - Bridge gates, pin capacitance and OTA supply were light in the power budget.
+     - low
+     - The budget was corrected to about 51 uW.
+     - ``idle`` rows
+   * - R12
+     - Carrier numbers disagreed between tables.
+     - low
+     - Corrected in the plan.
+     - none needed
+   * - S1
+     - Every configuration judges the schematic, so a phase margin or THD that drops after layout
+       would still pass.
+     - high
+     - The ``ota_trim`` core gets its own configuration of kind analog with DRC, LVS and the
+       ``ota_loop`` bench on the extracted netlist, and the driver benches then include that
+       netlist. Until the core is drawn, the rows that the specification holds on the extracted
+       core stay in the pending list.
+     - Not built yet. Pending rows for the core layout and the extracted phase margin and THD
