@@ -1,4 +1,11 @@
-* bench fixture: bias, reference, audio and pinned logic
+* bench fixture: supply, bias, reference, audio and pinned logic
+
+* Supply with its source resistance and pad decoupling
+.subckt bench_supply vdd vss
+vsource source vss {vdd}
+rsource source vdd 50m
+cdecouple vdd vss 10n
+.ends bench_supply
 
 * Bias currents from vdd and the 0.6 V reference
 .subckt bench_bias vdd vss vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car

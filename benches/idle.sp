@@ -5,8 +5,7 @@ Tayreceiverdriver quiescent power and idle ripple
 .include benches/fixture.spice
 
 * supply, bias and muted input
-vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 50m
+xsupply vdd 0 bench_supply
 xbias vdd 0 vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car bench_bias
 xaudio inp inn 0 audio amplitude=0
 xlogic vdd 0 cal rst tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 pinned_logic release=5u
@@ -22,14 +21,14 @@ lrec receiver outn 1m
 
 .control
 set num_threads=1
-save lrec#branch vsupply#branch v.xbias.vreference#branch vdd_source xdut.tri
+save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch xsupply.source xdut.tri
 tran 2n 180u 0 10n
 
 * twenty whole carrier periods after 100 us
 meas tran start when v(xdut.tri)=0.3 rise=1 from=100u
 meas tran stop when v(xdut.tri)=0.3 rise=21 from=100u
 let carrier_khz = 20 / (stop - start) / 1e3
-let supply_draw = -v(vdd_source) * vsupply#branch
+let supply_draw = -v(xsupply.source) * v.xsupply.vsource#branch
 let load_square = lrec#branch * lrec#branch
 meas tran supply_power avg supply_draw from=$&start to=$&stop
 meas tran reference_current avg v.xbias.vreference#branch from=$&start to=$&stop

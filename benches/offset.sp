@@ -5,8 +5,7 @@ Tayreceiverdriver untrimmed integrator offsets
 .include benches/fixture.spice
 
 * supply, bias and muted input
-vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 50m
+xsupply vdd 0 bench_supply
 xbias vdd 0 vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car bench_bias
 xaudio inp inn 0 audio amplitude=0
 xlogic vdd 0 cal rst tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 pinned_logic release=5u

@@ -6,8 +6,7 @@
 .include benches/fixture.spice
 
 * supply, bias, and a tone that ends on a zero crossing at 110 us
-vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 50m
+xsupply vdd 0 bench_supply
 xbias vdd 0 vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car bench_bias
 xaudio inp inn 0 audio_burst amplitude={tone_amplitude} stop=110u
 

@@ -5,8 +5,7 @@ Tayreceiverdriver THD, efficiency and gain
 .include benches/fixture.spice
 
 * supply, bias and 70% depth at 2 kHz
-vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 50m
+xsupply vdd 0 bench_supply
 xbias vdd 0 vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car bench_bias
 xaudio inp inn 0 audio amplitude={0.35*vdd} frequency=2k
 xlogic vdd 0 cal rst tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 pinned_logic release=5u
@@ -23,12 +22,12 @@ lrec receiver outn 1m
 
 .control
 set num_threads=1
-save lrec#branch vsupply#branch v.xbias.vreference#branch vdd_source depth
+save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch xsupply.source depth
 tran 2n 0.75m 0 10n
 
 * power over the last audio period
 let load_square = lrec#branch * lrec#branch
-let supply_draw = -v(vdd_source) * vsupply#branch
+let supply_draw = -v(xsupply.source) * v.xsupply.vsource#branch
 meas tran load_square_mean avg load_square from=0.25m to=0.75m
 meas tran supply_power avg supply_draw from=0.25m to=0.75m
 meas tran reference_current avg v.xbias.vreference#branch from=0.25m to=0.75m

@@ -1,0 +1,44 @@
+# Design notes
+
+Each entry records a failure met while designing, its cause and the fix.
+
+## Carrier, comparator and reference
+
+### Comparator too slow with long, small-W loads
+Symptom: first sizing (diode loads 3 x 1u/2u, cross 4 x 1u/2u, tail 1 uA) gave 86 ns delay at tt and 94 ns at slow_cold on the 0.12 V/us ramp, with 18.6 mV hysteresis.
+Cause: on a slow ramp the decision is the growth of the positive-feedback loop past unity gain, so the delay scales with the square root of the load-node time constant; long loads and a small tail current made that slow.
+Fix: tail raised to 1.33 uA (four fingers) and the load fingers shortened, which also moved the hysteresis, see the next note.
+
+### Hysteresis spread from load mismatch
+Symptom: with 0.5u/1u load fingers the delay was 43 ns but eight mismatch samples spread the hysteresis over 19 to 33 mV at tt (sigma 4.5 mV).
+Cause: the trip points follow the current ratio of each diode and its cross device directly, so their Vt mismatch adds to the hysteresis almost one to one.
+Fix: 1u/2u load fingers (2 um2 each), diode 2 fingers, cross 3 fingers of 0.93u (ratio 1.4). Hysteresis 19.1 to 22.8 mV over the corners, sigma about 2.9 mV in mismatch, delay 66 to 77 ns.
+
+### Simple mirrors off by up to 50% at the tri node
+Symptom: a plain 1:1 PMOS mirror delivered 1.25 uA at slow_cold and 1.53 uA at fast_hot into 0.3 V, and the NMOS sink changed from 0.84 to 1.15 uA between 0.1 and 0.5 V, even at L = 2 to 4 um.
+Cause: strong output conductance of sg13_lv devices in weak inversion, and the reference diode sits at a different drain voltage than the output.
+Fix: self-cascode mirrors (bottom 1u/4u, top 4u/1u for NMOS; 2u/4u and 8u/1u for PMOS). Source current now 1.00 to 1.03 uA over the whole tri range, sink 0.95 to 1.0 uA above 0.18 V.
+
+### Carrier 4% low at tt with 8.5 pF
+Symptom: 245 kHz at tt, 220 kHz at slow_hot, 278 kHz at fast_hot with C_tri 8.5 pF.
+Cause: the real hysteresis (22 mV) and ramp delay (69 ns) are above the 20 mV and 40 ns in the plan, and the comparator inputs and wiring add about 0.1 pF.
+Fix: C_tri 8.13 pF (two 52 x 52 um cap_cmim), which gives 256 kHz at tt and 229 to 288 kHz over the corners, centred in the 200 to 320 kHz row.
+
+### Parking disturbs vmid
+Symptom: when cal rises while the carrier runs, vmid follows tri (for example to 0.25 V) and returns with a time constant of about 1.6 us.
+Cause: the park switch shares the charge of C_tri with the 2 pF vmid decoupling, which recovers through the 150 kOhm tap resistance.
+Fix: none needed because the settle phase after cal rises lasts 16 us. The start-up from cal high at power-up is not affected.
+
+### Parallel signoff sim runs clash
+Symptom: two `signoff sim` runs of the same bench started together lost results.
+Cause: every run empties the same output folder.
+Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per run.
+
+## Calibration logic
+
+- Symptom: in the d_cosim smoke run, cal and the codes read zero in the operating point and only reached the en-low state (cal high, mid-scale) at the first rising clock edge. Cause: d_cosim starts every output at zero, and the Icarus shim sets en low before any process waits on it, so the asynchronous clear never fires at time zero. Fix: the wrapper holds cal, trim_p5 and trim_n5 high through an XSPICE flop (ic=1) and OR gates until the controller first raises cal, so the operating point already has cal high and mid-scale codes.
+- Symptom: a second analysis in the same ngspice process (op then tran, or tran twice) prints "mismatched XSPICE/co-simulator input counts: 4/0" and then runs with frozen logic outputs or hangs. Cause: the Icarus instance inside d_cosim cannot be started twice. Fix: one tran per process, with no op before it.
+- Symptom: two calibration_logic instances in one deck crash ngspice (segmentation fault). Cause: libvvp holds one simulation per process. Fix: exactly one instance per deck.
+- Symptom: with the vvp file missing (or ngspice started outside the project root), ngspice warns "mismatched ... counts: 4/0" and hangs instead of stopping. Cause: the shim does not treat a missing file as an error. Fix: build it first with make logic and run from the project root.
+- Symptom: `let code = a + (b > c)` in .control failed with a syntax error. Cause: `>` is output redirection there. Fix: use `gt`.
+- Symptom: reset test reported 16 output bits. Cause: the concatenation of the outputs is 15 bits wide. Fix: count 15 bits.
