@@ -21,13 +21,21 @@ lrec receiver outn 1m
 
 .control
 set num_threads=1
-save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch xsupply.source xdut.tri
+save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch xsupply.source xdut.tri outp outn
 tran 2n 180u 0 10n
 
 * twenty whole carrier periods after 100 us
 meas tran start when v(xdut.tri)=0.3 rise=1 from=100u
 meas tran stop when v(xdut.tri)=0.3 rise=21 from=100u
 let carrier_khz = 20 / (stop - start) / 1e3
+
+* both pins must switch at the carrier
+meas tran first_p when v(outp)=0.6 rise=1 from=$&start
+meas tran last_p when v(outp)=0.6 rise=11 from=$&start
+meas tran first_n when v(outn)=0.6 rise=1 from=$&start
+meas tran last_n when v(outn)=0.6 rise=11 from=$&start
+let pin_p_khz = 10 / (last_p - first_p) / 1e3
+let pin_n_khz = 10 / (last_n - first_n) / 1e3
 let supply_draw = -v(xsupply.source) * v.xsupply.vsource#branch
 let load_square = lrec#branch * lrec#branch
 meas tran supply_power avg supply_draw from=$&start to=$&stop
@@ -37,6 +45,6 @@ meas tran load_square_mean avg load_square from=$&start to=$&stop
 let power_uw = 1e6 * (supply_power - 0.6 * reference_current)
 let ripple_ua = 1e6 * sqrt(load_square_mean - load_mean * load_mean)
 let load_mean_ua = 1e6 * load_mean
-print power_uw ripple_ua load_mean_ua carrier_khz
+print power_uw ripple_ua load_mean_ua carrier_khz pin_p_khz pin_n_khz
 .endc
 .end
