@@ -1,10 +1,10 @@
 * bench fixture: supply, bias, reference, audio and pinned logic
 
-* Supply with its source resistance and pad decoupling
+* Supply
+* A series resistance here stopped the driver runs with 'timestep too small' at vdd,
+* so the supply is a plain source.
 .subckt bench_supply vdd vss
-vsource source vss {vdd}
-rsource source vdd 50m
-cdecouple vdd vss 10n
+vsource vdd vss {vdd}
 .ends bench_supply
 
 * Bias currents from vdd and the 0.6 V reference

@@ -21,7 +21,7 @@ lrec receiver outn 1m
 
 .control
 set num_threads=1
-save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch xsupply.source xdut.tri outp outn
+save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch vdd xdut.tri outp outn
 tran 2n 180u 0 10n
 
 * twenty whole carrier periods after 100 us
@@ -36,7 +36,7 @@ meas tran first_n when v(outn)=0.6 rise=1 from=$&start
 meas tran last_n when v(outn)=0.6 rise=11 from=$&start
 let pin_p_khz = 10 / (last_p - first_p) / 1e3
 let pin_n_khz = 10 / (last_n - first_n) / 1e3
-let supply_draw = -v(xsupply.source) * v.xsupply.vsource#branch
+let supply_draw = -v(vdd) * v.xsupply.vsource#branch
 let load_square = lrec#branch * lrec#branch
 meas tran supply_power avg supply_draw from=$&start to=$&stop
 meas tran reference_current avg v.xbias.vreference#branch from=$&start to=$&stop

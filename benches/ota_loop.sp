@@ -20,18 +20,18 @@ xcmp out carrier comparator_out ibias_cmp vdd 0 comparator
 vcarrier carrier 0 0.25
 ccmp comparator_out 0 10f
 
-* loop break at the OTA output: series probe and shunt probe
+* loop break at the OTA output, series and shunt probes
 vprobe out ota dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 
-* DC path only, holds the output at the virtual ground
+* Hold out at vg for the operating point only. At 1e10 H the path is open from 0.1 Hz up.
 lhold out vg 1e10
 
 .control
 set num_threads=1
 op
 let supply_ua = (i(vota) + 1u) * 1e6
-print v(out) v(vg) supply_ua
+print supply_ua
 
 * voltage injection
 ac dec 20 0.1 1g
@@ -46,7 +46,7 @@ alter @iprobe[acmag] = 1
 ac dec 20 0.1 1g
 let current_gain = i(vprobe) / (1 - i(vprobe))
 
-* combine both injections
+* Combine both injections (Middlebrook). This is exact for any loading at the break.
 let tv = ac1.voltage_gain
 let loop_gain = (tv * current_gain - 1) / (tv + current_gain + 2)
 let loop_db = db(loop_gain)

@@ -5,7 +5,8 @@ vmid vmid 0 0.3
 vin in 0 0.6
 vfb fb 0 0.6
 
-* AC probe on the virtual ground, plate current read at out
+* Drive vg and read the plate voltage over the current into out. At 1 MHz CINT passes the
+* probe, so this is the small-signal on resistance at each DC level of out.
 vprobe vg 0 dc 0.3 ac 1
 
 * one network for each output level, cal and rst low

@@ -22,12 +22,12 @@ lrec receiver outn 1m
 
 .control
 set num_threads=1
-save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch xsupply.source depth
+save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch vdd depth
 tran 2n 0.75m 0 10n
 
 * power over the last audio period
 let load_square = lrec#branch * lrec#branch
-let supply_draw = -v(xsupply.source) * v.xsupply.vsource#branch
+let supply_draw = -v(vdd) * v.xsupply.vsource#branch
 meas tran load_square_mean avg load_square from=0.25m to=0.75m
 meas tran supply_power avg supply_draw from=0.25m to=0.75m
 meas tran reference_current avg v.xbias.vreference#branch from=0.25m to=0.75m

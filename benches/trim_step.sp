@@ -31,12 +31,12 @@ cload out 0 30f
 .control
 set num_threads=1
 
-* every code with cal low, then with cal high
+* every code with cal low, then mid-scale with cal high
 dc vcode 0 63 1
 alter vcal dc = {vdd}
-dc vcode 0 63 1
+dc vcode 32 33 1
 let level = dc1.v(out)
-let half = v(out) - level
+let half = v(out)[0] - level[32]
 
 * figures, input-referred in mV
 let centre = (level[31] + level[32]) / 2
@@ -44,7 +44,7 @@ let step_mv = 1e3 * (level[63] - level[0]) / 63
 let msb_step_mv = 1e3 * (level[32] - level[31])
 let range_pos_mv = 1e3 * (level[63] - centre)
 let range_neg_mv = 1e3 * (level[0] - centre)
-let half_step_mv = 1e3 * half[32]
+let half_step_mv = 1e3 * half
 let untrimmed_offset_mv = 1e3 * (centre - 0.3)
 let steps = level[1,63] - level[0,62]
 let dnl_max_lsb = vecmax(abs(steps / (step_mv / 1e3) - 1))

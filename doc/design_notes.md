@@ -34,6 +34,46 @@ Symptom: two `signoff sim` runs of the same bench started together lost results.
 Cause: every run empties the same output folder.
 Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per run.
 
+## Integrator OTA and loop network
+- Netlisting failed (xschem exit 10, make stops). Cause: two groups of devices in the generated
+  ota_trim.sch overlapped, so three lab_pin labels of different nets sat on the same point and
+  shorted them. An unconnected opin gives the same exit code. Fix: more spacing between groups,
+  and a check that no two label pins share a coordinate.
+- First OTA gave 42 dB and half the expected unity gain. Cause: the PMOS mirror sources M7/M8
+  (W/L 0.125, strong inversion) had only 0.16 V across them and sat in triode, so the mirror path
+  was dead. Fix: W/L 0.5 (W 1, L 2) and a lower vbpc (MPCD 0.3/10) for 0.25 V across them.
+- A plain low-voltage NMOS cascode could not reach 70 dB (55 to 60 dB). Cause: sg13_lv_nmos has
+  gm/gds of only 20 to 45 in weak inversion even at L = 4 to 8 um (DIBL), and the sinks at a 0.1 V
+  fold level have gds near 4 to 8 uS, so Rout at out stays near 10 to 20 MOhm. Fix: the output
+  cascode M6 is regulated by a small PMOS-input amplifier (MA1 to MA4, 0.125 uA) that holds foldb
+  on folda, which also keeps both sinks at equal Vds. Fold level 0.11 V (tt), cascodes L 2.5 um.
+  Result 78 to 85 dB at out = 0.3 V over the four corners.
+- Phase margin 60 degrees at tt only. Cause: mirror pole at node x, M7/M8 at W 2, L 4 put 0.13 pF
+  on 7.5 uS (7.7 MHz, next to a 4.7 MHz unity gain). Fix: M7/M8 at W 1, L 2. Phase margin now
+  66.5 to 69.6 degrees.
+- The bias has a zero-current state: vbp comes through the cascode MBPC, whose gate vbnc is fed
+  from vbp through MPC. Supply-ramp transients started at all corners anyway, but MSU (gate ibias,
+  source vbnc, drain vbp, off once biased) was added so the state cannot persist.
+- gm was 58.8 uS at tt with a 60 um pair (gm/Id 29 at 2 uA is close to the weak-inversion limit).
+  Fix: 90 um, L 0.6 um, 60.2 uS. One code step is then 0.496 mV at tt.
+- Unmet aim: gain at the bottom of the output range. At out = 0.15 V the gain is 56 dB (tt), 62
+  (slow_cold), 47 (fast_hot); it is at least 70 dB from about 0.2 V (tt, slow_cold) or 0.25 V
+  (fast_hot) up to 0.45 V. Cause: out_min for full gain is the fold level plus the weak-inversion
+  saturation voltage of M6, both about 4 UT. A lower fold level puts the sinks into triode and
+  loses more gain at mid-range than it gains at the edge.
+- ngspice control blocks: a vector made with let belongs to the plot that was current, so it
+  vanishes from view after the next op or ac, and `$var.vector` does not expand. Fix in
+  trim_step: one DC sweep of a code level decoded into six bit sources, then index the result.
+- Fold level trade: lowering it from 0.12 to 0.11 V (MNC 1.0 to 1.3 um wide) raised the gain at
+  out = 0.15 V by 3 to 5 dB and cost 2 dB at mid-range. It also cut the code step 2.5% (0.496 to
+  0.484 mV at tt) because the DAC reference sink MBD and the sinks then sit nearer the edge of
+  saturation, where NMOS DIBL shifts the mirror ratios.
+
+## Driver level
+
+- The whole driver stopped with 'timestep too small' at node vdd (at 82 us in the idle bench, at 161 us in the thd bench, and at 21 us with 1 Ohm and 100 nF). Cause: a series resistance between the bench supply and vdd, with or without decoupling. Changing the integration order (maxord=2) or the iteration limit (itl4=50) left the failure at the same time point, and a plain supply source removed it. Fix: the bench supply is a plain source at vdd.
+- The default relative tolerance of 1e-3 ran the driver 2.6 times faster than 1e-4 (20 us in 13 s against 34 s). Fix: method=gear with rshunt=1e12 and the default tolerance.
+
 ## Calibration logic
 
 - Symptom: in the d_cosim smoke run, cal and the codes read zero in the operating point and only reached the en-low state (cal high, mid-scale) at the first rising clock edge. Cause: d_cosim starts every output at zero, and the Icarus shim sets en low before any process waits on it, so the asynchronous clear never fires at time zero. Fix: the wrapper holds cal, trim_p5 and trim_n5 high through an XSPICE flop (ic=1) and OR gates until the controller first raises cal, so the operating point already has cal high and mid-scale codes.
