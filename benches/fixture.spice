@@ -1,10 +1,11 @@
 * bench fixture: supply, bias, reference, audio and pinned logic
 
-* Supply
-* A series resistance here stopped the driver runs with 'timestep too small' at vdd,
-* so the supply is a plain source.
+* Supply, ramped from zero in 1 us
+* The benches start from this power-up with uic, because the operating point of the
+* whole driver does not converge. A series resistance here stopped the driver runs
+* with 'timestep too small' at vdd, so the supply is a plain source.
 .subckt bench_supply vdd vss
-vsource vdd vss {vdd}
+vsource vdd vss pwl(0 0 1u {vdd})
 .ends bench_supply
 
 * Bias currents from vdd and the 0.6 V reference
@@ -33,13 +34,14 @@ rplus inp_source inp 100
 rminus inn_source inn 100
 .ends audio
 
-* Codes pinned at mid-scale, calibration released at release
+* Codes pinned at mid-scale, reset and calibration released together at release
 .subckt pinned_logic vdd vss cal rst trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_p5
 + trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 params: release=5u
 vcal cal_source vss pwl(0 {vdd} {release} {vdd} {release+100p} 0)
 vhigh high vss {vdd}
 rcal cal_source cal 100
-rrst rst vss 100
+vrst rst_source vss pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+rrst rst_source rst 100
 rp0 trim_p0 vss 100
 rp1 trim_p1 vss 100
 rp2 trim_p2 vss 100

@@ -8,7 +8,7 @@ Tayreceiverdriver quiescent power and idle ripple
 xsupply vdd 0 bench_supply
 xbias vdd 0 vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car bench_bias
 xaudio inp inn 0 audio amplitude=0
-xlogic vdd 0 cal rst tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 pinned_logic release=5u
+xlogic vdd 0 cal rst tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 pinned_logic release=10u
 
 xdut inp inn outp outn vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car cal rst
 + tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 cmp_p cmp_n vdd 0 driver
@@ -22,7 +22,7 @@ lrec receiver outn 1m
 .control
 set num_threads=1
 save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch vdd xdut.tri outp outn
-tran 2n 180u 0 10n
+tran 2n 180u 0 10n uic
 
 * twenty whole carrier periods after 100 us
 meas tran start when v(xdut.tri)=0.3 rise=1 from=100u

@@ -7,7 +7,7 @@ Tayreceiverdriver PWM loop unity gain
 xsupply vdd 0 bench_supply
 xbias vdd 0 vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car bench_bias
 xaudio inp inn 0 audio amplitude=0
-xlogic vdd 0 cal rst tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 pinned_logic release=5u
+xlogic vdd 0 cal rst tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 pinned_logic release=10u
 
 * driver core with the positive channel fed back through the injection
 xtaps vref vhi vmid vlo 0 reference_divider
@@ -31,7 +31,7 @@ lrec receiver outn 1m
 .control
 set num_threads=1
 save loop_out loop_fb tri
-tran 10n 250u 50u 10n
+tran 10n 250u 50u 10n uic
 
 * carrier over the window
 meas tran start when v(tri)=0.3 rise=1

@@ -28,10 +28,10 @@ lrec receiver outn 1m
 set num_threads=1
 save xdut.tri xdut.vmid xdut.xchan_p.vg xdut.xchan_n.vg outp outn en ready cal vdd
 + tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
-tran 2n 160u 0 10n
+tran 2n 160u 0 10n uic
 
 * enable to ready
-let half = v(vdd)[0] / 2
+let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran enable_time when v(en)=$&half rise=1
 meas tran ready_time when v(ready)=$&half rise=1
 let ready_us = 1e6 * (ready_time - enable_time)

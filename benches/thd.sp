@@ -8,7 +8,7 @@ Tayreceiverdriver THD, efficiency and gain
 xsupply vdd 0 bench_supply
 xbias vdd 0 vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car bench_bias
 xaudio inp inn 0 audio amplitude={0.35*vdd} frequency=2k
-xlogic vdd 0 cal rst tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 pinned_logic release=5u
+xlogic vdd 0 cal rst tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 pinned_logic release=10u
 bdepth depth 0 v={0.7*vdd}
 
 xdut inp inn outp outn vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car cal rst
@@ -23,7 +23,7 @@ lrec receiver outn 1m
 .control
 set num_threads=1
 save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch vdd depth
-tran 2n 0.75m 0 10n
+tran 2n 0.75m 0 10n uic
 
 * power over the last audio period
 let load_square = lrec#branch * lrec#branch

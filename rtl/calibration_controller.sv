@@ -54,6 +54,8 @@ module calibration_controller (
     end
 
     // Decode the first clock of each trial and of the final reset
+    // rst is also held from en low through the settle time, so each OTA output rests
+    // at its virtual ground instead of a rail while the loop is open.
     assign boundary = next_step >= FIRST_TRIAL[6:0] && next_step <= FINAL_RESET[6:0]
                       && next_step[2:0] == FIRST_TRIAL[2:0];
 
@@ -67,14 +69,14 @@ module calibration_controller (
             step   <= '0;
             trial  <= '0;
             cal    <= 1'b1;
-            rst    <= 1'b0;
+            rst    <= 1'b1;
             trim_p <= MID_SCALE;
             trim_n <= MID_SCALE;
             ready  <= 1'b0;
         end else begin
             step  <= next_step;
             cal   <= next_step < RELEASE[6:0];
-            rst   <= boundary;
+            rst   <= boundary || next_step < FIRST_TRIAL[6:0];
             ready <= next_step == READY[6:0];
 
             if (boundary && next_step == FIRST_TRIAL[6:0]) begin

@@ -23,12 +23,13 @@ acontroller [clk_d en_d cmp_p_d cmp_n_d]
 apower_on low_d cal_d NULL NULL power_on_d NULL power_on
 .model power_on d_dff ic=1 clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
 acal_hold [cal_d power_on_d] cal_h hold
+arst_hold [rst_d power_on_d] rst_h hold
 atrim_p5_hold [trim_p5_d power_on_d] trim_p5_h hold
 atrim_n5_hold [trim_n5_d power_on_d] trim_n5_h hold
 .model hold d_or rise_delay=1p fall_delay=1p
 
 * Drive the outputs rail to rail
-aoutputs [cal_h rst_d trim_p0_d trim_p1_d trim_p2_d trim_p3_d trim_p4_d trim_p5_h
+aoutputs [cal_h rst_h trim_p0_d trim_p1_d trim_p2_d trim_p3_d trim_p4_d trim_p5_h
 + trim_n0_d trim_n1_d trim_n2_d trim_n3_d trim_n4_d trim_n5_h ready_d]
 + [cal rst trim_p0 trim_p1 trim_p2 trim_p3 trim_p4 trim_p5
 + trim_n0 trim_n1 trim_n2 trim_n3 trim_n4 trim_n5 ready] logic_outputs

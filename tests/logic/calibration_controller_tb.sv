@@ -105,8 +105,12 @@ module calibration_controller_tb;
         return search(null_code, trial) | (6'b100000 >> trial);
     endfunction
 
+    function automatic bit rst_expected(input int clock);
+        return clock <= 17 || (clock <= 65 && (clock - 17) % 8 == 0);
+    endfunction
+
     function automatic bit idle_outputs();
-        return cal === 1'b1 && rst === 1'b0 && trim_p === MID_SCALE && trim_n === MID_SCALE
+        return cal === 1'b1 && rst === 1'b1 && trim_p === MID_SCALE && trim_n === MID_SCALE
                && ready === 1'b0;
     endfunction
 
@@ -149,7 +153,7 @@ module calibration_controller_tb;
             want_p = expected_code(code_p, clock);
             want_n = expected_code(code_n, clock);
             check(cal === (clock <= 65), $sformatf("cal in clock %0d", clock));
-            check(rst === (clock >= 17 && clock <= 65 && (clock - 17) % 8 == 0),
+            check(rst === rst_expected(clock),
                   $sformatf("rst in clock %0d", clock));
             check(ready === (clock >= 98), $sformatf("ready in clock %0d", clock));
             check(trim_p === want_p, $sformatf("trim_p %b in clock %0d, expected %b",
@@ -173,7 +177,7 @@ module calibration_controller_tb;
         repeat (clock - 1)
             @(posedge clk);
         #(offset);
-        check(cal === (clock <= 65) && rst === (clock >= 17 && clock <= 65 && (clock - 17) % 8 == 0)
+        check(cal === (clock <= 65) && rst === rst_expected(clock)
               && ready === 1'b0, $sformatf("sequence in clock %0d before en falls", clock));
         hold_idle(4);
     endtask
@@ -216,6 +220,7 @@ module calibration_controller_tb;
         abort_at(2, 10.0);
         calibrate(50.2, 27.8, 800.0, 100);
 
+        $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed > 0)
             $fatal(1);
