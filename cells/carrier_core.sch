@@ -221,3 +221,52 @@ C {capa.sym} 1890 1300 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1890 1270 0 1 {name=l131 lab=vth}
 C {lab_pin.sym} 1890 1330 0 1 {name=l132 lab=vss}
 T {estimate: vth wiring} 1950 1290 0 0 0.2 0.2 {}
+C {capa.sym} 0 1600 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1570 0 0 {name=lwCW1 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 0 1630 0 0 {name=lvCW1 sig_type=std_logic lab=vss}
+C {capa.sym} 160 1600 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 160 1570 0 0 {name=lwCW2 sig_type=std_logic lab=source}
+C {lab_pin.sym} 160 1630 0 0 {name=lvCW2 sig_type=std_logic lab=vss}
+C {capa.sym} 320 1600 0 0 {name=CW3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 320 1570 0 0 {name=lwCW3 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 320 1630 0 0 {name=lvCW3 sig_type=std_logic lab=vss}
+C {capa.sym} 480 1600 0 0 {name=CW4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 480 1570 0 0 {name=lwCW4 sig_type=std_logic lab=psource}
+C {lab_pin.sym} 480 1630 0 0 {name=lvCW4 sig_type=std_logic lab=vss}
+C {capa.sym} 640 1600 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 640 1570 0 0 {name=lwCW5 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 640 1630 0 0 {name=lvCW5 sig_type=std_logic lab=vss}
+C {capa.sym} 800 1600 0 0 {name=CW6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 1570 0 0 {name=lwCW6 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 800 1630 0 0 {name=lvCW6 sig_type=std_logic lab=vss}
+C {capa.sym} 960 1600 0 0 {name=CW7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 960 1570 0 0 {name=lwCW7 sig_type=std_logic lab=ncopy}
+C {lab_pin.sym} 960 1630 0 0 {name=lvCW7 sig_type=std_logic lab=vss}
+C {capa.sym} 1120 1600 0 0 {name=CW8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1120 1570 0 0 {name=lwCW8 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1120 1630 0 0 {name=lvCW8 sig_type=std_logic lab=vss}
+C {capa.sym} 1280 1600 0 0 {name=CW9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1280 1570 0 0 {name=lwCW9 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1280 1630 0 0 {name=lvCW9 sig_type=std_logic lab=vss}
+C {capa.sym} 1440 1600 0 0 {name=CW10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1440 1570 0 0 {name=lwCW10 sig_type=std_logic lab=mf_mid}
+C {lab_pin.sym} 1440 1630 0 0 {name=lvCW10 sig_type=std_logic lab=vss}
+C {capa.sym} 1600 1600 0 0 {name=CW11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 1570 0 0 {name=lwCW11 sig_type=std_logic lab=mr_mid}
+C {lab_pin.sym} 1600 1630 0 0 {name=lvCW11 sig_type=std_logic lab=vss}
+C {capa.sym} 1760 1600 0 0 {name=CW12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1760 1570 0 0 {name=lwCW12 sig_type=std_logic lab=fall}
+C {lab_pin.sym} 1760 1630 0 0 {name=lvCW12 sig_type=std_logic lab=vss}
+C {capa.sym} 1920 1600 0 0 {name=CW13 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1920 1570 0 0 {name=lwCW13 sig_type=std_logic lab=fallb}
+C {lab_pin.sym} 1920 1630 0 0 {name=lvCW13 sig_type=std_logic lab=vss}
+C {capa.sym} 2080 1600 0 0 {name=CW14 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2080 1570 0 0 {name=lwCW14 sig_type=std_logic lab=rise}
+C {lab_pin.sym} 2080 1630 0 0 {name=lvCW14 sig_type=std_logic lab=vss}
+C {capa.sym} 2240 1600 0 0 {name=CW15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2240 1570 0 0 {name=lwCW15 sig_type=std_logic lab=riseb}
+C {lab_pin.sym} 2240 1630 0 0 {name=lvCW15 sig_type=std_logic lab=vss}
+C {capa.sym} 2400 1600 0 0 {name=CW16 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2400 1570 0 0 {name=lwCW16 sig_type=std_logic lab=dirb}
+C {lab_pin.sym} 2400 1630 0 0 {name=lvCW16 sig_type=std_logic lab=vss}
+T {estimates: local wiring on the internal nets above} 0 1660 0 0 0.2 0.2 {}

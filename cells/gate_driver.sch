@@ -234,3 +234,52 @@ C {capa.sym} 400 1440 0 0 {name=CWN m=1 value=60f footprint=1206 device="ceramic
 C {lab_pin.sym} 400 1410 0 0 {name=l147 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 400 1470 0 0 {name=l148 sig_type=std_logic lab=vss}
 T {estimate: gate wiring to the bridge} 490 1420 0 0 0.2 0.2 {}
+C {capa.sym} 0 1400 0 0 {name=CW1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1370 0 0 {name=lwCW1 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 0 1430 0 0 {name=lvCW1 sig_type=std_logic lab=vss}
+C {capa.sym} 160 1400 0 0 {name=CW2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 160 1370 0 0 {name=lwCW2 sig_type=std_logic lab=ab}
+C {lab_pin.sym} 160 1430 0 0 {name=lvCW2 sig_type=std_logic lab=vss}
+C {capa.sym} 320 1400 0 0 {name=CW3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 320 1370 0 0 {name=lwCW3 sig_type=std_logic lab=na1}
+C {lab_pin.sym} 320 1430 0 0 {name=lvCW3 sig_type=std_logic lab=vss}
+C {capa.sym} 480 1400 0 0 {name=CW4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 480 1370 0 0 {name=lwCW4 sig_type=std_logic lab=a}
+C {lab_pin.sym} 480 1430 0 0 {name=lvCW4 sig_type=std_logic lab=vss}
+C {capa.sym} 640 1400 0 0 {name=CW5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 640 1370 0 0 {name=lwCW5 sig_type=std_logic lab=gnl}
+C {lab_pin.sym} 640 1430 0 0 {name=lvCW5 sig_type=std_logic lab=vss}
+C {capa.sym} 800 1400 0 0 {name=CW6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 1370 0 0 {name=lwCW6 sig_type=std_logic lab=p0}
+C {lab_pin.sym} 800 1430 0 0 {name=lvCW6 sig_type=std_logic lab=vss}
+C {capa.sym} 960 1400 0 0 {name=CW7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 960 1370 0 0 {name=lwCW7 sig_type=std_logic lab=np1}
+C {lab_pin.sym} 960 1430 0 0 {name=lvCW7 sig_type=std_logic lab=vss}
+C {capa.sym} 1120 1400 0 0 {name=CW8 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1120 1370 0 0 {name=lwCW8 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1120 1430 0 0 {name=lvCW8 sig_type=std_logic lab=vss}
+C {capa.sym} 1280 1400 0 0 {name=CW9 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1280 1370 0 0 {name=lwCW9 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1280 1430 0 0 {name=lvCW9 sig_type=std_logic lab=vss}
+C {capa.sym} 1440 1400 0 0 {name=CW10 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1440 1370 0 0 {name=lwCW10 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 1440 1430 0 0 {name=lvCW10 sig_type=std_logic lab=vss}
+C {capa.sym} 1600 1400 0 0 {name=CW11 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 1370 0 0 {name=lwCW11 sig_type=std_logic lab=gpl}
+C {lab_pin.sym} 1600 1430 0 0 {name=lvCW11 sig_type=std_logic lab=vss}
+C {capa.sym} 1760 1400 0 0 {name=CW12 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1760 1370 0 0 {name=lwCW12 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 1760 1430 0 0 {name=lvCW12 sig_type=std_logic lab=vss}
+C {capa.sym} 1920 1400 0 0 {name=CW13 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1920 1370 0 0 {name=lwCW13 sig_type=std_logic lab=pn1}
+C {lab_pin.sym} 1920 1430 0 0 {name=lvCW13 sig_type=std_logic lab=vss}
+C {capa.sym} 2080 1400 0 0 {name=CW14 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2080 1370 0 0 {name=lwCW14 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 2080 1430 0 0 {name=lvCW14 sig_type=std_logic lab=vss}
+C {capa.sym} 2240 1400 0 0 {name=CW15 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2240 1370 0 0 {name=lwCW15 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 2240 1430 0 0 {name=lvCW15 sig_type=std_logic lab=vss}
+C {capa.sym} 2400 1400 0 0 {name=CW16 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2400 1370 0 0 {name=lwCW16 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2400 1430 0 0 {name=lvCW16 sig_type=std_logic lab=vss}
+T {estimates: local wiring on the internal nets above} 0 1460 0 0 0.2 0.2 {}

@@ -71,7 +71,7 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 
 ## Driver level
 
-- The whole driver stopped with 'timestep too small' at node vdd (at 82 us in the idle bench, at 161 us in the thd bench, and at 21 us with 1 Ohm and 100 nF). Cause: a series resistance between the bench supply and vdd, with or without decoupling. Changing the integration order (maxord=2) or the iteration limit (itl4=50) left the failure at the same time point, and a plain supply source removed it. Fix: the bench supply is a plain source at vdd.
+- The whole driver stopped with 'timestep too small' every few tens of carrier periods, naming a different node each time (vdd, ibias_car, ibias_ota_p, cal_a). Every stop fell on a switching edge of the carrier comparator. Tighter tolerances, trap integration, a larger gmin, KLU, an ideal supply and a higher iteration limit only moved the stop. Cause: internal nets of the carrier core, the comparators and the gate drivers had no capacitance but the devices' own, so the steering nodes of the carrier mirrors slammed to a rail during the short overlap of their complementary switch gates. Fix: estimated local wiring of 1 to 2 fF on every internal net of those cells, as the drawn wiring will have.
 - The default relative tolerance of 1e-3 ran the driver 2.6 times faster than 1e-4 (20 us in 13 s against 34 s). Fix: method=gear with rshunt=1e12 and the default tolerance.
 - The operating point of the whole driver failed (gmin and source stepping both gave up) once the finished OTA with its regulated cascode was in, and every mismatch sample of the offset bench failed the same way. Cause: with cal high the loops are open, and each OTA output sits at a rail through 80 dB of gain, which Newton did not find. Fix: rst is now held high while en is low and through the settle time, so each OTA output rests at its virtual ground, and the benches start from a 1 us supply ramp with uic instead of an operating point.
 
