@@ -138,3 +138,19 @@ C {lab_pin.sym} 2080 -450 0 1 {name=l72 lab=vss}
 T {wiring (estimate)} 2020 -432 0 0 0.15 0.15 {}
 T {Every switch at vg sits at 0.3 V in operation, so its Ron stays linear. With cal high, the} 1700 -300 0 0 0.2 0.2 {}
 T {resistors are open at vg, so the tie carries no current from in or fb.} 1700 -270 0 0 0.2 0.2 {}
+C {capa.sym} 0 2000 0 0 {name=CW1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1970 0 0 {name=lwCW1 sig_type=std_logic lab=calb}
+C {lab_pin.sym} 0 2030 0 0 {name=lvCW1 sig_type=std_logic lab=vss}
+C {capa.sym} 160 2000 0 0 {name=CW2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 160 1970 0 0 {name=lwCW2 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 160 2030 0 0 {name=lvCW2 sig_type=std_logic lab=vss}
+C {capa.sym} 320 2000 0 0 {name=CW3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 320 1970 0 0 {name=lwCW3 sig_type=std_logic lab=rf}
+C {lab_pin.sym} 320 2030 0 0 {name=lvCW3 sig_type=std_logic lab=vss}
+C {capa.sym} 480 2000 0 0 {name=CW4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 480 1970 0 0 {name=lwCW4 sig_type=std_logic lab=rh}
+C {lab_pin.sym} 480 2030 0 0 {name=lvCW4 sig_type=std_logic lab=vss}
+C {capa.sym} 640 2000 0 0 {name=CW5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 640 1970 0 0 {name=lwCW5 sig_type=std_logic lab=ri}
+C {lab_pin.sym} 640 2030 0 0 {name=lvCW5 sig_type=std_logic lab=vss}
+T {estimates: local wiring on the internal nets above} 0 2060 0 0 0.2 0.2 {}

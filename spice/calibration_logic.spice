@@ -14,7 +14,7 @@ ainputs [clk en cmp_p cmp_n vss] [clk_d en_d cmp_p_d cmp_n_d low_d] logic_inputs
 acontroller [clk_d en_d cmp_p_d cmp_n_d]
 + [cal_d rst_d trim_p5_d trim_p4_d trim_p3_d trim_p2_d trim_p1_d trim_p0_d
 + trim_n5_d trim_n4_d trim_n3_d trim_n2_d trim_n1_d trim_n0_d ready_d] controller
-.model controller d_cosim simulation="ivlng" sim_args=["build/rtl/calibration_controller.vvp"]
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibration_controller.vvp"]
 
 * Hold the en-low state until the controller first shows it
 * d_cosim starts every output at zero and Icarus misses the fall of en at time

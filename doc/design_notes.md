@@ -83,3 +83,10 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - Symptom: with the vvp file missing (or ngspice started outside the project root), ngspice warns "mismatched ... counts: 4/0" and hangs instead of stopping. Cause: the shim does not treat a missing file as an error. Fix: build it first with make logic and run from the project root.
 - Symptom: `let code = a + (b > c)` in .control failed with a syntax error. Cause: `>` is output redirection there. Fix: use `gt`.
 - Symptom: reset test reported 16 output bits. Cause: the concatenation of the outputs is 15 bits wide. Fix: count 15 bits.
+
+## Logic flow
+
+- Symptom: the corner check counted one violation at each corner with a clean design. Cause: OpenSTA's check_setup returns 1 when the constraints are clean, not a fault count. Fix: count a fault when it returns 0.
+- Symptom: the flow's KLayout deck (sg13g2_minimal) reported 15 errors on a clean route. Cause: all were global density rules (Metal1 to TopMetal2, Activ and GatPoly fill), which a 150 um block without fill cannot meet and the stock flow has no Activ or GatPoly fill for. Fix: the kit's run_drc.py runs with --no_density --antenna, because global density is judged on the whole die after the chip's fill.
+- Symptom: run_drc.py exits 1 whenever it finds a violation, so a failing layout would have stopped the script without figures. Fix: the script checks the run's log and the complete report database, and counts the markers in it instead of trusting the exit code.
+- Symptom: check_setup warned that en, cmp_p and cmp_n had no input delay. Cause: the asynchronous inputs were bounded only by set_max_delay. Fix: a nominal input delay of 0 against clk, with set_max_delay -ignore_clock_latency replacing the setup and recovery checks and set_false_path -hold dropping hold and removal.
