@@ -22,7 +22,7 @@ lrec receiver outn 1m
 .control
 set num_threads=1
 save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch vdd xdut.tri outp outn
-tran 2n 190u 0 10n uic
+tran 2n 190u 0 5n uic
 
 * twenty whole carrier periods after 100 us
 meas tran start when v(xdut.tri)=0.3 rise=1 from=100u

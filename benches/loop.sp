@@ -31,7 +31,7 @@ lrec receiver outn 1m
 .control
 set num_threads=1
 save loop_out loop_fb tri
-tran 10n 250u 50u 10n uic
+tran 10n 250u 50u 5n uic
 
 * carrier over the window
 meas tran start when v(tri)=0.3 rise=1

@@ -28,7 +28,7 @@ lrec receiver outn 1m
 set num_threads=1
 save xdut.tri xdut.vmid xdut.xchan_p.vg xdut.xchan_n.vg outp outn en ready cal vdd
 + tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
-tran 2n 160u 0 10n uic
+tran 2n 160u 0 5n uic
 
 * enable to ready
 let half = v(vdd)[length(v(vdd)) - 1] / 2

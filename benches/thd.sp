@@ -23,7 +23,7 @@ lrec receiver outn 1m
 .control
 set num_threads=1
 save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch vdd depth
-tran 2n 0.75m 0 10n uic
+tran 2n 0.75m 0 5n uic
 
 * power over the last audio period
 let load_square = lrec#branch * lrec#branch
