@@ -19,7 +19,9 @@ in the pending file with its reason.
      - The carrier swing is 0.2 V plus the carrier comparator's hysteresis plus twice its delay
        times the slope. With C_tri of 9.5 pF at slow and hot the carrier falls to 192 kHz.
      - high
-     - C_tri is 8.5 pF, hysteresis is held to 15 to 30 mV and delay to 100 ns.
+     - Hysteresis is held to 15 to 30 mV and delay to 100 ns as rows of their own. C_tri is
+       8.13 pF rather than the planned 8.5 pF, because the real hysteresis (about 22 mV) and
+       delay (about 70 ns) put the carrier at 245 kHz with 8.5 pF.
      - ``carrier`` and ``comparator`` benches at all four corners
    * - R2
      - ``.four`` on its default 200-point grid aliases ripple at twice the carrier onto
@@ -85,7 +87,7 @@ in the pending file with its reason.
      - Corrected in the plan.
      - none needed
    * - S1
-     - Every configuration judges the schematic, so a phase margin or THD that drops after layout
+     - (second review) Every configuration judges the schematic, so a phase margin or THD that drops after layout
        would still pass.
      - high
      - The ``ota_trim`` core gets its own configuration of kind analog with DRC, LVS and the

@@ -33,7 +33,30 @@ follows `inp - inn` with a gain of 1.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated
+wiring capacitance), simulated by `signoff sim signoff/driver.toml BENCH --corner tt` in ngspice 45
+with the IHP SG13G2 models. The four-corner spread is from the same command with
+`--corner slow_cold,slow_hot,fast_hot`. No figure comes from an extracted layout or from a model yet.
+
+| figure | specification | typical (tt) | over the corners | bench |
+|---|---|---|---|---|
+| THD of the load current, 2 kHz, 70% depth | at most 1% | 0.011% | 0.016% at fast_hot | `thd` |
+| efficiency, bias included | at least 85% | 95.5% | 95.8% at fast_hot | `thd` |
+| gain | within 0.5 dB | -0.013 dB | -0.009 dB at fast_hot | `thd` |
+| quiescent power, bridge switching | at most 120 uW | 41.2 uW | 34.8 to 54.1 uW | `idle` |
+| ripple current at zero input (rms) | at most 50 uA | under 0.01 uA | under 0.01 uA | `idle` |
+| carrier frequency | 200 to 320 kHz | 256.7 kHz | 229.9 to 288.7 kHz | `carrier` |
+| OTA phase margin in its integrator | at least 60 degrees | 68.5 degrees | 67.5 to 70.2 degrees | `ota_loop` |
+| loop unity-gain frequency | at least 20 kHz | 38.4 kHz | 30.1 to 52.7 kHz | `loop` |
+| loop unity gain times pi over the carrier | at most 1 | 0.47 | 0.41 to 0.57 | `loop` |
+| enable to ready | at most 500 us | 96.5 us | | `startup` |
+| offset after calibration, each integrator | within 1 mV | -0.11 mV | | `startup` |
+| bridge offset after calibration | within 8 mV | under 0.001 mV | | `startup` |
+| offset after calibration under a full-scale tone | within 1 mV | -0.12 and -0.10 mV | | `startup_tone` |
+
+The THD, efficiency and gain rows at slow_cold and slow_hot, and the start-up rows over the
+corners and mismatch samples, are listed in `signoff/pending` until they have been run; the CI
+log holds the latest values of every row at every corner.
 
 ## Quick start
 
@@ -70,7 +93,29 @@ that are not met yet are listed with their reasons in `signoff/pending`, which C
 
 ## Benches
 
-BENCH_TABLE
+Each bench is a plain ngspice deck in `benches/`, run by `signoff` with the corner's models.
+CPU times are user times of one run at tt on this machine, measured with `time signoff sim`.
+
+| bench | what it runs | rows | CPU time at tt |
+|---|---|---|---|
+| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms, `fourier` on the receiver current over the last period | THD, efficiency, gain | 11.4 min (10 ns step) |
+| `idle` | whole driver at zero input, 20 carrier periods after 100 us | quiescent power, ripple | 2.2 min (10 ns step) |
+| `startup` | whole driver with the calibration logic in d_cosim, enable at 10 us | offsets, bridge offset, enable to ready | 3.5 min (10 ns step) |
+| `startup_tone` | as `startup`, with a full-scale tone through calibration | offsets under a tone | about 3.5 min |
+| `offset` | whole driver, codes at mid-scale, zero input | untrimmed offsets (reported) | about 2 min |
+| `loop` | driver core with five tones in series with Rf | loop unity gain and its ratio | 3.4 min (10 ns step) |
+| `carrier` | reference divider, carrier and both PWM comparators as load | carrier frequency | 14 s |
+| `comparator` | one comparator on a slow ramp | hysteresis, delay | 2 s |
+| `ota_loop` | OTA in its integrator, AC loop break | phase margin | 1.5 s |
+| `plate_switch` | loop network, plate switch from 0.15 to 0.45 V | plate switch resistance | 1 s |
+| `trim_step` | OTA with its trim DAC swept through the codes | code step and range (reported) | 21 s |
+| `logic_bench` | self-checking Icarus bench of the calibration logic | failures | 1 s |
+| `logic_reset` | reset test of the calibration logic in Icarus | unknown outputs | 1 s |
+| `flow` | OpenROAD flow of the calibration logic on ihp-sg13g2, kit DRC, slack at slow and fast | violations, slack | 2.5 min |
+
+The driver benches now run with a 5 ns maximum step, which costs about 30% more CPU time than
+the figures above. The kit's global density rules are left out of the flow's violations, because a
+150 um logic block without fill cannot meet them and density is judged on the whole die.
 
 ## Repository
 
