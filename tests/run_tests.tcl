@@ -128,6 +128,27 @@ report loop_no_crossing [expr {![dict exists $figures unity_gain_khz]}] "must pr
 set figures [loop_figures [spice loop_integrator.sp loop_missing [list @UNITY@ 41k @FRAGMENT@ $fragment "vtone1 loop_fb" "vtone1 other_fb" "integ 0 loop_fb" "integ 0 other_fb"]]]
 report loop_missing_node [expr {![dict exists $figures unity_gain_khz]}] "must print no figure"
 
+# Measure known offsets over whole carrier periods
+proc offset_figures {log} {
+    set figures [dict create]
+    set handle [open $log]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^(offset_p_mv|offset_n_mv|output_offset_mv) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    close $handle
+    return $figures
+}
+set fragment [file join $root benches calibrated_offsets.ngspice]
+puts "running the known offsets"
+set figures [offset_figures [spice offset_window.sp offset_window [list @VGP@ xdut.xchan_p.vg @FRAGMENT@ $fragment]]]
+foreach {name low high} {offset_p_mv 0.49 0.51 offset_n_mv -0.26 -0.24 output_offset_mv 2.95 3.05} {
+    set value [expr {[dict exists $figures $name] ? [dict get $figures $name] : "none"}]
+    report known_$name [within $value $low $high] "$name=$value"
+}
+puts "running the offset measurement on bad input"
+set figures [offset_figures [spice offset_window.sp offset_missing [list @VGP@ xdut.xchan_p.other @FRAGMENT@ $fragment]]]
+report offset_missing_node [expr {![dict exists $figures offset_p_mv]}] "must print no offset_p_mv"
+
 # Run the logic tests
 if {[file exists [file join $root tests logic run.sh]]} {
     puts "running the calibration logic tests"
