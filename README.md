@@ -40,23 +40,24 @@ with the IHP SG13G2 models. The four-corner spread is from the same command with
 
 | figure | specification | typical (tt) | over the corners | bench |
 |---|---|---|---|---|
-| THD of the load current, 2 kHz, 70% depth | at most 1% | 0.011% | 0.016% at fast_hot | `thd` |
-| efficiency, bias included | at least 85% | 95.5% | 95.8% at fast_hot | `thd` |
-| gain | within 0.5 dB | -0.013 dB | -0.009 dB at fast_hot | `thd` |
+| THD of the load current, 2 kHz, 70% depth | at most 1% | 0.010% | 0.016 to 0.026% | `thd` |
+| efficiency, bias included | at least 85% | 95.5% | 94.1 to 95.8% | `thd` |
+| gain | within 0.5 dB | -0.013 dB | -0.024 to -0.009 dB | `thd` |
 | quiescent power, bridge switching | at most 120 uW | 41.2 uW | 34.8 to 54.1 uW | `idle` |
 | ripple current at zero input (rms) | at most 50 uA | under 0.01 uA | under 0.01 uA | `idle` |
 | carrier frequency | 200 to 320 kHz | 256.7 kHz | 229.9 to 288.7 kHz | `carrier` |
 | OTA phase margin in its integrator | at least 60 degrees | 68.5 degrees | 67.5 to 70.2 degrees | `ota_loop` |
 | loop unity-gain frequency | at least 20 kHz | 38.4 kHz | 30.1 to 52.7 kHz | `loop` |
 | loop unity gain times pi over the carrier | at most 1 | 0.47 | 0.41 to 0.57 | `loop` |
-| enable to ready | at most 500 us | 96.5 us | | `startup` |
-| offset after calibration, each integrator | within 1 mV | -0.11 mV | | `startup` |
-| bridge offset after calibration | within 8 mV | under 0.001 mV | | `startup` |
+| enable to ready | at most 500 us | 96.5 us | 96.5 us in 7 samples | `startup` |
+| offset after calibration, each integrator | within 1 mV | -0.11 mV | -0.19 to 0.18 mV in 7 samples | `startup` |
+| bridge offset after calibration | within 8 mV | under 0.001 mV | -0.90 to 1.06 mV in 7 samples | `startup` |
 | offset after calibration under a full-scale tone | within 1 mV | -0.12 and -0.10 mV | | `startup_tone` |
 
-The THD, efficiency and gain rows at slow_cold and slow_hot, and the start-up rows over the
-corners and mismatch samples, are listed in `signoff/pending` until they have been run; the CI
-log holds the latest values of every row at every corner.
+The samples are the fixed-seed mismatch samples of the tt corner; an eighth sample stopped on a
+convergence failure before the tolerances were relaxed (see the design notes). The THD row at
+fast_hot was run with the earlier 10 ns step. The CI log holds the latest values of every row at
+every corner and sample.
 
 ## Quick start
 
@@ -98,7 +99,7 @@ CPU times are user times of one run at tt on this machine, measured with `time s
 
 | bench | what it runs | rows | CPU time at tt |
 |---|---|---|---|
-| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms, `fourier` on the receiver current over the last period | THD, efficiency, gain | 11.4 min (10 ns step) |
+| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms, `fourier` on the receiver current over the last period | THD, efficiency, gain | 16 min |
 | `idle` | whole driver at zero input, 20 carrier periods after 100 us | quiescent power, ripple | 2.2 min (10 ns step) |
 | `startup` | whole driver with the calibration logic in d_cosim, enable at 10 us | offsets, bridge offset, enable to ready | 3.5 min (10 ns step) |
 | `startup_tone` | as `startup`, with a full-scale tone through calibration | offsets under a tone | about 3.5 min |
@@ -113,8 +114,8 @@ CPU times are user times of one run at tt on this machine, measured with `time s
 | `logic_reset` | reset test of the calibration logic in Icarus | unknown outputs | 1 s |
 | `flow` | OpenROAD flow of the calibration logic on ihp-sg13g2, kit DRC, slack at slow and fast | violations, slack | 2.5 min |
 
-The driver benches now run with a 5 ns maximum step, which costs about 30% more CPU time than
-the figures above. The kit's global density rules are left out of the flow's violations, because a
+The driver benches run with a 5 ns maximum step. Times marked with a 10 ns step were measured
+before that change and are about 30% short of what the benches take now. The kit's global density rules are left out of the flow's violations, because a
 150 um logic block without fill cannot meet them and density is judged on the whole die.
 
 ## Repository
