@@ -71,7 +71,7 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 
 ## Driver level
 
-- The whole driver stopped with 'timestep too small' every few tens of carrier periods, naming a different node each time (vdd, ibias_car, ibias_ota_p, cal_a). Every stop fell on a switching edge of the carrier comparator. Tighter tolerances, trap integration, a larger gmin, KLU, an ideal supply and a higher iteration limit only moved the stop. Cause: internal nets of the carrier core, the comparators and the gate drivers had no capacitance but the devices' own, so the steering nodes of the carrier mirrors slammed to a rail during the short overlap of their complementary switch gates. Fix: estimated local wiring of 1 to 2 fF on every internal net of those cells, as the drawn wiring will have. This made the stops rare but did not end them: two of eight mismatch samples of the startup bench and the loop bench at slow_hot still stopped on a carrier comparator edge. With a 10 ns maximum step each step spans most of the regeneration of the carrier loop (comparator, steering logic and the vth switch that feeds back to its input). A maximum step of 5 ns passed that sample, but one of eight startup samples still stopped at 138 us. The remaining stops were convergence tests failing on roundoff once the step had been cut, at nets that hold many gates. Fix: 5 ns maximum step in every driver bench, and the convergence tolerances relaxed to vntol of 50 uV and abstol of 10 pA with rshunt of 100 GOhm, which passed the stopped sample and left the block figures (carrier, comparator, OTA loop, plate switch, trim step) unchanged within their printed digits.
+- The whole driver stopped with 'timestep too small' every few tens of carrier periods, naming a different node each time (vdd, ibias_car, ibias_ota_p, cal_a). Every stop fell on a switching edge of the carrier comparator. Tighter tolerances, trap integration, a larger gmin, KLU, an ideal supply and a higher iteration limit only moved the stop. Cause: internal nets of the carrier core, the comparators and the gate drivers had no capacitance but the devices' own, so the steering nodes of the carrier mirrors slammed to a rail during the short overlap of their complementary switch gates. Fix: estimated local wiring of 1 to 2 fF on every internal net of those cells, as the drawn wiring will have. This made the stops rare but did not end them: two of eight mismatch samples of the startup bench and the loop bench at slow_hot still stopped on a carrier comparator edge. With a 10 ns maximum step each step spans most of the regeneration of the carrier loop (comparator, steering logic and the vth switch that feeds back to its input). A maximum step of 5 ns passed that sample, and with it the thd bench ran through at tt, slow_cold and slow_hot, but one of eight startup samples at tt still stopped (at 138 us). Further attempts on the samples that stopped, each with the step sequence reproduced exactly: convergence tolerances relaxed to vntol 50 uV and abstol 10 pA passed one stopped sample but stopped two others and two thd corners; a 2 ns maximum step passed one and stopped another; backward Euler (maxord=1) passed but took four times the CPU time. Fix so far: 5 ns maximum step with method=gear and rshunt of 1 TOhm. The cause is not found yet. Every stop falls inside the regeneration of the carrier comparator, and the runs that stop are listed as open items.
 - The default relative tolerance of 1e-3 ran the driver 2.6 times faster than 1e-4 (20 us in 13 s against 34 s). Fix: method=gear with the default relative tolerance.
 - The operating point of the whole driver failed (gmin and source stepping both gave up) once the finished OTA with its regulated cascode was in, and every mismatch sample of the offset bench failed the same way. Cause: with cal high the loops are open, and each OTA output sits at a rail through 80 dB of gain, which Newton did not find. Fix: rst is now held high while en is low and through the settle time, so each OTA output rests at its virtual ground, and the benches start from a 1 us supply ramp with uic instead of an operating point.
 
