@@ -1,7 +1,14 @@
 #!/bin/bash
 # Compile and run one logic test in Icarus
+# With --figures the script exits 0 once the test has run to its summary, so that a
+# failing test is read from its printed figures; without it, any failure exits 1.
 set -euo pipefail
 
+figures=0
+if [ "${1:-}" = "--figures" ]; then
+    figures=1
+    shift
+fi
 test=$1
 root=$(cd "$(dirname "$0")/../.." && pwd)
 build="${SIGNOFF_DIR:-$root/build/tests/logic}"
@@ -10,5 +17,12 @@ cd "$root"
 
 echo "== $test"
 iverilog -g2012 -o "$build/$test.vvp" rtl/calibration_controller.sv "tests/logic/$test.sv"
-vvp -n "$build/$test.vvp" | tee "$build/$test.log"
-grep -Eq '^[0-9]+ passed, 0 failed$' "$build/$test.log"
+status=0
+vvp -n "$build/$test.vvp" | tee "$build/$test.log" || status=$?
+
+# Judge the summary line
+if [ "$figures" -eq 1 ]; then
+    grep -Eq '^[0-9]+ passed, [0-9]+ failed$' "$build/$test.log"
+else
+    [ "$status" -eq 0 ] && grep -Eq '^[0-9]+ passed, 0 failed$' "$build/$test.log"
+fi

@@ -34,30 +34,36 @@ follows `inp - inn` with a gain of 1.
 ## Results
 
 Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated
-wiring capacitance), simulated by `signoff sim signoff/driver.toml BENCH --corner tt` in ngspice 45
-with the IHP SG13G2 models. The four-corner spread is from the same command with
-`--corner slow_cold,slow_hot,fast_hot`. No figure comes from an extracted layout or from a model yet.
+wiring capacitance) in ngspice 45 with the IHP SG13G2 models, taken from the `signoff run
+signoff/driver.toml` of a clean-clone `.ci/run` on 2026-12-23, which took 38 minutes of wall time
+on 8 cores. No figure comes from an extracted layout or from a model yet.
 
-| figure | specification | typical (tt) | over the corners | bench |
+| figure | specification | typical (tt) | over the four corners | bench |
 |---|---|---|---|---|
-| THD of the load current, 2 kHz, 70% depth | at most 1% | 0.010% | 0.016 to 0.026% | `thd` |
+| THD of the load current, 2 kHz, 70% depth | at most 1% | 0.010% | 0.010 to 0.026% | `thd` |
 | efficiency, bias included | at least 85% | 95.5% | 94.1 to 95.8% | `thd` |
 | gain | within 0.5 dB | -0.013 dB | -0.024 to -0.009 dB | `thd` |
-| quiescent power, bridge switching | at most 120 uW | 41.2 uW | 34.8 to 54.1 uW | `idle` |
-| ripple current at zero input (rms) | at most 50 uA | under 0.01 uA | under 0.01 uA | `idle` |
-| carrier frequency | 200 to 320 kHz | 256.7 kHz | 229.9 to 288.7 kHz | `carrier` |
+| quiescent power, bridge switching | at most 120 uW | 41.1 uW | | `idle` |
+| ripple current at zero input (rms) | at most 50 uA | under 0.001 uA | | `idle` |
+| carrier frequency | 200 to 320 kHz | 256.2 kHz | 229.9 to 288.7 kHz | `carrier` |
 | OTA phase margin in its integrator | at least 60 degrees | 68.5 degrees | 67.5 to 70.2 degrees | `ota_loop` |
-| loop unity-gain frequency | at least 20 kHz | 38.4 kHz | 30.1 to 52.7 kHz | `loop` |
-| loop unity gain times pi over the carrier | at most 1 | 0.47 | 0.41 to 0.57 | `loop` |
-| enable to ready | at most 500 us | 96.5 us | 96.5 us in 7 samples | `startup` |
-| offset after calibration, each integrator | within 1 mV | -0.11 mV | -0.19 to 0.18 mV in 7 samples | `startup` |
-| bridge offset after calibration | within 8 mV | under 0.001 mV | -0.90 to 1.06 mV in 7 samples | `startup` |
+| loop unity-gain frequency | at least 20 kHz | 40.3 kHz | 30.2 to 52.4 kHz | `loop` |
+| loop unity gain times pi over the carrier | at most 1 | 0.49 | 0.41 to 0.57 | `loop` |
+| enable to ready | at most 500 us | 96.5 us | 96.5 us in 28 of 32 runs | `startup` |
+| offset after calibration, each integrator | within 1 mV | | -0.21 to +0.25 mV in 28 of 32 runs | `startup` |
+| bridge offset after calibration | within 8 mV | | -1.84 to +1.06 mV in 28 of 32 runs | `startup` |
 | offset after calibration under a full-scale tone | within 1 mV | -0.12 and -0.10 mV | | `startup_tone` |
+| plate switch resistance, 0.15 to 0.45 V | at most 10 kOhm | 0.79 kOhm | 0.42 to 3.37 kOhm | `plate_switch` |
+| comparator hysteresis | 15 to 30 mV | 21.9 mV | 19.1 to 22.9 mV | `comparator` |
+| comparator delay at the carrier slope | at most 100 ns | 69 ns | 67 to 78 ns | `comparator` |
+| calibration logic: bench failures, unknown outputs after reset | 0 | 0 and 0 | | `logic_bench`, `logic_reset` |
+| routed logic: violations, worst setup and hold slack | 0, at least 0 ns | 0, 8.76 and 0.41 ns (slow), 9.51 and 0.14 ns (fast) | | `flow` |
 
-The samples are the fixed-seed mismatch samples of the tt corner; an eighth sample stopped on a
-convergence failure before the tolerances were relaxed (see the design notes). The THD row at
-fast_hot was run with the earlier 10 ns step. The CI log holds the latest values of every row at
-every corner and sample.
+The start-up rows run at the four corners with eight fixed-seed mismatch samples each. Four of
+those 32 runs stop in ngspice with 'timestep too small' on an edge of the carrier comparator
+before they are measured, so these rows are open in `signoff/pending`; the design notes record
+what was tried. The specification asks for THD, the calibrated offsets and the OTA phase margin on
+the extracted core, which is not drawn yet, so those rows are met on the schematic only.
 
 ## Quick start
 
