@@ -18,7 +18,8 @@ cd "$root"
 echo "== $test"
 iverilog -g2012 -o "$build/$test.vvp" rtl/calibration_controller.sv "tests/logic/$test.sv"
 status=0
-vvp -n "$build/$test.vvp" | tee "$build/$test.log" || status=$?
+if [ "$figures" -eq 1 ]; then plusargs=""; else plusargs="+strict"; fi
+vvp -n "$build/$test.vvp" $plusargs | tee "$build/$test.log" || status=$?
 
 # Judge the summary line
 if [ "$figures" -eq 1 ]; then
