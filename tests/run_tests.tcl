@@ -54,6 +54,22 @@ proc thd_figures {log} {
     return [list $status $figures $output]
 }
 
+# Read the named figures that a deck printed; returns a dict
+proc log_figures {log names} {
+    set figures [dict create]
+    set handle [open $log]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && $name in $names} { dict set figures $name $value }
+    }
+    close $handle
+    return $figures
+}
+
+# One figure of a dict, or none
+proc figure {figures name} {
+    expr {[dict exists $figures $name] ? [dict get $figures $name] : "none"}
+}
+
 proc within {value low high} {
     expr {[string is double -strict $value] && $value >= $low && $value <= $high}
 }
@@ -63,9 +79,9 @@ foreach carrier {205k 297k} {
     puts "running the ideal three-level load current at $carrier"
     set log [spice three_level.sp three_level_$carrier [list @FCAR@ $carrier]]
     lassign [thd_figures $log] status figures output
-    set thd [expr {[dict exists $figures thd_pct] ? [dict get $figures thd_pct] : "none"}]
+    set thd [figure $figures thd_pct]
     report "ideal_three_level_$carrier" [expr {$status == 0 && [within $thd 0 0.05]}] "thd_pct=$thd (under 0.05)"
-    set gain [expr {[dict exists $figures gain_db] ? [dict get $figures gain_db] : "none"}]
+    set gain [figure $figures gain_db]
     report "ideal_three_level_gain_$carrier" [expr {$status == 0 && [within $gain -0.05 0.05]}] "gain_db=$gain"
 }
 
@@ -73,9 +89,9 @@ foreach carrier {205k 297k} {
 puts "running the known two-harmonic current"
 set log [spice two_harmonics.sp two_harmonics {}]
 lassign [thd_figures $log] status figures output
-set thd [expr {[dict exists $figures thd_pct] ? [dict get $figures thd_pct] : "none"}]
+set thd [figure $figures thd_pct]
 report known_thd [expr {$status == 0 && [within $thd 1.108 1.128]}] "thd_pct=$thd (1.118)"
-set gain [expr {[dict exists $figures gain_db] ? [dict get $figures gain_db] : "none"}]
+set gain [figure $figures gain_db]
 report known_gain [expr {$status == 0 && [within $gain -6.07 -5.97]}] "gain_db=$gain (-6.02)"
 
 # Refuse missing and garbled input
@@ -104,49 +120,31 @@ lassign [thd_figures [file join $work garbled.log]] status
 report thd_garbled_figure [expr {$status != 0}] "must fail"
 
 # Measure a known integrating loop
-proc loop_figures {log} {
-    set figures [dict create]
-    set handle [open $log]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^(unity_gain_khz|unity_gain_ratio) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    close $handle
-    return $figures
-}
 set fragment [file join $root benches loop_gain.ngspice]
 foreach {unity low high ratio_low ratio_high} {41k 40.0 42.0 0.49 0.515 25k 24.3 25.7 0.298 0.315} {
     puts "running the known integrating loop at $unity"
-    set figures [loop_figures [spice loop_integrator.sp loop_$unity [list @UNITY@ $unity @FRAGMENT@ $fragment]]]
-    set value [expr {[dict exists $figures unity_gain_khz] ? [dict get $figures unity_gain_khz] : "none"}]
+    set figures [log_figures [spice loop_integrator.sp loop_$unity [list @UNITY@ $unity @FRAGMENT@ $fragment]] {unity_gain_khz unity_gain_ratio}]
+    set value [figure $figures unity_gain_khz]
     report loop_unity_$unity [within $value $low $high] "unity_gain_khz=$value"
-    set value [expr {[dict exists $figures unity_gain_ratio] ? [dict get $figures unity_gain_ratio] : "none"}]
+    set value [figure $figures unity_gain_ratio]
     report loop_ratio_$unity [within $value $ratio_low $ratio_high] "unity_gain_ratio=$value"
 }
 puts "running the loop gain measurement on bad input"
-set figures [loop_figures [spice loop_integrator.sp loop_below [list @UNITY@ 5k @FRAGMENT@ $fragment]]]
+set figures [log_figures [spice loop_integrator.sp loop_below [list @UNITY@ 5k @FRAGMENT@ $fragment]] {unity_gain_khz unity_gain_ratio}]
 report loop_no_crossing [expr {![dict exists $figures unity_gain_khz]}] "must print no figure"
-set figures [loop_figures [spice loop_integrator.sp loop_missing [list @UNITY@ 41k @FRAGMENT@ $fragment "vtone1 loop_fb" "vtone1 other_fb" "integ 0 loop_fb" "integ 0 other_fb"]]]
+set figures [log_figures [spice loop_integrator.sp loop_missing [list @UNITY@ 41k @FRAGMENT@ $fragment "vtone1 loop_fb" "vtone1 other_fb" "integ 0 loop_fb" "integ 0 other_fb"]] {unity_gain_khz unity_gain_ratio}]
 report loop_missing_node [expr {![dict exists $figures unity_gain_khz]}] "must print no figure"
 
 # Measure known offsets over whole carrier periods
-proc offset_figures {log} {
-    set figures [dict create]
-    set handle [open $log]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^(offset_p_mv|offset_n_mv|output_offset_mv) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    close $handle
-    return $figures
-}
 set fragment [file join $root benches calibrated_offsets.ngspice]
 puts "running the known offsets"
-set figures [offset_figures [spice offset_window.sp offset_window [list @VGP@ xdut.xchan_p.vg @FRAGMENT@ $fragment]]]
+set figures [log_figures [spice offset_window.sp offset_window [list @VGP@ xdut.xchan_p.vg @FRAGMENT@ $fragment]] {offset_p_mv offset_n_mv output_offset_mv}]
 foreach {name low high} {offset_p_mv 0.49 0.51 offset_n_mv -0.26 -0.24 output_offset_mv 2.95 3.05} {
-    set value [expr {[dict exists $figures $name] ? [dict get $figures $name] : "none"}]
+    set value [figure $figures $name]
     report known_$name [within $value $low $high] "$name=$value"
 }
 puts "running the offset measurement on bad input"
-set figures [offset_figures [spice offset_window.sp offset_missing [list @VGP@ xdut.xchan_p.other @FRAGMENT@ $fragment]]]
+set figures [log_figures [spice offset_window.sp offset_missing [list @VGP@ xdut.xchan_p.other @FRAGMENT@ $fragment]] {offset_p_mv offset_n_mv output_offset_mv}]
 report offset_missing_node [expr {![dict exists $figures offset_p_mv]}] "must print no offset_p_mv"
 
 # Run the logic tests
