@@ -147,6 +147,42 @@ puts "running the offset measurement on bad input"
 set figures [log_figures [spice offset_window.sp offset_missing [list @VGP@ xdut.xchan_p.other @FRAGMENT@ $fragment]] {offset_p_mv offset_n_mv output_offset_mv}]
 report offset_missing_node [expr {![dict exists $figures offset_p_mv]}] "must print no offset_p_mv"
 
+# Measure known second-order steps, rising and falling
+set fragment [file join $root benches step_overshoot.ngspice]
+set step_defaults [list @START@ 0 @LOW@ 0 @HIGH@ 1 @SIGN@ 1 @STOP@ 60u @NODE@ response @R@ 1k @FRAGMENT@ $fragment]
+proc step_case {name settings} {
+    global step_defaults
+    set substitutions [dict merge $step_defaults $settings]
+    if {[dict get $substitutions @START@] eq "0"} {
+        dict set substitutions @START@ [dict get $substitutions @LOW@]
+    }
+    return [log_figures [spice second_order_step.sp step_$name $substitutions] {overshoot_pct undershoot_pct}]
+}
+foreach {name settings overshoot_low overshoot_high back_low back_high} {
+    rising_half {} 16.0 16.6 2.5 2.8
+    falling_half {@LOW@ 1 @HIGH@ 0 @SIGN@ -1} 16.0 16.6 2.5 2.8
+    rising_light {@R@ 600} 36.8 37.6 13.5 14.2
+    rising_heavy {@R@ 4k} 0 0.05 0 0.05
+} {
+    puts "running the known second-order step $name"
+    set figures [step_case $name $settings]
+    set value [figure $figures overshoot_pct]
+    report step_overshoot_$name [within $value $overshoot_low $overshoot_high] "overshoot_pct=$value ($overshoot_low to $overshoot_high)"
+    set value [figure $figures undershoot_pct]
+    report step_undershoot_$name [within $value $back_low $back_high] "undershoot_pct=$value ($back_low to $back_high)"
+}
+puts "running the step measurement on bad input"
+foreach {name settings} {
+    missing_node {@NODE@ other}
+    wrong_direction {@SIGN@ -1}
+    no_step {@HIGH@ 0}
+    not_at_rest {@START@ 0.5}
+    not_settled {@STOP@ 8u}
+} {
+    set figures [step_case $name $settings]
+    report step_$name [expr {![dict exists $figures overshoot_pct]}] "must print no overshoot_pct"
+}
+
 # Run the logic tests
 if {[file exists [file join $root tests logic run.sh]]} {
     puts "running the calibration logic tests"
