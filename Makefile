@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 CONFIG := signoff/driver.toml
 CORNER ?= tt
 
-.PHONY: all cells logic test thd signoff clean
+.PHONY: all cells logic test thd signoff crossings clean
 
 all: cells logic
 
@@ -35,6 +35,20 @@ thd: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS := slow_cold fast_hot_low fast_cold_high slow_hot_high slow_best_passives fast_worst_passives
+CROSSING_BENCHES := comparator carrier ota_loop plate_switch trim_step bias_startup
+
+crossings: all
+	@mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+	    echo "crossing $$crossing"; \
+	    signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$crossing -j 2 \
+	        --out build/crossings/$$crossing > build/crossings/$$crossing.log 2>&1; \
+	    echo "  signoff sim exit $$?"; \
+	done
+	tclsh scripts/crossings.tcl build/crossings doc/crossings.md "$(CROSSINGS)" "$(CROSSING_BENCHES)"
 
 clean:
 	rm -rf build
