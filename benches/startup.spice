@@ -26,8 +26,11 @@ lrec receiver outn 1m
 
 .control
 set num_threads=1
-save xdut.tri xdut.vmid xdut.xchan_p.vg xdut.xchan_n.vg outp outn en ready cal vdd
+save xdut.tri xdut.vmid xdut.xchan_p.vg xdut.xchan_n.vg outp outn lrec#branch en ready cal vdd
 + tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
+* Keep the default truncation tolerance. Any XSPICE device makes ngspice cut trtol to 1
+* for the whole circuit, which stops runs on the PWM comparators' regeneration.
+set xtrtol=7
 tran 2n 160u 0 5n uic
 
 * enable to ready

@@ -138,14 +138,30 @@ report loop_missing_node [expr {![dict exists $figures unity_gain_khz]}] "must p
 # Measure known offsets over whole carrier periods
 set fragment [file join $root benches calibrated_offsets.ngspice]
 puts "running the known offsets"
-set figures [log_figures [spice offset_window.sp offset_window [list @VGP@ xdut.xchan_p.vg @FRAGMENT@ $fragment]] {offset_p_mv offset_n_mv output_offset_mv}]
-foreach {name low high} {offset_p_mv 0.49 0.51 offset_n_mv -0.26 -0.24 output_offset_mv 2.95 3.05} {
+set figures [log_figures [spice offset_window.sp offset_window [list @VGP@ xdut.xchan_p.vg @LREC@ lrec @FRAGMENT@ $fragment]] {offset_p_mv offset_n_mv output_offset_mv ripple_ua}]
+foreach {name low high} {offset_p_mv 0.49 0.51 offset_n_mv -0.26 -0.24 output_offset_mv 2.95 3.05 ripple_ua 70.0 71.4} {
     set value [figure $figures $name]
     report known_$name [within $value $low $high] "$name=$value"
 }
 puts "running the offset measurement on bad input"
-set figures [log_figures [spice offset_window.sp offset_missing [list @VGP@ xdut.xchan_p.other @FRAGMENT@ $fragment]] {offset_p_mv offset_n_mv output_offset_mv}]
+set figures [log_figures [spice offset_window.sp offset_missing [list @VGP@ xdut.xchan_p.other @LREC@ lrec @FRAGMENT@ $fragment]] {offset_p_mv offset_n_mv output_offset_mv}]
 report offset_missing_node [expr {![dict exists $figures offset_p_mv]}] "must print no offset_p_mv"
+set figures [log_figures [spice offset_window.sp ripple_missing [list @VGP@ xdut.xchan_p.vg @LREC@ lother @FRAGMENT@ $fragment]] {offset_p_mv ripple_ua}]
+report ripple_missing_branch [expr {![dict exists $figures ripple_ua]}] "must print no ripple_ua"
+
+# Run the calibration logic in d_cosim against fixed null codes
+puts "running the calibration logic in ngspice d_cosim"
+set handle [open [file join $root spice calibration_logic.spice]]
+set wrapper [string map [list {$ROOT} $root] [read $handle]]
+close $handle
+set handle [open [file join $work calibration_logic.spice] w]
+puts -nonewline $handle $wrapper
+close $handle
+set figures [log_figures [spice cosim_smoke.sp cosim_smoke [list spice/calibration_logic.spice [file join $work calibration_logic.spice]]] {cal_at_zero code_p_at_zero code_n_at_zero code_p code_n ready_us}]
+foreach {name low high} {cal_at_zero 1.1 1.3 code_p_at_zero 32 32 code_n_at_zero 32 32 code_p 44 44 code_n 19 19 ready_us 106.4 106.6} {
+    set value [figure $figures $name]
+    report cosim_$name [within $value $low $high] "$name=$value"
+}
 
 # Run the logic tests
 if {[file exists [file join $root tests logic run.sh]]} {
