@@ -24,6 +24,10 @@ C {lab_pin.sym} -20 -1300 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 -1270 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -1300 0 1 {name=l4 lab=vss}
 T {ibias diode, 8 units of 1/8 uA} -60 -1252 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -300 -1150 0 0 {name=CB model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -300 -1180 0 1 {name=lcb1 lab=ibias}
+C {lab_pin.sym} -300 -1120 0 1 {name=lcb2 lab=vss}
+T {1.9 pF bias decoupling, keeps switching kicks off the mirror gates} -420 -1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -1300 0 0 {name=MBC l=1.5u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -1330 0 1 {name=l5 lab=ibias}
 C {lab_pin.sym} 360 -1300 0 0 {name=l6 lab=vbnc}

@@ -94,4 +94,80 @@ in the pending file with its reason.
        ``ota_loop`` bench on the extracted netlist, and the driver benches then include that
        netlist. Until the core is drawn, the rows that the specification holds on the extracted
        core stay in the pending list.
-     - Not built yet. Pending rows for the core layout and the extracted phase margin and THD
+     - ``signoff/ota_trim.toml`` (DRC, LVS and phase margin on the extracted core), and the
+       driver benches on the extracted core
+
+Review of the first build
+-------------------------
+
+The first build was reviewed from its netlists, its benches and one clean-clone CI run, and the
+plan for the drawn core and the model was reviewed before that work started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Four of 32 ``startup`` runs and one of 8 ``offset`` runs stop with 'timestep too small'.
+       Every deck with an XSPICE device runs with trtol cut to 1, and the positive OTA's bias
+       node fails Newton on a carrier comparator edge.
+     - high
+     - The start-up decks keep the default truncation tolerance (``set xtrtol=7``). A 1.9 pF
+       cap_cmim decouples the bias line of ``ota_trim``.
+     - ``startup`` rows at four corners and eight samples, ``offset`` at eight samples
+   * - R14
+     - Well taps along the vdd rail would short the input pair's well (``tail``) and the
+       regulation amplifier's well (``ta``) to the supply.
+     - high
+     - Each of these wells is ringed by taps on its own net, spaced from the vdd wells.
+     - LVS of the drawn core in ``signoff/ota_trim.toml``, and its layout fault
+   * - R15
+     - Every extracted finger is simulated as its own device, so a finger per unit could double
+       the CPU time of the ``thd`` bench.
+     - high
+     - Matched devices are drawn with as few fingers as matching allows, and ``thd`` was timed on
+       the extracted core before the driver took the layout.
+     - CPU table in the README
+   * - R16
+     - The OTA's cascode bias has a zero-current state, and every bench ramped the supply in
+       1 us only.
+     - medium
+     - The ``bias_startup`` bench ramps the supply in 1 us and in 1 ms.
+     - ``bias_startup`` row at four corners
+   * - R17
+     - The regulated cascode (MA1 to MA4 around M6) is a feedback loop that the AC loop break
+       at the OTA output leaves closed.
+     - medium
+     - A bench steps a small current into the fold node and bounds the ringing of the loop.
+     - ``regulation_loop`` row at four corners
+   * - R18
+     - Identical switching of the pins was shown only in the symmetric nominal run.
+     - medium
+     - ``startup`` prints the rms load current about its mean over ten carrier periods after
+       ``ready``.
+     - ``calibrated_ripple`` row, 50 uA in each of the 32 runs
+   * - R19
+     - A model OTA with only a DC gain cannot calibrate or clip.
+     - high
+     - The model's OTA takes gm, output capacitance, output limits and output resistance.
+     - Not built yet, listed in the pending file
+   * - R20
+     - The model agreement goal cannot fail at the THD floor, and no model fault exists.
+     - high
+     - Rows of the project's own on the model and a circuit fault that a model row catches.
+     - Not built yet, listed in the pending file
+   * - R21
+     - The reported THD at typical sits at the floor of the measurement itself.
+     - low
+     - The README gives the floor (an ideal three-level current) beside every THD figure.
+     - Test cases ``ideal_three_level_205k`` and ``ideal_three_level_297k``
+   * - R22
+     - The README's CPU table mixed two step sizes, and the d_cosim smoke deck no longer ran.
+     - low
+     - The CPU times were measured again, and the smoke deck runs from ``make test``.
+     - README, test cases ``cosim_*``

@@ -75,6 +75,9 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - The default relative tolerance of 1e-3 ran the driver 2.6 times faster than 1e-4 (20 us in 13 s against 34 s). Fix: method=gear with the default relative tolerance.
 - The operating point of the whole driver failed (gmin and source stepping both gave up) once the finished OTA with its regulated cascode was in, and every mismatch sample of the offset bench failed the same way. Cause: with cal high the loops are open, and each OTA output sits at a rail through 80 dB of gain, which Newton did not find. Fix: rst is now held high while en is low and through the settle time, so each OTA output rests at its virtual ground, and the benches start from a 1 us supply ramp with uic instead of an operating point.
 
+- Three start-up runs (tt sample 3, fast_hot samples 1 and 3) stopped with 'Timestep too small ... cause unrecorded'. Cause: any XSPICE device makes ngspice cut the truncation tolerance to 1 for the whole circuit ('Reducing trtol to 1 for xspice A devices'), so the start-up decks ran seven times tighter than the thd and idle decks, and the step collapsed at the start of a PWM comparator's regeneration. Fix: `set xtrtol=7` before `tran` in the start-up decks, which keeps the default. tt sample 3 then finished with offsets of +0.11 and -0.11 mV.
+- The offset run of tt sample 2 stopped at 42.3 us with 'trouble with node "ibias_ota_p"'. A rerun with the bias, fold and carrier nets saved showed 5 ns steps up to the stop, no movement at the bias node or the fold nodes, both pins low, and the carrier comparator in its regeneration at the top of the carrier. The bias node is the weakest node of the circuit: 1 uA into a cascoded diode, with 0.2 pF of bench capacitance besides the mirror gates, and Newton failed there at every step size down to 6e-21 s. An iteration limit of 100 did not help, and 2 pF on the node let the run through. Fix: a 1.9 pF cap_cmim (36 x 36 um) from ibias to vss inside ota_trim, which decouples the gate line of MB, MBP, MBQ, MBD and the folding sinks M3/M4 from switching kicks as a bias line should be. The supply ramp now charges it in about 0.5 us.
+
 ## Calibration logic
 
 - Symptom: in the d_cosim smoke run, cal and the codes read zero in the operating point and only reached the en-low state (cal high, mid-scale) at the first rising clock edge. Cause: d_cosim starts every output at zero, and the Icarus shim sets en low before any process waits on it, so the asynchronous clear never fires at time zero. Fix: the wrapper holds cal, trim_p5 and trim_n5 high through an XSPICE flop (ic=1) and OR gates until the controller first raises cal, so the operating point already has cal high and mid-scale codes.
