@@ -42,6 +42,7 @@ CROSSING_BENCHES := comparator carrier ota_loop plate_switch trim_step bias_star
 
 crossings: all
 	@mkdir -p build/crossings
+	@git rev-parse --short HEAD > build/crossings/commit
 	@for crossing in $(CROSSINGS); do \
 	    echo "crossing $$crossing"; \
 	    signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$crossing -j 2 \
