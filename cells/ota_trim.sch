@@ -406,31 +406,6 @@ C {lab_pin.sym} 1960 1570 0 0 {name=l254 lab=cal}
 C {lab_pin.sym} 2000 1540 0 1 {name=l255 lab=vdd}
 C {lab_pin.sym} 2000 1570 0 1 {name=l256 lab=vdd}
 T {minimum, static logic} 1920 1618 0 0 0.15 0.15 {}
-T {estimated wiring} 1560 -1410 0 0 0.3 0.3 {}
-C {capa.sym} 1600 -1300 0 0 {name=C1 value=10f}
-C {lab_pin.sym} 1600 -1330 0 1 {name=l257 lab=folda}
-C {lab_pin.sym} 1600 -1270 0 1 {name=l258 lab=vss}
-T {estimate} 1540 -1252 0 0 0.15 0.15 {}
-C {capa.sym} 1980 -1300 0 0 {name=C2 value=10f}
-C {lab_pin.sym} 1980 -1330 0 1 {name=l259 lab=foldb}
-C {lab_pin.sym} 1980 -1270 0 1 {name=l260 lab=vss}
-T {estimate} 1920 -1252 0 0 0.15 0.15 {}
-C {capa.sym} 2360 -1300 0 0 {name=C3 value=5f}
-C {lab_pin.sym} 2360 -1330 0 1 {name=l261 lab=x}
-C {lab_pin.sym} 2360 -1270 0 1 {name=l262 lab=vss}
-T {estimate} 2300 -1252 0 0 0.15 0.15 {}
-C {capa.sym} 1600 -1080 0 0 {name=C4 value=5f}
-C {lab_pin.sym} 1600 -1110 0 1 {name=l263 lab=out}
-C {lab_pin.sym} 1600 -1050 0 1 {name=l264 lab=vss}
-T {estimate} 1540 -1032 0 0 0.15 0.15 {}
-C {capa.sym} 1980 -1080 0 0 {name=C5 value=5f}
-C {lab_pin.sym} 1980 -1110 0 1 {name=l265 lab=tail}
-C {lab_pin.sym} 1980 -1050 0 1 {name=l266 lab=vss}
-T {estimate} 1920 -1032 0 0 0.15 0.15 {}
-C {capa.sym} 2360 -1080 0 0 {name=C6 value=5f}
-C {lab_pin.sym} 2360 -1110 0 1 {name=l267 lab=g6}
-C {lab_pin.sym} 2360 -1050 0 1 {name=l268 lab=vss}
-T {estimate} 2300 -1032 0 0 0.15 0.15 {}
 T {Offset, input-referred sigma: pair 0.42 mV, sinks 1.1 mV, mirror 0.25 mV, about 1.2 mV in all.} 1600 -850 0 0 0.2 0.2 {}
 T {The sinks run at gm/Id 25 so that they stay saturated at the 0.11 V fold level, and their area} 1600 -820 0 0 0.2 0.2 {}
 T {carries most of the offset budget. The NMOS output conductance limits a plain cascode to about} 1600 -790 0 0 0.2 0.2 {}
@@ -438,82 +413,3 @@ T {60 dB, so MA1 to MA4 hold foldb on folda and lift the gain above 80 dB.} 1600
 T {One code step is 2 I_u = 31 nA, 0.5 mV at gm 60 uS. A higher code raises out.} 1600 -700 0 0 0.2 0.2 {}
 T {While cal is high, the half-step unit lowers out by half a step, so a search that clears} 1600 -670 0 0 0.2 0.2 {}
 T {a bit on a high comparator ends within half a step of zero.} 1600 -640 0 0 0.2 0.2 {}
-C {capa.sym} 0 3000 0 0 {name=CW1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 2970 0 0 {name=lwCW1 sig_type=std_logic lab=vbpd}
-C {lab_pin.sym} 0 3030 0 0 {name=lvCW1 sig_type=std_logic lab=vss}
-C {capa.sym} 160 3000 0 0 {name=CW2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 160 2970 0 0 {name=lwCW2 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 160 3030 0 0 {name=lvCW2 sig_type=std_logic lab=vss}
-C {capa.sym} 320 3000 0 0 {name=CW3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 320 2970 0 0 {name=lwCW3 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 320 3030 0 0 {name=lvCW3 sig_type=std_logic lab=vss}
-C {capa.sym} 480 3000 0 0 {name=CW4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 480 2970 0 0 {name=lwCW4 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 480 3030 0 0 {name=lvCW4 sig_type=std_logic lab=vss}
-C {capa.sym} 640 3000 0 0 {name=CW5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 640 2970 0 0 {name=lwCW5 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 640 3030 0 0 {name=lvCW5 sig_type=std_logic lab=vss}
-C {capa.sym} 800 3000 0 0 {name=CW6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 2970 0 0 {name=lwCW6 sig_type=std_logic lab=na}
-C {lab_pin.sym} 800 3030 0 0 {name=lvCW6 sig_type=std_logic lab=vss}
-C {capa.sym} 960 3000 0 0 {name=CW7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 960 2970 0 0 {name=lwCW7 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 960 3030 0 0 {name=lvCW7 sig_type=std_logic lab=vss}
-C {capa.sym} 1120 3000 0 0 {name=CW8 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1120 2970 0 0 {name=lwCW8 sig_type=std_logic lab=t0b}
-C {lab_pin.sym} 1120 3030 0 0 {name=lvCW8 sig_type=std_logic lab=vss}
-C {capa.sym} 1280 3000 0 0 {name=CW9 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1280 2970 0 0 {name=lwCW9 sig_type=std_logic lab=t1b}
-C {lab_pin.sym} 1280 3030 0 0 {name=lvCW9 sig_type=std_logic lab=vss}
-C {capa.sym} 1440 3000 0 0 {name=CW10 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 2970 0 0 {name=lwCW10 sig_type=std_logic lab=t2b}
-C {lab_pin.sym} 1440 3030 0 0 {name=lvCW10 sig_type=std_logic lab=vss}
-C {capa.sym} 1600 3000 0 0 {name=CW11 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 2970 0 0 {name=lwCW11 sig_type=std_logic lab=t3b}
-C {lab_pin.sym} 1600 3030 0 0 {name=lvCW11 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 3000 0 0 {name=CW12 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1760 2970 0 0 {name=lwCW12 sig_type=std_logic lab=t4b}
-C {lab_pin.sym} 1760 3030 0 0 {name=lvCW12 sig_type=std_logic lab=vss}
-C {capa.sym} 1920 3000 0 0 {name=CW13 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1920 2970 0 0 {name=lwCW13 sig_type=std_logic lab=t5b}
-C {lab_pin.sym} 1920 3030 0 0 {name=lvCW13 sig_type=std_logic lab=vss}
-C {capa.sym} 2080 3000 0 0 {name=CW14 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2080 2970 0 0 {name=lwCW14 sig_type=std_logic lab=dh}
-C {lab_pin.sym} 2080 3030 0 0 {name=lvCW14 sig_type=std_logic lab=vss}
-C {capa.sym} 2240 3000 0 0 {name=CW15 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2240 2970 0 0 {name=lwCW15 sig_type=std_logic lab=d0}
-C {lab_pin.sym} 2240 3030 0 0 {name=lvCW15 sig_type=std_logic lab=vss}
-C {capa.sym} 2400 3000 0 0 {name=CW16 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 2970 0 0 {name=lwCW16 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2400 3030 0 0 {name=lvCW16 sig_type=std_logic lab=vss}
-C {capa.sym} 2560 3000 0 0 {name=CW17 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2560 2970 0 0 {name=lwCW17 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 2560 3030 0 0 {name=lvCW17 sig_type=std_logic lab=vss}
-C {capa.sym} 2720 3000 0 0 {name=CW18 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2720 2970 0 0 {name=lwCW18 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 2720 3030 0 0 {name=lvCW18 sig_type=std_logic lab=vss}
-C {capa.sym} 2880 3000 0 0 {name=CW19 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2880 2970 0 0 {name=lwCW19 sig_type=std_logic lab=d4}
-C {lab_pin.sym} 2880 3030 0 0 {name=lvCW19 sig_type=std_logic lab=vss}
-C {capa.sym} 3040 3000 0 0 {name=CW20 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3040 2970 0 0 {name=lwCW20 sig_type=std_logic lab=d5}
-C {lab_pin.sym} 3040 3030 0 0 {name=lvCW20 sig_type=std_logic lab=vss}
-C {capa.sym} 3200 3000 0 0 {name=CW21 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3200 2970 0 0 {name=lwCW21 sig_type=std_logic lab=calb}
-C {lab_pin.sym} 3200 3030 0 0 {name=lvCW21 sig_type=std_logic lab=vss}
-C {capa.sym} 3360 3000 0 0 {name=CW22 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3360 2970 0 0 {name=lwCW22 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 3360 3030 0 0 {name=lvCW22 sig_type=std_logic lab=vss}
-C {capa.sym} 3520 3000 0 0 {name=CW23 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3520 2970 0 0 {name=lwCW23 sig_type=std_logic lab=pa}
-C {lab_pin.sym} 3520 3030 0 0 {name=lvCW23 sig_type=std_logic lab=vss}
-C {capa.sym} 3680 3000 0 0 {name=CW24 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3680 2970 0 0 {name=lwCW24 sig_type=std_logic lab=np}
-C {lab_pin.sym} 3680 3030 0 0 {name=lvCW24 sig_type=std_logic lab=vss}
-C {capa.sym} 3840 3000 0 0 {name=CW25 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3840 2970 0 0 {name=lwCW25 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 3840 3030 0 0 {name=lvCW25 sig_type=std_logic lab=vss}
-C {capa.sym} 4000 3000 0 0 {name=CW26 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4000 2970 0 0 {name=lwCW26 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 4000 3030 0 0 {name=lvCW26 sig_type=std_logic lab=vss}
-T {estimates: local wiring on the internal nets above} 0 3060 0 0 0.2 0.2 {}
