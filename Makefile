@@ -7,10 +7,12 @@ CELLS := ota_trim comparator carrier_core reference_divider loop_network gate_dr
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 CONFIG := signoff/driver.toml
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all cells logic test thd signoff clean
+.PHONY: all cells logic layout layout-png test thd signoff clean
 
-all: cells logic
+all: cells logic layout
 
 cells: $(NETLISTS)
 
@@ -22,6 +24,19 @@ build/cells/%.spice: cells/%.sch
 	@! grep -q 'IS MISSING' $@ || { echo "$@: symbol missing"; rm -f $@; exit 1; }
 
 logic: build/rtl/calibration_controller.vvp
+
+# The drawn core: Magic in batch runs the layout script on the netlisted schematic
+layout: build/layout/ota_trim.gds
+
+build/layout/ota_trim.gds: layout/ota_trim.tcl build/cells/ota_trim.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_trim.tcl </dev/null >build/layout/ota_trim.log 2>&1
+	@test -s $@ || { grep -i -B2 -A8 error build/layout/ota_trim.log; echo "$@ was not written; see build/layout/ota_trim.log"; exit 1; }
+
+# The picture of the drawn core in doc/
+layout-png: build/layout/ota_trim.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/ota_trim.gds doc/ota_trim_layout.png
 
 build/rtl/calibration_controller.vvp: rtl/calibration_controller.sv
 	@mkdir -p build/rtl
