@@ -8,23 +8,27 @@
 # with straight straps on a fixed track grid and writes build/layout/ota_trim.gds.
 #
 # How the cell is built:
-# - Rows of devices. Each row has a Metal1 vdd rail at its top and a vss rail at
-#   its bottom, n-well taps under the vdd rail of vdd wells and substrate taps
-#   under every vss rail. Fingers stand side by side with vertical gates and
-#   share their source and drain strips, so an island of fingers is one piece
-#   of diffusion. In a PMOS row the source and drain strips run up and the gates
-#   are contacted below; an NMOS row is the mirror image.
-# - Between the rails and the devices are two channels of Metal2 tracks, one for
-#   the source and drain strips and one for the gates. Strips and gate stubs are
-#   Metal1 and drop a via on their net's track.
-# - A net that meets more than one channel gets a vertical Metal3 column, which
-#   drops a via on each of its tracks. Ports run their column down to the bottom
-#   edge, where they are labelled in the schematic's port order.
+# - Rows of devices, each with a Metal1 vdd rail at its top and a vss rail at
+#   its bottom, n-well taps under the vdd rail where a vdd well meets it and
+#   substrate taps under every vss rail.
+# - In a row, fingers stand side by side with vertical gates and share their
+#   source and drain strips, so an island of fingers is one piece of
+#   diffusion. A PMOS island runs its source and drain strips up, towards vdd,
+#   and has its gates contacted below; an NMOS island is the mirror image.
+#   A row may hold PMOS and NMOS groups side by side.
+# - Between each rail and the devices is a channel of Metal2 tracks. Strips
+#   and gate stubs are Metal1 and drop a via on their net's track; strips on
+#   the near rail's net run to the rail.
+# - A net that meets more than one channel gets a vertical Metal3 column,
+#   which drops a via on each of its tracks. Ports run their column down to
+#   the bottom edge, where they are labelled in the schematic's order; the
+#   supply spines stand at the right edge and land on every rail.
 # - The input pair and MA1/MA2 sit in separate n-wells at tail and ta, each
-#   ringed by its own taps on its own net.
+#   ringed by its own taps on its own net, away from the vdd wells.
 #
-# To add a device: it comes from the netlist on its own; give it a finger list
-# in one of the rows below (an island of its own is the simplest).
+# To add a device: it comes from the netlist with its nets and size; give its
+# fingers a place in one of the rows below (an island of its own is the
+# simplest). The script stops if a device of the netlist has no place.
 
 # ---------------------------------------------------------------- settings
 
@@ -37,14 +41,14 @@ set ports {inp inn out ibias cal t0 t1 t2 t3 t4 t5 vdd vss}
 
 # Geometry, in um
 set G(pitch)     0.5    ;# Metal2 track and Metal3 column pitch
-set G(wire)      0.26   ;# Metal1 strip, Metal2 track and Metal3 column width
 set G(rail)      0.6    ;# Metal1 supply rail height
 set G(rowgap)    0.6    ;# space between rows
 set G(islandgap) 1.0    ;# between the outer strips of neighbouring islands
-set G(chgap)     0.5    ;# from a rail, or from the devices, to a channel
+set G(chgap)     0.5    ;# from a rail, or from the diffusion, to a channel
+set G(pcgap)     0.4    ;# from a poly contact to a channel
 set G(ringgap)   2.3    ;# from a rail to the channel in rows with tap rings
 set G(segspace)  0.45   ;# least space between two tracks on one level
-set G(x0)        3.0    ;# left end of the devices
+set G(x0)        2.0    ;# left end of the devices
 set G(sdc)       0.19   ;# gate edge to source/drain contact centre (generator)
 
 # ---------------------------------------------------------------- helpers
@@ -59,8 +63,17 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Via from Metal1 to Metal2 at (x, y). The Metal1 pad runs along y, the Metal2
-# pad along x, so each meets a vertical strip and a horizontal track.
+# Strap a net: a horizontal wire on Metal1 or Metal2, a vertical one on
+# Metal1 or Metal3, each 0.26 um wide
+proc hstrap {layer x0 x1 y} {
+    rect $layer $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+}
+proc vstrap {layer x y0 y1} {
+    rect $layer [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+}
+
+# Via from Metal1 to Metal2 at (x, y). The Metal1 pad runs along y and the
+# Metal2 pad along x, so each meets a vertical strip and a horizontal track.
 proc via1 {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$x + 0.15}] [expr {$y + 0.13}]
@@ -82,25 +95,17 @@ proc viastack {x y} {
     via2 $x $y
 }
 
-# Strap a net: a horizontal wire on Metal1 or Metal2, a vertical one on Metal1 or Metal3
-proc hstrap {layer x0 x1 y} {
-    rect $layer $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
-}
-proc vstrap {layer x y0 y1} {
-    rect $layer [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
-}
-
-# Label a port on Metal3 at the cell edge
-proc port_label {name index x y} {
-    box values [snap [expr {$x - 0.13}]]um [snap $y]um [snap [expr {$x + 0.13}]]um [snap [expr {$y + 0.4}]]um
+# Label a port on the end of its Metal3 column at the bottom edge
+proc port_label {name index x} {
+    box values [snap [expr {$x - 0.13}]]um 0um [snap [expr {$x + 0.13}]]um 0.4um
     label $name c m3
     port make $index
 }
 
 # Bounding box of one layer in a cell, in um
-proc measure {cell layer {area {-500 -500 500 500}}} {
+proc measure {cell layer} {
     load $cell
-    box values {*}[lmap v $area {format %sum $v}]
+    box values -500um -500um 500um 500um
     select clear
     select area $layer
     set b [select bbox]
@@ -116,19 +121,19 @@ proc read_devices {path} {
     set f [open $path]
     while {[gets $f line] >= 0} {
         if {![regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$} $line -> name d g s b model rest]} {
-            if {[regexp {^[A-Za-z]} $line] && ![regexp {^\.} $line]} {
+            if {[regexp {^[A-Za-z]} $line]} {
                 error "netlist line not understood (only sg13_lv MOS devices are drawn): $line"
             }
             continue
         }
         set p [dict create]
         foreach word $rest {
-            if {[regexp {^(\w+)=([0-9.eE+-]+)(u?)$} $word -> key value unit]} {
+            if {[regexp {^(\w+)=([0-9.eE+-]+)u?$} $word -> key value]} {
                 dict set p $key $value
             }
         }
         dict set devices $name [dict create type [expr {$model eq "sg13_lv_pmos" ? "p" : "n"}] \
-            d $d g $g s $s b $b w [dict get $p w] l [dict get $p l] ng [dict get $p ng]]
+            d $d g $g s $s b $b w [dict get $p w] l [dict get $p l]]
     }
     close $f
     return $devices
@@ -138,13 +143,15 @@ set devices [read_devices $netlist]
 
 # ---------------------------------------------------------------- floorplan
 
-# A row is {name type groups}; a group is {well gap islands}; an island is
-# {fingers strips}: fingers from left to right, and the nets of the strips
-# between and around them (one more than fingers). DUM is a dummy finger:
-# gate and both strips on the same net, which LVS drops.
+# A row is {name groups}; a group is {well islands}, where well is vdd, the
+# net of a separate n-well, or empty for NMOS; an island is {fingers strips}:
+# its fingers from left to right and the nets of the strips between and
+# around them (one more than fingers). A device's fingers share its width
+# equally. DUM is a dummy finger with its gate and both strips on one net,
+# which LVS drops.
 
 # A chain of finger pairs that share their drain, sources on net s, with a
-# dummy at each end that asks for one: pairs is a list of {device drain}.
+# dummy at the ends that ask for one: pairs is a list of {device drain}.
 proc pair_chain {s pairs {left 1} {right 1}} {
     set fingers {}
     set strips [list $s]
@@ -210,24 +217,31 @@ proc dac_row {slots} {
 set rows {}
 set r 0
 foreach slots $dac_grid {
-    lappend rows [list dac$r p [list [list vdd 0 [dac_row $slots]]]]
+    lappend rows [list dac$r [list [list vdd [dac_row $slots]]]]
     incr r
 }
 
-# Input pair M1/M2: AABBBBAA in one row over BBAAAABB in the next, each in
-# an n-well at tail with dummies on tail at both ends. MA1/MA2 sit beside it
-# in their own n-well at ta. Then the PMOS load M7/M8, its cascodes M9/M10,
-# the small bias mirrors, the DAC's switches and the half step as one chain
-# of shared strips, and the PMOS halves of the code inverters.
-lappend rows [list sw p [list \
-    [list tail 0 [list {{DUM M1 M1 M2 M2 M2 M2 M1 M1 DUM} {tail tail folda tail foldb tail foldb tail folda tail tail}}]] \
-    [list ta 0 [list {{MA1 MA2} {na ta g6}}]] \
-    [list vdd 0 [list \
-        {{M9} {x pa}} \
-        {{M7 M8} {pa vdd pb}} \
-        {{M10} {pb out}} \
+# First row of the input pair, AABBBBAA, in an n-well at tail with dummies on
+# tail at both ends; MA1/MA2 beside it in their own n-well at ta; the NMOS
+# cascodes M5/M6 (ABBA), the regulation amplifier's mirror MA3/MA4 and the
+# cascode of the ibias diode; the small PMOS mirrors, the DAC's switches and
+# the half step in one chain of shared strips, and the PMOS halves of the
+# code inverters; the other NMOS bias helpers and the NMOS halves of the
+# code inverters. The order lets the ports' columns come down in the
+# schematic's order.
+lappend rows [list core [list \
+    [list tail [list {{DUM M1 M1 M2 M2 M2 M2 M1 M1 DUM} {tail tail folda tail foldb tail foldb tail folda tail tail}}]] \
+    [list ta [list {{MA1 MA2} {na ta g6}}]] \
+    [list {} [list \
+        {{M5} {x folda}} \
+        {{M6 M6} {out foldb out}} \
+        {{M5} {folda x}} \
+        {{MA3 MA4} {na vss g6}} \
+        {{MBC MBC} {ibias nb ibias}} \
+        {{MSU} {vbp vbnc}} \
+    ]] \
+    [list vdd [list \
         {{MPC MAT} {vbnc vdd ta}} \
-        {{MPCD} {vbpc vdd}} \
         {{MSD MSH MSA0 MSB0 MSB1 MSA1 MSA2 MSB2 MSB3 MSA3 MSA4 MSB4 MSB5 MSA5}
          {vss dh folda d0 foldb d1 folda d2 foldb d3 folda d4 foldb d5 folda}} \
         {{MIP6} {calb vdd}} \
@@ -235,37 +249,34 @@ lappend rows [list sw p [list \
         {{MIP2 MIP3} {t2b vdd t3b}} \
         {{MIP4 MIP5} {t4b vdd t5b}} \
     ]] \
+    [list {} [list \
+        {{MBPC} {vbp np}} \
+        {{MNC} {vbnc vss}} \
+        {{MBDC} {vbpd nd}} \
+        {{MIN6} {calb vss}} \
+        {{MIN0 MIN1} {t0b vss t1b}} \
+        {{MIN2 MIN3} {t2b vss t3b}} \
+        {{MIN4 MIN5} {t4b vss t5b}} \
+    ]] \
 ]]
 
-# The second row of the input pair, and the tail source MT with its diode
-# MPB in the middle (all 0.5/2.4 um fingers, as the schematic has them)
+# Second row of the input pair, BBAAAABB, under the first; the PMOS load
+# M7/M8 with its cascodes M9/M10; and the tail source MT with its diode MPB
+# in the middle (all 0.5/2.4 um fingers, as the schematic has them)
 set pb_pairs {}
 foreach dev {MT MT MT MT MT MT MT MT MPB MPB MT MT MT MT MT MT MT MT} {
     lappend pb_pairs [list $dev [expr {$dev eq "MT" ? "tail" : "vbp"}]]
 }
-lappend rows [list pbias p [list \
-    [list tail 0 [list {{DUM M2 M2 M1 M1 M1 M1 M2 M2 DUM} {tail tail foldb tail folda tail folda tail foldb tail tail}}]] \
-    [list vdd 0 [list [pair_chain vdd $pb_pairs]]] \
+lappend rows [list pbias [list \
+    [list tail [list {{DUM M2 M2 M1 M1 M1 M1 M2 M2 DUM} {tail tail foldb tail folda tail folda tail foldb tail tail}}]] \
+    [list vdd [list \
+        {{M9} {x pa}} \
+        {{M7 M8} {pa vdd pb}} \
+        {{M10} {pb out}} \
+        {{MPCD} {vbpc vdd}} \
+        [pair_chain vdd $pb_pairs] \
+    ]] \
 ]]
-
-# NMOS: the cascodes M5/M6 (ABBA), the regulation amplifier's mirror
-# MA3/MA4, the bias cascodes and helpers, and the NMOS halves of the code
-# inverters
-lappend rows [list nmos n [list [list {} 0 [list \
-    {{M5} {x folda}} \
-    {{M6 M6} {out foldb out}} \
-    {{M5} {folda x}} \
-    {{MA3 MA4} {na vss g6}} \
-    {{MBC MBC} {ibias nb ibias}} \
-    {{MBPC} {vbp np}} \
-    {{MNC} {vbnc vss}} \
-    {{MSU} {vbp vbnc}} \
-    {{MBDC} {vbpd nd}} \
-    {{MIN6} {calb vss}} \
-    {{MIN0 MIN1} {t0b vss t1b}} \
-    {{MIN2 MIN3} {t2b vss t3b}} \
-    {{MIN4 MIN5} {t4b vss t5b}} \
-]]]]
 
 # NMOS mirror from ibias, all 1.08/1.8 um fingers: the folding sinks M3/M4
 # (A/B) interdigitated ABBA in pairs, the reference MB (R) and MBP (P) in the
@@ -274,7 +285,7 @@ set half {}
 foreach s {A B B A A B B A A B B A R R P} {
     lappend half [dict get {A {M3 folda} B {M4 foldb} R {MB nb} P {MBP np}} $s]
 }
-lappend rows [list nmir n [list [list {} 0 [list \
+lappend rows [list nmir [list [list {} [list \
     [pair_chain vss $half 1 0] \
     {{M3 M4} {folda vss foldb}} \
     {{MBQ MBD} {vbpc vss nd}} \
@@ -282,7 +293,7 @@ lappend rows [list nmir n [list [list {} 0 [list \
 ]]]]
 
 # Nets that move against each other: their tracks and columns keep apart
-set apart {{folda foldb}}
+set apart {{folda foldb} {x out}}
 
 # ---------------------------------------------------------------- fingers
 
@@ -290,8 +301,8 @@ set apart {{folda foldb}}
 # each finger meets the device's own source and drain nets
 set count [dict create]
 foreach row $rows {
-    foreach group [lindex $row 2] {
-        foreach island [lindex $group 2] {
+    foreach group [lindex $row 1] {
+        foreach island [lindex $group 1] {
             lassign $island fingers strips
             if {[llength $strips] != [llength $fingers] + 1} {
                 error "[lindex $row 0]: $fingers needs one strip more than fingers"
@@ -312,7 +323,7 @@ foreach row $rows {
     }
 }
 foreach dev [dict keys $devices] {
-    if {![dict exists $count $dev]} {error "$dev of $netlist is not placed"}
+    if {![dict exists $count $dev]} {error "$dev of $netlist has no place in the floorplan"}
 }
 
 # Width of one finger of a device
@@ -321,8 +332,8 @@ proc finger_w {dev} {
     return [snap [expr {double([dict get $devices $dev w]) / [dict get $count $dev]}]]
 }
 
-# One generator cell for each type, size and gate contact side; its gate and
-# poly contact, as the generator drew them, relative to its origin
+# One generator cell for each type, size and side of the gate contact, with
+# its gate and poly contact as the generator drew them, against its origin
 array set CELL {}
 proc finger_cell {type w l side} {
     global CELL
@@ -338,11 +349,24 @@ proc finger_cell {type w l side} {
     return $key
 }
 
+# Where a cell's poly contact lies against the gate edge that faces it:
+# {from to}, positive above the gate
+proc pc_offsets {key} {
+    global CELL
+    lassign $CELL($key,gate) gx0 gy0 gx1 gy1
+    lassign $CELL($key,pc) px0 py0 px1 py1
+    if {$py0 >= $gy1} {return [list [expr {$py0 - $gy1}] [expr {$py1 - $gy1}]]}
+    return [list [expr {$py0 - $gy0}] [expr {$py1 - $gy0}]]
+}
+
 # ---------------------------------------------------------------- placement in x
 
-# Each island's fingers and strips get their x; the devices' connections are
-# collected for the channels: CONN(net) holds {row zone xlo xhi}, where a via
-# may go anywhere from xlo to xhi (a gate bar) or at one x (a strip or stub).
+# Each island's fingers and strips get their x. The connections go to the
+# channels: CONN(net) holds {row zone xlo xhi}, where zone is up (the channel
+# under the vdd rail), dn (over the vss rail) or ring, and a via may go
+# anywhere from xlo to xhi (a gate bar) or at one x (a strip or a stub).
+# PMOS islands meet up with their strips and dn with their gates, NMOS
+# islands the other way round.
 array set CONN {}
 set islands {}
 set groups {}
@@ -350,29 +374,28 @@ set nrows [llength $rows]
 set xmax 0
 
 # Space that a group needs around its devices for its well and taps
-proc well_margin {type well} {
-    if {$type eq "n"} {return 0.0}
+proc well_margin {well} {
+    if {$well eq ""} {return 0.0}
     if {$well eq "vdd"} {return 0.6}
     return 1.4
 }
 
 set r 0
 foreach row $rows {
-    lassign $row name type rowgroups
+    lassign $row name rowgroups
     set ROW($r,name) $name
-    set ROW($r,type) $type
-    set railnet [expr {$type eq "p" ? "vdd" : "vss"}]
     set x $G(x0)
-    set prevwell ""
-    set prevmargin 0.0
     set first 1
     foreach group $rowgroups {
-        lassign $group well gap groupislands
-        if {$type eq "n"} {set well ""}
-        set margin [well_margin $type $well]
+        lassign $group well groupislands
+        set type [expr {$well eq "" ? "n" : "p"}]
+        set sdzone [expr {$type eq "p" ? "up" : "dn"}]
+        set gzone [expr {$type eq "p" ? "dn" : "up"}]
+        set railnet [expr {$type eq "p" ? "vdd" : "vss"}]
+        set margin [well_margin $well]
         if {!$first} {
-            set sep [expr {$prevmargin + $margin + ($prevwell eq $well ? 0.7 : 1.8)}]
-            set x [expr {$x + max($gap, $sep)}]
+            # Wells of different nets keep 1.8 um apart (NW.b1)
+            set x [expr {$x + $prevmargin + $margin + ($prevwell eq $well ? 0.7 : 1.8)}]
         }
         set gx0 $x
         foreach island $groupislands {
@@ -383,7 +406,7 @@ foreach row $rows {
             set l [dict get $devices $dev0 l]
             foreach dev $real {
                 if {[finger_w $dev] != $w || [dict get $devices $dev l] != $l || [dict get $devices $dev type] ne $type} {
-                    error "$name: $dev does not fit the fingers of $dev0 in one island"
+                    error "$name: $dev does not fit the fingers of $dev0 in one island of its group"
                 }
             }
             set pitch [expr {$l + 2 * $G(sdc)}]
@@ -395,51 +418,53 @@ foreach row $rows {
             for {set k 0} {$k < [llength $fingers]} {incr k} {
                 lappend fingerx [snap [expr {$x + ($k + 0.5) * $pitch}]]
             }
-            # Source and drain strips: those on the rail's net go to the rail
+            # Source and drain strips; those on the near rail's net go to it
             foreach sx $stripx net $strips {
-                if {$net ne $railnet} {lappend CONN($net) [list $r sd $sx $sx]}
+                if {$net ne $railnet} {lappend CONN($net) [list $r $sdzone $sx $sx]}
             }
             # Gates: one bar when every real finger has the same gate
             set gates {}
-            foreach dev $fingers {
-                if {$dev ne "DUM"} {lappend gates [dict get $devices $dev g]}
-            }
             set realx {}
             foreach dev $fingers fx $fingerx {
-                if {$dev ne "DUM"} {lappend realx $fx}
+                if {$dev ne "DUM"} {
+                    lappend gates [dict get $devices $dev g]
+                    lappend realx $fx
+                }
             }
             set bar [expr {[llength [lsort -unique $gates]] == 1 && [llength $gates] > 1}]
             if {$bar} {
-                lappend CONN([lindex $gates 0]) [list $r g [lindex $realx 0] [lindex $realx end]]
+                lappend CONN([lindex $gates 0]) [list $r $gzone [lindex $realx 0] [lindex $realx end]]
             } else {
-                foreach g $gates fx $realx {lappend CONN($g) [list $r g $fx $fx]}
+                foreach g $gates fx $realx {lappend CONN($g) [list $r $gzone $fx $fx]}
             }
+            set side [expr {$type eq "p" ? "bot" : "top"}]
+            set dside [expr {$type eq "p" ? "top" : "bot"}]
             lappend islands [dict create row $r type $type w $w l $l fingers $fingers \
-                strips $strips stripx $stripx fingerx $fingerx bar $bar group [llength $groups]]
+                strips $strips stripx $stripx fingerx $fingerx bar $bar group [llength $groups] \
+                key [finger_cell $type $w $l $side] dkey [finger_cell $type $w $l $dside]]
             set x [expr {[lindex $stripx end] + $G(islandgap)}]
         }
         set gx1 [expr {$x - $G(islandgap)}]
         lappend groups [list $r $well $gx0 $gx1]
         if {$well ne "" && $well ne "vdd"} {
-            # A tap ring on the well's own net: its top side is a landing
+            # A tap ring on the well's own net, whose top side is a landing
             lappend CONN($well) [list $r ring [expr {$gx0 - 0.5}] [expr {$gx1 + 0.5}]]
         }
         set prevwell $well
         set prevmargin $margin
         set first 0
     }
-    set xmax [expr {max($xmax, $x - $G(islandgap) + [well_margin $type vdd] + 1.4)}]
+    set xmax [expr {max($xmax, $x - $G(islandgap) + 2.0)}]
     incr r
 }
-set xmax [snap [expr {$xmax + 1.0}]]
-puts "placed [llength $islands] islands in $nrows rows, [format %.1f $xmax] um wide"
+# Room for the supply spines at the right edge
+set xmax [snap [expr {$xmax + 2.5}]]
 
 # ---------------------------------------------------------------- columns
 
 # A Metal3 column joins the channels of one net. Columns at less than a pitch
 # from each other must not share a row.
 set columns {}
-# Whether two nets are to keep apart
 proc apart {a b} {
     global apart
     return [expr {[lsearch -exact $apart [list $a $b]] >= 0 || [lsearch -exact $apart [list $b $a]] >= 0}]
@@ -470,8 +495,9 @@ proc add_column {net x rlo rhi landings {port 0}} {
     lappend columns [dict create net $net x $x rlo $rlo rhi $rhi landings $landings port $port]
 }
 
-# The supply spines at both edges land on every rail
-set vddx 1.0
+# The supply spines at the right edge land on every rail; with them there,
+# the ports lie along the bottom edge in the schematic's order
+set vddx [expr {$xmax - 2.0}]
 set vssx [expr {$xmax - 1.0}]
 set vddl {}
 set vssl {}
@@ -482,7 +508,7 @@ for {set r 0} {$r < $nrows} {incr r} {
 add_column vdd $vddx 0 $nrows $vddl 1
 add_column vss $vssx 0 $nrows $vssl 1
 
-# The zones of each net: {row zone} -> intervals
+# The zones of a net: {row zone} -> intervals
 proc zones_of {net} {
     global CONN
     set z [dict create]
@@ -498,8 +524,8 @@ proc zone_centre {intervals} {
     return [expr {$sum / [llength $intervals]}]
 }
 
-set xlo [expr {$vddx + $G(pitch)}]
-set xhi [expr {$vssx - $G(pitch)}]
+set xlo 1.0
+set xhi [expr {$vddx - $G(pitch)}]
 set wanted {}
 foreach net [lsort [array names CONN]] {
     set zones [zones_of $net]
@@ -517,20 +543,28 @@ foreach net [lsort [array names CONN]] {
     set rlo $nrows
     set rhi 0
     set sum 0.0
+    set n 0
     set lo $xlo
     set hi $xhi
     dict for {key intervals} $zones {
         lassign $key r zone
         set rlo [expr {min($rlo, $r)}]
         set rhi [expr {max($rhi, $r)}]
-        set sum [expr {$sum + [zone_centre $intervals]}]
+        # A gate bar takes its via anywhere along it, so only fixed points
+        # pull the column
+        set fixed [lmap i $intervals {expr {[lindex $i 0] == [lindex $i 1] ? $i : [continue]}}]
+        if {[llength $fixed] || $zone eq "ring"} {
+            set sum [expr {$sum + [zone_centre [expr {[llength $fixed] ? $fixed : $intervals}]]}]
+            incr n
+        }
         if {$zone eq "ring"} {
             set lo [expr {max($lo, [lindex $intervals 0 0])}]
             set hi [expr {min($hi, [lindex $intervals 0 1])}]
         }
     }
     if {$isport} {set rhi $nrows}
-    lappend wanted [list $net [expr {$sum / [dict size $zones]}] $lo $hi $rlo $rhi [dict keys $zones] $isport]
+    set pref [expr {$n ? $sum / $n : [zone_centre [lindex [dict values $zones] 0]]}]
+    lappend wanted [list $net $pref $lo $hi $rlo $rhi [dict keys $zones] $isport]
 }
 
 # Ports first, in the schematic's order from left to right, then the longest
@@ -549,23 +583,23 @@ foreach want [lsort -decreasing -command {apply {{a b} {
     if {$isport} continue
     add_column $net [col_place $net $pref $lo $hi $rlo $rhi] $rlo $rhi $keys
 }
-puts "[llength $columns] columns"
 
 # ---------------------------------------------------------------- channels
 
-# The column of each net in each zone, then one track for each net in each
-# zone, packed onto levels from the left (no two on a level overlap)
+# One track for each net in each channel that it meets, reaching its strips,
+# stubs and column; tracks are packed onto levels from the left, and no two
+# on a level come closer than G(segspace)
 array set COLX {}
 foreach c $columns {
     foreach key [dict get $c landings] {
         lassign $key r zone
-        if {$zone in {sd g}} {set COLX([dict get $c net],$r,$zone) [dict get $c x]}
+        if {$zone in {up dn}} {set COLX([dict get $c net],$r,$zone) [dict get $c x]}
     }
 }
-array set SEG {}    ;# row,zone -> list of {net x0 x1 level vias}
+array set SEG {}    ;# row,zone -> list of {net x0 x1 level vias column}
 array set NLEV {}   ;# row,zone -> number of levels
 for {set r 0} {$r < $nrows} {incr r} {
-    foreach zone {sd g} {
+    foreach zone {up dn} {
         set segs {}
         foreach net [lsort [array names CONN]] {
             set fixed {}
@@ -589,20 +623,20 @@ for {set r 0} {$r < $nrows} {incr r} {
                 } else {
                     set aim [expr {($a + $b) / 2.0}]
                 }
-                lappend vias [list bar [snap [expr {min(max($aim, $a), $b)}]]]
+                lappend vias [snap [expr {min(max($aim, $a), $b)}]]
             }
-            set xs [lmap v $vias {lindex $v end}]
+            set xs $vias
             if {$col ne ""} {lappend xs $col}
             set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
             set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
             if {$x1 - $x0 < 0.6} {
+                # A lone Metal2 piece needs 0.144 um2
                 set mid [expr {($x0 + $x1) / 2.0}]
                 set x0 [expr {$mid - 0.3}]
                 set x1 [expr {$mid + 0.3}]
             }
             lappend segs [list $net [snap $x0] [snap $x1] $vias $col]
         }
-        # Left edge packing
         set ends {}
         set placed {}
         foreach seg [lsort -real -index 1 $segs] {
@@ -647,30 +681,11 @@ for {set r 0} {$r < $nrows} {incr r} {
 
 # ---------------------------------------------------------------- placement in y
 
-# Generator cells: the fingers have their gate contact on the side away from
-# their source and drain channel, dummies on the channel side
-set k 0
-foreach island $islands {
-    set type [dict get $island type]
-    set side [expr {$type eq "p" ? "bot" : "top"}]
-    set dside [expr {$type eq "p" ? "top" : "bot"}]
-    dict set island key [finger_cell $type [dict get $island w] [dict get $island l] $side]
-    dict set island dkey [finger_cell $type [dict get $island w] [dict get $island l] $dside]
-    lset islands $k $island
-    incr k
-}
-
-# Where a cell's poly contact lies against its gate: {below above} the gate
-# edge that faces it, as the generator drew it
-proc pc_offsets {key} {
-    global CELL
-    lassign $CELL($key,gate) gx0 gy0 gx1 gy1
-    lassign $CELL($key,pc) px0 py0 px1 py1
-    if {$py0 >= $gy1} {return [list [expr {$py0 - $gy1}] [expr {$py1 - $gy1}]]}
-    return [list [expr {$py0 - $gy0}] [expr {$py1 - $gy0}]]
-}
-
-# Rows from the top down; y = 0 is the top of the first row
+# Rows from the top down, y = 0 at the top of the first row for now. In a
+# row: the vdd rail, the up channel, the devices, the dn channel and the vss
+# rail. PMOS diffusion tops line up under the up channel, and NMOS diffusion
+# bottoms over the dn channel; each poly contact keeps G(pcgap) from the
+# channel on its side.
 set hasring {}
 foreach group $groups {
     lassign $group r well
@@ -682,50 +697,38 @@ for {set r 0} {$r < $nrows} {incr r} {
     set ROW($r,top) $y
     set ROW($r,vdd) [expr {$y - $G(rail) / 2}]
     set y [expr {$y - $G(rail) - $gap}]
-    set mine {}
+    set ROW($r,up) $y
+    set y [expr {$y - $NLEV($r,up) * $G(pitch)}]
+    set ptop [expr {$y - $G(chgap)}]
+    set low $ptop
+    set nbot $y
     foreach island $islands {
-        if {[dict get $island row] == $r} {lappend mine $island}
-    }
-    if {$ROW($r,type) eq "p"} {
-        set ROW($r,sd) $y
-        set y [expr {$y - $NLEV($r,sd) * $G(pitch) - $G(chgap)}]
-        set ROW($r,band) $y
-        set low $y
-        foreach island $mine {
-            set pc [pc_offsets [dict get $island key]]
-            set low [expr {min($low, $y - [dict get $island w] + [lindex $pc 0])}]
+        if {[dict get $island row] != $r} continue
+        set w [dict get $island w]
+        lassign [pc_offsets [dict get $island key]] p0 p1
+        if {[dict get $island type] eq "p"} {
+            set low [expr {min($low, $ptop - $w + $p0 - $G(pcgap))}]
+        } else {
+            set nbot [expr {min($nbot, $y - $G(pcgap) - $w - $p1)}]
         }
-        set y [expr {$low - 0.4}]
-        set ROW($r,g) $y
-        set y [expr {$y - $NLEV($r,g) * $G(pitch)}]
-    } else {
-        set ROW($r,g) $y
-        set y [expr {$y - $NLEV($r,g) * $G(pitch) - 0.4}]
-        set high 0.0
-        foreach island $mine {
-            set pc [pc_offsets [dict get $island key]]
-            set high [expr {max($high, [dict get $island w] + [lindex $pc 1])}]
-        }
-        set y [expr {$y - $high}]
-        set ROW($r,band) $y
-        set y [expr {$y - $G(chgap)}]
-        set ROW($r,sd) $y
-        set y [expr {$y - $NLEV($r,sd) * $G(pitch)}]
     }
-    set y [expr {$y - $gap - $G(rail)}]
+    set y [expr {min($low, $nbot - $G(chgap))}]
+    set ROW($r,ptop) $ptop
+    set ROW($r,nbot) [expr {$y + $G(chgap)}]
+    set ROW($r,dn) $y
+    set y [expr {$y - $NLEV($r,dn) * $G(pitch) - $gap - $G(rail)}]
     set ROW($r,vss) [expr {$y + $G(rail) / 2}]
     set ROW($r,bottom) $y
     set y [expr {$y - $G(rowgap)}]
 }
-# Shift so that the cell's bottom edge (the ports' ends) is at y = 0
+# The cell's bottom edge, where the ports end, is y = 0
 set ybottom [expr {$ROW([expr {$nrows - 1}],bottom) - 1.0}]
 for {set r 0} {$r < $nrows} {incr r} {
-    foreach key {top vdd sd band g vss bottom} {
+    foreach key {top vdd up ptop nbot dn vss bottom} {
         set ROW($r,$key) [snap [expr {$ROW($r,$key) - $ybottom}]]
     }
 }
 set ytop $ROW(0,top)
-puts "cell [format %.1f $xmax] x [format %.1f $ytop] um"
 
 # Centre of level k of a channel
 proc level_y {r zone k} {
@@ -733,73 +736,29 @@ proc level_y {r zone k} {
     return [expr {$ROW($r,$zone) - $G(pitch) / 2 - $k * $G(pitch)}]
 }
 
-# The tap ring of a group at a non-vdd well: centre lines {xl yb xr yt}
+# Diffusion edge of an island on its channel side, and the poly contact
+# (from, to) of its fingers on the other side
+proc island_band {island} {
+    global ROW
+    set r [dict get $island row]
+    return [expr {[dict get $island type] eq "p" ? $ROW($r,ptop) : $ROW($r,nbot)}]
+}
+proc island_pc {island} {
+    set band [island_band $island]
+    set w [dict get $island w]
+    lassign [pc_offsets [dict get $island key]] p0 p1
+    if {[dict get $island type] eq "p"} {
+        return [list [expr {$band - $w + $p0}] [expr {$band - $w + $p1}]]
+    }
+    return [list [expr {$band + $w + $p0}] [expr {$band + $w + $p1}]]
+}
+
+# The tap ring of a group at a separate well: centre lines {xl yb xr yt}
 proc ring_of {group} {
     global ROW G
     lassign $group r well gx0 gx1
     return [list [expr {$gx0 - 0.9}] [expr {$ROW($r,vss) + $G(rail) / 2 + 1.5}] \
                  [expr {$gx1 + 0.9}] [expr {$ROW($r,vdd) - $G(rail) / 2 - 1.5}]]
-}
-
-# ---------------------------------------------------------------- drawing
-
-cellname create ${cellname}_h
-load ${cellname}_h
-box values 0 0 0 0
-
-# Fingers, strips, dummies' ties and gate bars
-foreach island $islands {
-    set r [dict get $island row]
-    set type [dict get $island type]
-    set w [dict get $island w]
-    set railnet [expr {$type eq "p" ? "vdd" : "vss"}]
-    set band $ROW($r,band)
-    foreach dev [dict get $island fingers] fx [dict get $island fingerx] \
-            a [lrange [dict get $island strips] 0 end-1] \
-            ax [lrange [dict get $island stripx] 0 end-1] bx [lrange [dict get $island stripx] 1 end] {
-        set key [dict get $island [expr {$dev eq "DUM" ? "dkey" : "key"}]]
-        lassign $CELL($key,gate) gx0 gy0 gx1 gy1
-        set ox [expr {$fx - ($gx0 + $gx1) / 2.0}]
-        set oy [expr {$type eq "p" ? $band - $gy1 : $band - $gy0}]
-        box values 0 0 0 0
-        getcell $CELL($key) child 0 0 parent [snap $ox]um [snap $oy]um
-        if {$dev eq "DUM"} {
-            # Tie the dummy's gate to its strips on the channel side
-            lassign [pc_offsets $key] p0 p1
-            set y0 [expr {$band + $p0}]
-            set y1 [expr {$band + $p1}]
-            rect m1 [expr {$ax - 0.13}] $y0 [expr {$bx + 0.13}] $y1
-        }
-    }
-    # Strips on the rail's net run to the rail
-    foreach net [dict get $island strips] sx [dict get $island stripx] {
-        if {$net ne $railnet} continue
-        if {$type eq "p"} {
-            vstrap m1 $sx [expr {$band - 0.1}] [expr {$ROW($r,vdd)}]
-        } else {
-            vstrap m1 $sx $ROW($r,vss) [expr {$band + 0.1}]
-        }
-    }
-    # One gate bar across the poly contacts when all fingers share the gate
-    if {[dict get $island bar]} {
-        set key [dict get $island key]
-        lassign [pc_offsets $key] p0 p1
-        lassign $CELL($key,pc) px0 py0 px1 py1
-        lassign $CELL($key,gate) gx0 gy0 gx1 gy1
-        set xs {}
-        foreach dev [dict get $island fingers] fx [dict get $island fingerx] {
-            if {$dev ne "DUM"} {lappend xs $fx}
-        }
-        set half [expr {($px1 - $px0) / 2.0 + 0.05}]
-        if {$type eq "p"} {
-            set y0 [expr {$band - $w + $p0}]
-            set y1 [expr {$band - $w + $p1}]
-        } else {
-            set y0 [expr {$band + $w + $p0}]
-            set y1 [expr {$band + $w + $p1}]
-        }
-        rect m1 [expr {[lindex $xs 0] - $half}] $y0 [expr {[lindex $xs end] + $half}] $y1
-    }
 }
 
 # The island of row r that holds x
@@ -814,34 +773,75 @@ proc island_at {r x} {
     error "no island at x = $x in row $r"
 }
 
+# ---------------------------------------------------------------- drawing
+
+cellname create ${cellname}_h
+load ${cellname}_h
+box values 0 0 0 0
+
+# Fingers, dummies' ties, strips to the rails and gate bars
+foreach island $islands {
+    set r [dict get $island row]
+    set type [dict get $island type]
+    set w [dict get $island w]
+    set band [island_band $island]
+    foreach dev [dict get $island fingers] fx [dict get $island fingerx] \
+            ax [lrange [dict get $island stripx] 0 end-1] bx [lrange [dict get $island stripx] 1 end] {
+        set key [dict get $island [expr {$dev eq "DUM" ? "dkey" : "key"}]]
+        lassign $CELL($key,gate) gx0 gy0 gx1 gy1
+        set ox [expr {$fx - ($gx0 + $gx1) / 2.0}]
+        set oy [expr {$type eq "p" ? $band - $gy1 : $band - $gy0}]
+        box values 0 0 0 0
+        getcell $CELL($key) child 0 0 parent [snap $ox]um [snap $oy]um
+        if {$dev eq "DUM"} {
+            # A dummy has its gate contact on the strips' side: tie the three
+            lassign [pc_offsets $key] p0 p1
+            rect m1 [expr {$ax - 0.13}] [expr {$band + $p0}] [expr {$bx + 0.13}] [expr {$band + $p1}]
+        }
+    }
+    foreach net [dict get $island strips] sx [dict get $island stripx] {
+        if {$type eq "p" && $net eq "vdd"} {
+            vstrap m1 $sx [expr {$band - 0.1}] $ROW($r,vdd)
+        } elseif {$type eq "n" && $net eq "vss"} {
+            vstrap m1 $sx $ROW($r,vss) [expr {$band + 0.1}]
+        }
+    }
+    if {[dict get $island bar]} {
+        # One gate bar across the poly contacts of the real fingers
+        lassign $CELL([dict get $island key],pc) px0 py0 px1 py1
+        set half [expr {($px1 - $px0) / 2.0 + 0.05}]
+        set xs {}
+        foreach dev [dict get $island fingers] fx [dict get $island fingerx] {
+            if {$dev ne "DUM"} {lappend xs $fx}
+        }
+        lassign [island_pc $island] y0 y1
+        rect m1 [expr {[lindex $xs 0] - $half}] $y0 [expr {[lindex $xs end] + $half}] $y1
+    }
+}
+
 # Tracks, with the strips and gate stubs that drop onto them
 array set TRACKY {}
 for {set r 0} {$r < $nrows} {incr r} {
-    set type $ROW($r,type)
-    set band $ROW($r,band)
-    foreach zone {sd g} {
+    foreach zone {up dn} {
         foreach seg $SEG($r,$zone) {
             lassign $seg net x0 x1 level vias col
             set ly [level_y $r $zone $level]
             set TRACKY($net,$r,$zone) $ly
             hstrap m2 $x0 $x1 $ly
-            foreach v $vias {
-                set x [lindex $v end]
-                if {$zone eq "sd"} {
-                    if {$type eq "p"} {
-                        vstrap m1 $x [expr {$band - 0.1}] [expr {$ly + 0.15}]
-                    } else {
-                        vstrap m1 $x [expr {$ly - 0.15}] [expr {$band + 0.1}]
-                    }
+            foreach x $vias {
+                set island [island_at $r $x]
+                set strip [expr {($zone eq "up") == ([dict get $island type] eq "p")}]
+                if {$strip} {
+                    set y [island_band $island]
+                    set y [expr {$zone eq "up" ? $y - 0.1 : $y + 0.1}]
                 } else {
-                    set island [island_at $r $x]
-                    set w [dict get $island w]
-                    lassign [pc_offsets [dict get $island key]] p0 p1
-                    if {$type eq "p"} {
-                        vstrap m1 $x [expr {$ly - 0.15}] [expr {$band - $w + $p1}]
-                    } else {
-                        vstrap m1 $x [expr {$band + $w + $p0}] [expr {$ly + 0.15}]
-                    }
+                    lassign [island_pc $island] y0 y1
+                    set y [expr {$zone eq "up" ? $y0 : $y1}]
+                }
+                if {$zone eq "up"} {
+                    vstrap m1 $x $y [expr {$ly + 0.15}]
+                } else {
+                    vstrap m1 $x [expr {$ly - 0.15}] $y
                 }
                 via1 $x $ly
             }
@@ -853,30 +853,31 @@ for {set r 0} {$r < $nrows} {incr r} {
 for {set r 0} {$r < $nrows} {incr r} {
     rect m1 0.4 [expr {$ROW($r,vdd) - 0.3}] [expr {$xmax - 0.4}] [expr {$ROW($r,vdd) + 0.3}]
     rect m1 0.4 [expr {$ROW($r,vss) - 0.3}] [expr {$xmax - 0.4}] [expr {$ROW($r,vss) + 0.3}]
-    # Substrate taps along every vss rail
-    rect psd 2.0 [expr {$ROW($r,vss) - 0.2}] [expr {$xmax - 2.0}] [expr {$ROW($r,vss) + 0.2}]
-    rect psc 2.1 [expr {$ROW($r,vss) - 0.08}] [expr {$xmax - 2.1}] [expr {$ROW($r,vss) + 0.08}]
+    # Substrate taps along every vss rail, clear of the spines' vias
+    rect psd 1.0 [expr {$ROW($r,vss) - 0.2}] [expr {$xmax - 3.0}] [expr {$ROW($r,vss) + 0.2}]
+    rect psc 1.1 [expr {$ROW($r,vss) - 0.08}] [expr {$xmax - 3.1}] [expr {$ROW($r,vss) + 0.08}]
 }
+set k 0
 foreach group $groups {
     lassign $group r well gx0 gx1
-    if {$well eq ""} continue
+    if {$well eq ""} {
+        incr k
+        continue
+    }
     set wmax 0.0
     foreach island $islands {
-        if {[dict get $island group] == [lsearch -exact $groups $group]} {set wmax [expr {max($wmax, [dict get $island w])}]}
+        if {[dict get $island group] == $k} {set wmax [expr {max($wmax, [dict get $island w])}]}
     }
     if {$well eq "vdd"} {
-        # n-well taps along the vdd rail
-        rect nwell [expr {$gx0 - 0.6}] [expr {$ROW($r,band) - $wmax - 0.5}] [expr {$gx1 + 0.6}] [expr {$ROW($r,top) + 0.2}]
+        # The vdd well reaches up under the rail, with n-well taps along it
+        rect nwell [expr {$gx0 - 0.6}] [expr {$ROW($r,ptop) - $wmax - 0.5}] [expr {$gx1 + 0.6}] [expr {$ROW($r,top) + 0.2}]
         rect nsd [expr {$gx0 - 0.3}] [expr {$ROW($r,vdd) - 0.2}] [expr {$gx1 + 0.3}] [expr {$ROW($r,vdd) + 0.2}]
         rect nsc [expr {$gx0 - 0.2}] [expr {$ROW($r,vdd) - 0.08}] [expr {$gx1 + 0.2}] [expr {$ROW($r,vdd) + 0.08}]
     } else {
         # A separate n-well, ringed by taps on its own net
         lassign [ring_of $group] xl yb xr yt
         rect nwell [expr {$xl - 0.48}] [expr {$yb - 0.48}] [expr {$xr + 0.48}] [expr {$yt + 0.48}]
-        foreach {a b c d} [list $xl $yb $xr $yb  $xl $yt $xr $yt] {
-            rect nsd [expr {$a - 0.18}] [expr {$b - 0.18}] [expr {$c + 0.18}] [expr {$d + 0.18}]
-        }
-        foreach {a b c d} [list $xl $yb $xl $yt  $xr $yb $xr $yt] {
+        foreach {a b c d} [list $xl $yb $xr $yb  $xl $yt $xr $yt  $xl $yb $xl $yt  $xr $yb $xr $yt] {
             rect nsd [expr {$a - 0.18}] [expr {$b - 0.18}] [expr {$c + 0.18}] [expr {$d + 0.18}]
         }
         foreach {a b c d} [list $xl $yb $xr $yb  $xl $yt $xr $yt  $xl $yb $xl $yt  $xr $yb $xr $yt] {
@@ -884,6 +885,7 @@ foreach group $groups {
             rect m1 [expr {$a - 0.13}] [expr {$b - 0.13}] [expr {$c + 0.13}] [expr {$d + 0.13}]
         }
     }
+    incr k
 }
 
 # Columns, with a via onto each of their tracks, rails and rings
@@ -894,7 +896,7 @@ foreach c $columns {
     foreach key [dict get $c landings] {
         lassign $key r zone
         switch $zone {
-            sd - g {
+            up - dn {
                 set ly $TRACKY($net,$r,$zone)
                 via2 $x $ly
             }
@@ -913,9 +915,8 @@ foreach c $columns {
         }
         lappend ys $ly
     }
-    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
+    set y0 [expr {[dict get $c port] ? 0.0 : [tcl::mathfunc::min {*}$ys] - 0.15}]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
-    if {[dict get $c port]} {set y0 0.0}
     vstrap m3 $x $y0 $y1
 }
 
@@ -930,14 +931,13 @@ set index 1
 foreach port $ports {
     foreach c $columns {
         if {[dict get $c net] eq $port && [dict get $c port]} {
-            port_label $port $index [dict get $c x] 0.0
+            port_label $port $index [dict get $c x]
             break
         }
     }
     incr index
 }
-select top cell
-puts "bounding box [box values]"
+puts "[llength $islands] islands in $nrows rows; cell [format %.1f $xmax] x [format %.1f $ytop] um"
 gds write $outdir/$cellname.gds
 puts "wrote $outdir/$cellname.gds"
 quit -noprompt
