@@ -37,7 +37,6 @@ set netlist build/cells/ota_trim.spice
 set outdir build/layout
 file mkdir $outdir
 
-set ports {inp inn out ibias cal t0 t1 t2 t3 t4 t5 vdd vss}
 
 # Geometry, in um
 set G(pitch)     0.5    ;# Metal2 track and Metal3 column pitch
@@ -141,6 +140,14 @@ proc read_devices {path} {
 
 set devices [read_devices $netlist]
 
+# The ports, in the schematic's order (xschem writes the .subckt line as a
+# comment in the netlist of a top cell)
+set f [open $netlist]
+if {![regexp -line {^\**\.subckt\s+(\S+)\s+(.*)$} [read $f] -> name ports] || $name ne $cellname} {
+    error "$netlist has no .subckt line for $cellname"
+}
+close $f
+
 # ---------------------------------------------------------------- floorplan
 
 # A row is {name groups}; a group is {well islands}, where well is vdd, the
@@ -237,7 +244,7 @@ lappend rows [list core [list \
         {{M6 M6} {out foldb out}} \
         {{M5} {folda x}} \
         {{MA3 MA4} {na vss g6}} \
-        {{MBC MBC} {ibias nb ibias}} \
+        {{MBC} {ibias nb}} \
         {{MSU} {vbp vbnc}} \
     ]] \
     [list vdd [list \
