@@ -131,6 +131,9 @@ proc read_devices {path} {
                 dict set p $key $value
             }
         }
+        if {[dict exists $p m] && [dict get $p m] != 1} {
+            error "$name has m=[dict get $p m]: give it fingers in the schematic instead"
+        }
         dict set devices $name [dict create type [expr {$model eq "sg13_lv_pmos" ? "p" : "n"}] \
             d $d g $g s $s b $b w [dict get $p w] l [dict get $p l]]
     }
@@ -414,6 +417,11 @@ foreach row $rows {
             foreach dev $real {
                 if {[finger_w $dev] != $w || [dict get $devices $dev l] != $l || [dict get $devices $dev type] ne $type} {
                     error "$name: $dev does not fit the fingers of $dev0 in one island of its group"
+                }
+                # The body is the group's well, or the substrate for NMOS
+                set body [expr {$type eq "p" ? $well : "vss"}]
+                if {[dict get $devices $dev b] ne $body} {
+                    error "$name: the body of $dev is [dict get $devices $dev b], but its group sits on $body"
                 }
             }
             set pitch [expr {$l + 2 * $G(sdc)}]
