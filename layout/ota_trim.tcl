@@ -94,6 +94,20 @@ proc viastack {x y} {
     via2 $x $y
 }
 
+# Vias from Metal3 up to Metal5, and on to TopMetal1 when top is set
+proc upstack {x y {top 0}} {
+    rect m3 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    if {$top} {
+        # TopVia1 is 0.42 um with 0.1 um of Metal5 around it
+        rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    }
+}
+
 # Label a port on the end of its Metal3 column at the bottom edge
 proc port_label {name index x} {
     box values [snap [expr {$x - 0.13}]]um 0um [snap [expr {$x + 0.13}]]um 0.4um
@@ -119,9 +133,20 @@ proc read_devices {path} {
     set devices [dict create]
     set f [open $path]
     while {[gets $f line] >= 0} {
+        if {[regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$} $line -> name top bottom rest]} {
+            # A MIM capacitor: top plate first; sizes in m
+            set p [dict create m 1]
+            foreach word $rest {
+                if {[regexp {^(\w+)=([0-9.eE+-]+)$} $word -> key value]} {dict set p $key $value}
+            }
+            if {[dict get $p m] != 1} {error "$name has m=[dict get $p m]"}
+            dict set devices $name [dict create type c top $top bottom $bottom \
+                w [snap [expr {[dict get $p w] * 1e6}]] l [snap [expr {[dict get $p l] * 1e6}]]]
+            continue
+        }
         if {![regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$} $line -> name d g s b model rest]} {
             if {[regexp {^[A-Za-z]} $line]} {
-                error "netlist line not understood (only sg13_lv MOS devices are drawn): $line"
+                error "netlist line not understood (only sg13_lv MOS devices and cap_cmim are drawn): $line"
             }
             continue
         }
@@ -305,6 +330,10 @@ lappend rows [list nmir [list [list {} [list \
 # Nets that move against each other: their tracks and columns keep apart
 set apart {{folda foldb} {x out}}
 
+# MIM capacitors lie on Metal5 and TopMetal1, over the free right end of a
+# row: {device row}. CB decouples ibias beside the NMOS bias devices.
+set mims {{CB core}}
+
 # ---------------------------------------------------------------- fingers
 
 # Every device is drawn with all its width: count its fingers and check that
@@ -332,6 +361,7 @@ foreach row $rows {
         }
     }
 }
+foreach mim $mims {dict incr count [lindex $mim 0]}
 foreach dev [dict keys $devices] {
     if {![dict exists $count $dev]} {error "$dev of $netlist has no place in the floorplan"}
 }
@@ -474,6 +504,18 @@ foreach row $rows {
 }
 # Room for the supply spines at the right edge
 set xmax [snap [expr {$xmax + 2.5}]]
+
+# A MIM plate on a signal net is a landing of that net's column, anywhere
+# along the row; plates on a supply go to its spine
+foreach mim $mims {
+    lassign $mim dev rowname
+    set r [lsearch -exact [lmap row $rows {lindex $row 0}] $rowname]
+    if {$r < 0} {error "$dev: no row $rowname"}
+    foreach plate {top bottom} {
+        set net [dict get $devices $dev $plate]
+        if {$net ni {vdd vss}} {lappend CONN($net) [list $r mim 1.0 $xmax]}
+    }
+}
 
 # ---------------------------------------------------------------- columns
 
@@ -788,6 +830,23 @@ proc island_at {r x} {
     error "no island at x = $x in row $r"
 }
 
+# Each MIM sits at the right end of its row, clear of the devices and of
+# the supply spines, centred on the row: MIMC(dev) = {x y}
+array set MIMC {}
+foreach mim $mims {
+    lassign $mim dev rowname
+    set r [lsearch -exact [lmap row $rows {lindex $row 0}] $rowname]
+    set half [expr {[dict get $devices $dev w] / 2.0 + 0.6}]
+    set x [snap [expr {$xmax - 3.6 - $half}]]
+    set y [snap [expr {($ROW($r,top) + $ROW($r,bottom)) / 2.0}]]
+    set used 0.0
+    foreach group $groups {
+        if {[lindex $group 0] == $r} {set used [expr {max($used, [lindex $group 3])}]}
+    }
+    if {$x - $half < $used + 2.0} {error "$dev does not fit at the end of row $rowname"}
+    set MIMC($dev) [list $x $y $r]
+}
+
 # ---------------------------------------------------------------- drawing
 
 cellname create ${cellname}_h
@@ -903,6 +962,36 @@ foreach group $groups {
     incr k
 }
 
+# MIM capacitors, with a plate on a supply strapped to its spine
+foreach mim $mims {
+    set dev [lindex $mim 0]
+    lassign $MIMC($dev) mx my
+    set w [dict get $devices $dev w]
+    set l [dict get $devices $dev l]
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l nx 1 ny 1 doports 0]
+    load ${cellname}_h
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [snap $mx]um [snap $my]um
+    foreach plate {top bottom} {
+        set net [dict get $devices $dev $plate]
+        if {$net ni {vdd vss}} continue
+        set sx [expr {$net eq "vdd" ? $vddx : $vssx}]
+        foreach dy {-1.5 0 1.5} {
+            set y [expr {$my + $dy}]
+            if {$plate eq "top"} {
+                upstack $sx $y 1
+            } else {
+                upstack $sx $y
+            }
+        }
+        if {$plate eq "top"} {
+            rect m6 $mx [expr {$my - 2.4}] [expr {$sx + 0.82}] [expr {$my + 2.4}]
+        } else {
+            rect m5 $mx [expr {$my - 2.0}] [expr {$sx + 0.4}] [expr {$my + 2.0}]
+        }
+    }
+}
+
 # Columns, with a via onto each of their tracks, rails and rings
 foreach c $columns {
     set net [dict get $c net]
@@ -926,6 +1015,21 @@ foreach c $columns {
                     }
                 }
                 viastack $x $ly
+            }
+            mim {
+                # Up to the plate's metal, and along it to the capacitor
+                foreach mim $mims {
+                    set dev [lindex $mim 0]
+                    lassign $MIMC($dev) mx ly mr
+                    if {$mr != $r} continue
+                    if {[dict get $devices $dev top] eq $net} {
+                        upstack $x $ly 1
+                        rect m6 [expr {$x - 0.82}] [expr {$ly - 0.82}] $mx [expr {$ly + 0.82}]
+                    } elseif {[dict get $devices $dev bottom] eq $net} {
+                        upstack $x $ly
+                        rect m5 [expr {$x - 0.5}] [expr {$ly - 0.5}] $mx [expr {$ly + 0.5}]
+                    }
+                }
             }
         }
         lappend ys $ly

@@ -23,7 +23,15 @@ LAYERS = [
     (10, 0, 0xC040C0, "Metal2"),
     (29, 0, 0x303030, "Via2"),
     (30, 0, 0xE08020, "Metal3"),
+    (50, 0, 0x20A0A0, "Metal4"),
+    (67, 0, 0x707070, "Metal5"),
+    (36, 0, 0x000000, "MIM"),
+    (126, 0, 0xB02020, "TopMetal1"),
 ]
+
+# Layers drawn as outlines only, so that the devices under them stay visible
+HOLLOW = {67, 36, 126}
+CUTS = {6, 19, 29}
 
 
 def main():
@@ -44,7 +52,8 @@ def main():
         props.name = name
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 0 if number in (6, 19, 29) else 5
+        props.dither_pattern = 0 if number in CUTS else 1 if number in HOLLOW else 5
+        props.width = 2 if number in HOLLOW else 1
         props.transparent = False
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
