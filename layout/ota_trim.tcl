@@ -25,10 +25,13 @@
 #   supply spines stand at the right edge and land on every rail.
 # - The input pair and MA1/MA2 sit in separate n-wells at tail and ta, each
 #   ringed by its own taps on its own net, away from the vdd wells.
+# - A MIM capacitor (cap_cmim) lies on Metal5 and TopMetal1 over the free
+#   end of a row; its plates reach their column or spine through via stacks.
 #
 # To add a device: it comes from the netlist with its nets and size; give its
 # fingers a place in one of the rows below (an island of its own is the
-# simplest). The script stops if a device of the netlist has no place.
+# simplest), or a MIM a row in the list mims. The script stops if a device of
+# the netlist has no place.
 
 # ---------------------------------------------------------------- settings
 
