@@ -1,37 +1,7 @@
-# Layout of ota_trim, the integrator OTA core with its 6-bit trim current DAC.
-#
-# Run from the project root (make layout does this):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota_trim.tcl
-#
-# The script reads the devices, sizes and nets from build/cells/ota_trim.spice
-# (make cells), places every finger with Magic's IHP generator, joins the nets
-# with straight straps on a fixed track grid and writes build/layout/ota_trim.gds.
-#
-# How the cell is built:
-# - Rows of devices, each with a Metal1 vdd rail at its top and a vss rail at
-#   its bottom, n-well taps under the vdd rail where a vdd well meets it and
-#   substrate taps under every vss rail.
-# - In a row, fingers stand side by side with vertical gates and share their
-#   source and drain strips, so an island of fingers is one piece of
-#   diffusion. A PMOS island runs its source and drain strips up, towards vdd,
-#   and has its gates contacted below; an NMOS island is the mirror image.
-#   A row may hold PMOS and NMOS groups side by side.
-# - Between each rail and the devices is a channel of Metal2 tracks. Strips
-#   and gate stubs are Metal1 and drop a via on their net's track; strips on
-#   the near rail's net run to the rail.
-# - A net that meets more than one channel gets a vertical Metal3 column,
-#   which drops a via on each of its tracks. Ports run their column down to
-#   the bottom edge, where they are labelled in the schematic's order; the
-#   supply spines stand at the right edge and land on every rail.
-# - The input pair and MA1/MA2 sit in separate n-wells at tail and ta, each
-#   ringed by its own taps on its own net, away from the vdd wells.
-# - A MIM capacitor (cap_cmim) lies on Metal5 and TopMetal1 over the free
-#   end of a row; its plates reach their column or spine through via stacks.
-#
-# To add a device: it comes from the netlist with its nets and size; give its
-# fingers a place in one of the rows below (an island of its own is the
-# simplest), or a MIM a row in the list mims. The script stops if a device of
-# the netlist has no place.
+# ota_trim core layout
+
+# Every device of build/cells/ota_trim.spice needs a place in the rows below,
+# and the script stops on one that has none.
 
 # ---------------------------------------------------------------- settings
 
