@@ -34,6 +34,13 @@ xota vmid vg out ibias cal 0 0 0 0 0 t5 vdd 0 ota_trim
 xcmp out carrier comparator_out ibias_cmp vdd 0 comparator
 vcarrier carrier 0 0.25
 ccmp comparator_out 0 10f
+
+* Sense the tail current with a one-finger copy of MT, 1/32 of its width, at MT's gate and
+* drain voltages. The tail net cannot be opened from the bench, and an extracted core renames
+* MT's fingers, so its own channel current cannot be read in every netlist.
+xsense sense_drain xota.vbp vdd vdd sg13_lv_pmos w=0.5u l=2.4u ng=1
+esense tail_copy 0 xota.tail 0 1
+vsense sense_drain tail_copy 0
 .ends ramp_rig
 
 xfast vdd_fast ramp_rig ramp=1u
@@ -42,15 +49,12 @@ xslow vdd_slow ramp_rig ramp=1m
 .control
 set num_threads=1
 
-* Read MT's own channel current, because the tail net cannot be opened from the bench and every
-* other branch of the OTA shares its supply pin. A renamed device, as in an extracted core, leaves
-* the vector missing and voids the run.
-save v(vdd_fast) v(vdd_slow) @n.xfast.xota.xmt.nsg13_lv_pmos[ids] @n.xslow.xota.xmt.nsg13_lv_pmos[ids]
+save v(vdd_fast) v(vdd_slow) i(v.xfast.vsense) i(v.xslow.vsense)
 tran 10n 1.2m 0 200n uic
 
 * tail currents once settled, with their drift over the last 100 us
-let fast = @n.xfast.xota.xmt.nsg13_lv_pmos[ids]
-let slow = @n.xslow.xota.xmt.nsg13_lv_pmos[ids]
+let fast = 32 * i(v.xfast.vsense)
+let slow = 32 * i(v.xslow.vsense)
 meas tran fast_before avg fast from=1.1m to=1.15m
 meas tran fast_after avg fast from=1.15m to=1.2m
 meas tran slow_before avg slow from=1.1m to=1.15m

@@ -35,7 +35,7 @@ cload_n cmp_n 0 15f
 .control
 set num_threads=1
 save v(tri) v(xcarrier.dir) v(vdd) i(vcore)
-tran 1n 51u 0 10n
+tran 1n 51u 0 5n
 let half = v(vdd)[0] / 2
 
 * measure over six periods after the first two
