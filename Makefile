@@ -10,9 +10,9 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all cells logic layout layout-png test thd signoff crossings clean
+.PHONY: all cells logic layout extracted layout-png test thd signoff crossings clean
 
-all: cells logic layout
+all: cells logic layout extracted
 
 cells: $(NETLISTS)
 
@@ -33,6 +33,13 @@ build/layout/ota_trim.gds: layout/ota_trim.tcl build/cells/ota_trim.spice
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_trim.tcl </dev/null >build/layout/ota_trim.log 2>&1
 	@test -s $@ || { grep -i -B2 -A8 error build/layout/ota_trim.log; echo "$@ was not written; see build/layout/ota_trim.log"; exit 1; }
+
+# Extract the drawn core, then merge its parallel fingers for the driver benches
+extracted: build/extracted/ota_trim.merged.spice
+
+build/extracted/ota_trim.merged.spice: build/layout/ota_trim.gds build/cells/ota_trim.spice scripts/merge_fingers.tcl
+	signoff extract signoff/ota_trim.toml ota_trim
+	tclsh scripts/merge_fingers.tcl build/extracted/ota_trim.spice $@
 
 # The picture of the drawn core in doc/
 layout-png: build/layout/ota_trim.gds

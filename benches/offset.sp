@@ -22,7 +22,7 @@ lrec receiver outn 1m
 .control
 set num_threads=1
 save xdut.tri xdut.vmid xdut.xchan_p.vg xdut.xchan_n.vg
-tran 2n 100u 0 5n uic
+tran 2n 110u 0 5n uic
 
 * virtual ground against vmid over ten whole carrier periods
 meas tran start when v(xdut.tri)=0.3 rise=1 from=55u

@@ -27,6 +27,9 @@ iprobe 0 out dc 0 ac 0
 * Hold out at vg for the operating point only. At 1e10 H the path is open from 0.1 Hz up.
 lhold out vg 1e10
 
+* Start Newton at the virtual ground, where the 80 dB output rests
+.nodeset v(out)=0.3 v(vg)=0.3
+
 .control
 set num_threads=1
 op

@@ -149,6 +149,57 @@ report offset_missing_node [expr {![dict exists $figures offset_p_mv]}] "must pr
 set figures [log_figures [spice offset_window.sp ripple_missing [list @VGP@ xdut.xchan_p.vg @LREC@ lother @FRAGMENT@ $fragment]] {offset_p_mv ripple_ua}]
 report ripple_missing_branch [expr {![dict exists $figures ripple_ua]}] "must print no ripple_ua"
 
+# Merge parallel fingers of a known netlist
+proc merge_fingers {input name} {
+    global root work
+    set output [file join $work $name.spice]
+    set status [catch {exec tclsh [file join $root scripts merge_fingers.tcl] $input $output 2>@1} message]
+    set lines {}
+    if {$status == 0} {
+        set handle [open $output]
+        set lines [split [read $handle] \n]
+        close $handle
+    }
+    return [list $status $lines $message]
+}
+proc device {lines name} {
+    set line [lsearch -inline -regexp $lines "^$name "]
+    set fields [dict create]
+    foreach field [lrange [regexp -all -inline {\S+} $line] 1 end] {
+        if {[regexp {^(\w+)=(\S+)$} $field -> key value]} { dict set fields $key $value } else { dict lappend fields nets $field }
+    }
+    return $fields
+}
+puts "running the finger merge on a known netlist"
+set cases [file join $root tests cases]
+lassign [merge_fingers [file join $cases fingers.spice] fingers] status lines message
+set merged [device $lines X0]
+report merge_three_fingers [expr {$status == 0 && [dict get $merged ng] == 3 && abs([dict get $merged w] - 1.5e-6) < 1e-12}] "ng=[expr {[dict exists $merged ng] ? [dict get $merged ng] : {none}}] w=[expr {[dict exists $merged w] ? [dict get $merged w] : {none}}]"
+report merge_drain_area [expr {$status == 0 && abs([dict get $merged ad] - 285e-15) < 1e-18 && abs([dict get $merged as] - 160e-15) < 1e-18}] "ad=[dict get $merged ad] as=[dict get $merged as] (285f and 160f)"
+report merge_nets [expr {[lrange [dict get $merged nets] 0 4] eq {out inp tail vdd sg13_lv_pmos}}] "nets [dict get $merged nets]"
+set wide [device $lines X3]
+report merge_keeps_other_width [expr {[dict exists $wide ng] && [dict get $wide ng] == 1 && abs([dict get $wide w] - 1e-6) < 1e-12}] "X3 stays one finger of 1 um"
+report merge_drops_tied_dummy [expr {![llength [lsearch -all -regexp $lines {^X4 }]] && [llength [lsearch -all -regexp $lines {^X5 tail vss cap_cmim}]] && [llength [lsearch -all -regexp $lines {^Cw0 }]]}] "dummy dropped, capacitors kept"
+report merge_device_count [expr {[llength [lsearch -all -regexp $lines {sg13_lv_pmos}]] == 2}] "two MOS devices"
+
+puts "running the finger merge on bad input"
+lassign [merge_fingers [file join $work no_such.spice] merge_missing] status
+report merge_missing_file [expr {$status != 0}] "must fail"
+set handle [open [file join $cases fingers.spice]]
+set text [read $handle]
+close $handle
+foreach {name from to} {
+    merge_no_width " w=1u l=2u" " l=2u"
+    merge_bad_number "ad=95f pd=0.88u as=60f ps=0.6u w=1u" "ad=95x pd=0.88u as=60f ps=0.6u w=1u"
+    merge_no_ends ".ends pair" ""
+} {
+    set handle [open [file join $work $name.in] w]
+    puts -nonewline $handle [string map [list $from $to] $text]
+    close $handle
+    lassign [merge_fingers [file join $work $name.in] $name] status
+    report $name [expr {$status != 0}] "must fail"
+}
+
 # Run the calibration logic in d_cosim against fixed null codes
 puts "running the calibration logic in ngspice d_cosim"
 set handle [open [file join $root spice calibration_logic.spice]]

@@ -78,6 +78,9 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - Three start-up runs (tt sample 3, fast_hot samples 1 and 3) stopped with 'Timestep too small ... cause unrecorded'. Cause: any XSPICE device makes ngspice cut the truncation tolerance to 1 for the whole circuit ('Reducing trtol to 1 for xspice A devices'), so the start-up decks ran seven times tighter than the thd and idle decks, and the step collapsed at the start of a PWM comparator's regeneration. Fix: `set xtrtol=7` before `tran` in the start-up decks, which keeps the default. tt sample 3 then finished with offsets of +0.11 and -0.11 mV.
 - The offset run of tt sample 2 stopped at 42.3 us with 'trouble with node "ibias_ota_p"'. A rerun with the bias, fold and carrier nets saved showed 5 ns steps up to the stop, no movement at the bias node or the fold nodes, both pins low, and the carrier comparator in its regeneration at the top of the carrier. The bias node is the weakest node of the circuit: 1 uA into a cascoded diode, with 0.2 pF of bench capacitance besides the mirror gates, and Newton failed there at every step size down to 6e-21 s. An iteration limit of 100 did not help, and 2 pF on the node let the run through. Fix: a 1.9 pF cap_cmim (36 x 36 um) from ibias to vss inside ota_trim, which decouples the gate line of MB, MBP, MBQ, MBD and the folding sinks M3/M4 from switching kicks as a bias line should be. The supply ramp now charges it in about 0.5 us.
 
+- With the bias decoupling in, the offset run of tt sample 4 stopped at 35.4 us with 'trouble with node "xdut.cal_a"'. The saved waveforms put this stop at the output edge of the positive PWM comparator (o1 rising, cmp_p at 0.55 V), again after 5 ns steps with nothing moving at the named node. The stops are Newton failures at any step size on the regenerative edge of a comparator, named at whatever node fails the test first, and the step sequence decides which edge is hit, so removing rshunt, KLU, or tighter tolerances each let this one sample through. Tighter tolerances (abstol 10 fA, vntol 0.1 uV) were run on 21 offset runs: one still stopped (slow_hot sample 8, 'trouble with node "outn"') and the runs took longer, so they were not kept. The cause is not found yet. Runs that stop are listed as open items with the run that stopped.
+- The offset bench measured ten carrier periods from 55 us in a 100 us run, which at the slow corners (about 230 kHz) ends past the run, so every slow-corner sample printed no offset. The locked row runs at tt only, so this was not seen before. Fix: the run is 110 us long.
+
 ## Calibration logic
 
 - Symptom: in the d_cosim smoke run, cal and the codes read zero in the operating point and only reached the en-low state (cal high, mid-scale) at the first rising clock edge. Cause: d_cosim starts every output at zero, and the Icarus shim sets en low before any process waits on it, so the asynchronous clear never fires at time zero. Fix: the wrapper holds cal, trim_p5 and trim_n5 high through an XSPICE flop (ic=1) and OR gates until the controller first raises cal, so the operating point already has cal high and mid-scale codes.
@@ -93,3 +96,17 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - Symptom: the flow's KLayout deck (sg13g2_minimal) reported 15 errors on a clean route. Cause: all were global density rules (Metal1 to TopMetal2, Activ and GatPoly fill), which a 150 um block without fill cannot meet and the stock flow has no Activ or GatPoly fill for. Fix: the kit's run_drc.py runs with --no_density --antenna, because global density is judged on the whole die after the chip's fill.
 - Symptom: run_drc.py exits 1 whenever it finds a violation, so a failing layout would have stopped the script without figures. Fix: the script checks the run's log and the complete report database, and counts the markers in it instead of trusting the exit code.
 - Symptom: check_setup warned that en, cmp_p and cmp_n had no input delay. Cause: the asynchronous inputs were bounded only by set_max_delay. Fix: a nominal input delay of 0 against clk, with set_max_delay -ignore_clock_latency replacing the setup and recovery checks and set_false_path -hold dropping hold and removal.
+
+## Drawn core
+
+- LVS found the input pair 88 um wide against 90 um. Cause: integer division in Tcl gave 11 um fingers for 90 / 8. Fix: finger widths are computed in floating point.
+- The phase margin was 59.8 degrees at slow_cold on the first extraction. Cause: folda and foldb ran on adjacent Metal2 tracks along the sink row, 49 fF apart, which counts double because they swing in opposite directions. Fix: their tracks take the outer levels with quiet tracks between, and their Metal3 columns stay 2 um apart (4.7 fF).
+- The OTA supply current was 4.4% high (0.38 uA). Cause: MBC drawn as two 12 um fingers moved its gate-source voltage and so the MB to MBP mirror ratio. Fix: MBC is drawn as the schematic's single 24 um finger.
+- Finger width is part of the circuit in this kit: the current per um rises 24% from 1.08 to 6.75 um NMOS fingers at L = 1.8 um and falls 20% from 0.5 to 8 um PMOS fingers at L = 2.4 um. Ratioed groups are therefore drawn at the schematic's finger width, and only the input pair (8 fingers of 11.25 um) and M5/M6 (two fingers each) were widened or split.
+
+## Benches
+
+- The regulation-loop bench failed its operating point at slow_cold once the bias capacitor was in, and ngspice fell back to a transient operating point that left out ramping at 15 mV/us. Fix: a nodeset at the virtual ground, and the bench stops if out moves before the step.
+- The 1e10 H hold inductor of the regulation-loop bench added tens of uV of numerical noise to the fold nodes in the transient. Fix: 1e6 H, which is open from 1 Hz up.
+- The carrier bench stopped on a comparator edge at slow devices with best-case passives, with a 10 ns maximum step. Fix: a 5 ns maximum step, as in the driver benches.
+- The first bias start-up bench read MT's own channel current by device name, which an extracted core renames. Fix: a one-finger copy of MT, 1/32 of its width, senses the tail at MT's gate and drain voltages. It reads 4.024 uA at tt, as MT itself did.
