@@ -94,8 +94,9 @@ in the pending file with its reason.
        ``ota_loop`` bench on the extracted netlist, and the driver benches then include that
        netlist. Until the core is drawn, the rows that the specification holds on the extracted
        core stay in the pending list.
-     - ``signoff/ota_trim.toml`` (DRC, LVS and phase margin on the extracted core), and the
-       driver benches on the extracted core
+     - ``signoff/ota_trim.toml`` (DRC, LVS and phase margin on the extracted core). The driver
+       benches still simulate the schematic, because ``thd`` on the extraction ran past its time
+       limit, and this is listed in the pending file
 
 Review of the first build
 -------------------------
@@ -130,9 +131,10 @@ plan for the drawn core and the model was reviewed before that work started.
      - Every extracted finger is simulated as its own device, so a finger per unit could double
        the CPU time of the ``thd`` bench.
      - high
-     - Matched devices are drawn with as few fingers as matching allows, and ``thd`` was timed on
-       the extracted core before the driver took the layout.
-     - CPU table in the README
+     - Ratioed groups are drawn at the schematic's finger width, so the extraction holds 257
+       devices. ``thd`` was timed on it finger by finger and with its parallel fingers merged, and
+       ran past its limit both ways, so the driver keeps the schematic core for now.
+     - ``thd`` timing runs recorded in the design notes, pending file
    * - R16
      - The OTA's cascode bias has a zero-current state, and every bench ramped the supply in
        1 us only.

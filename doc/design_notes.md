@@ -110,3 +110,5 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - The 1e10 H hold inductor of the regulation-loop bench added tens of uV of numerical noise to the fold nodes in the transient. Fix: 1e6 H, which is open from 1 Hz up.
 - The carrier bench stopped on a comparator edge at slow devices with best-case passives, with a 10 ns maximum step. Fix: a 5 ns maximum step, as in the driver benches.
 - The first bias start-up bench read MT's own channel current by device name, which an extracted core renames. Fix: a one-finger copy of MT, 1/32 of its width, senses the tail at MT's gate and drain voltages. It reads 4.024 uA at tt, as MT itself did.
+- The `thd` bench with the drawn core, every finger simulated as its own device (257 devices in each OTA against 65 in the schematic), had not finished after 30 minutes at tt or slow_cold, with 24 CPU minutes each. Cause: the DAC units, the NMOS mirror group and the PMOS bias group are drawn at the schematic's finger width, so the extraction keeps 236 fingers and 20 dummies. Fix: the driver benches take the extraction with its parallel fingers merged (`scripts/merge_fingers.tcl`), one device per group of fingers that share all four nets and their size, with ng set to the finger count, the junctions summed, and the dummies that sit wholly on one net dropped. Every parasitic capacitor stays. On the `ota_loop` bench the merged netlist reads the same DC gain and supply current as the finger-by-finger one, a unity gain 2.5% higher and a phase margin 1 degree higher at every corner. The drawn core's own sign-off keeps Magic's netlist finger by finger.
+- The merged netlist did not save the `thd` bench either. In a full sign-off run it had not finished after 40 minutes at any of the four corners, with 35 CPU minutes each, where the schematic finished in under 30. The driver benches therefore simulate the `ota_trim` schematic for now, and the extracted core is listed as open. Cause not found yet: the device count is the schematic's, so the extra time comes from the 484 parasitic capacitors or from the steps they force.
