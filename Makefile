@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all cells logic layout extracted layout-png test thd signoff crossings clean
 
-all: cells logic layout extracted
+all: cells logic layout
 
 cells: $(NETLISTS)
 
@@ -34,7 +34,7 @@ build/layout/ota_trim.gds: layout/ota_trim.tcl build/cells/ota_trim.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_trim.tcl </dev/null >build/layout/ota_trim.log 2>&1
 	@test -s $@ || { grep -i -B2 -A8 error build/layout/ota_trim.log; echo "$@ was not written; see build/layout/ota_trim.log"; exit 1; }
 
-# Extract the drawn core, then merge its parallel fingers for the driver benches
+# Extract the drawn core and merge its parallel fingers, for timing the driver on it
 extracted: build/extracted/ota_trim.merged.spice
 
 build/extracted/ota_trim.merged.spice: build/layout/ota_trim.gds build/cells/ota_trim.spice scripts/merge_fingers.tcl
