@@ -6,6 +6,8 @@ earbud, designed at transistor level on IHP SG13G2 with the sg13_lv devices. It 
 filter. Two integrating loops make unipolar three-level PWM against one triangle carrier, so at
 zero input both bridge pins switch together and no carrier current flows in the receiver. At
 enable, a successive-approximation search in SystemVerilog trims the offset of each integrator.
+The integrator core (`ota_trim`, the OTA with its 6-bit trim DAC) is drawn in Magic, and both
+integrators of the driver are simulated from its extraction.
 
 ## Block diagram
 
@@ -33,37 +35,80 @@ follows `inp - inn` with a gain of 1.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated
-wiring capacitance) in ngspice 45 with the IHP SG13G2 models, taken from the `signoff run
-signoff/driver.toml` of a clean-clone `.ci/run` on 2026-12-23, which took 38 minutes of wall time
-on 8 cores. No figure comes from an extracted layout or from a model yet.
+The figures below come from the `signoff run signoff/driver.toml` started on 2026-12-23 at 06:38
+UTC on 8 cores (the results run), unless a row says otherwise. The driver benches simulate the
+schematic of every block: xschem netlists with estimated wiring on the carrier, comparator and
+gate driver cells, and the `ota_trim` schematic without wire loads, because its extraction made
+the `thd` bench too slow (see Drawn core). Only the phase margin on the extracted core comes from
+an extracted layout, from `signoff run signoff/ota_trim.toml` at 06:55 UTC. No figure comes from
+a model yet. The results run took 65 minutes of wall time while other runs shared the machine.
 
-| figure | specification | typical (tt) | over the four corners | bench |
+THD is read by the `thd` bench's own measurement, whose floor is 0.009% (ideal three-level current
+at a 205 kHz carrier) to 0.013% (297 kHz), from the test cases `ideal_three_level_205k` and
+`ideal_three_level_297k`.
+
+| figure | specification | typical (tt) | over the four corners | netlist | bench |
+|---|---|---|---|---|---|
+| THD of the load current, 2 kHz, 70% depth | at most 1% | not measured, the run stops | not measured | schematic | `thd` |
+| THD, last runs that finished (floor 0.009 to 0.013%) | at most 1% | 0.010% | 0.010 to 0.026% | schematic, estimated OTA wiring, no bias decoupling | `thd`, CI run of 2026-12-23 00:40 |
+| efficiency, bias included, last runs that finished | at least 85% | 95.5% | 94.1 to 95.8% | as above | `thd`, CI run of 2026-12-23 00:40 |
+| gain, last runs that finished | within 0.5 dB | -0.013 dB | -0.024 to -0.009 dB | as above | `thd`, CI run of 2026-12-23 00:40 |
+| quiescent power, bridge switching | at most 120 uW | 41.1 uW | | schematic | `idle` |
+| ripple current at zero input (rms) | at most 50 uA | under 0.001 uA | | schematic | `idle` |
+| ripple current after calibration (rms), each sample | at most 50 uA | 1.8 to 19.0 uA | 0.9 to 19.7 uA in 28 of 32 runs | schematic | `startup` |
+| carrier frequency | 200 to 320 kHz | 255.6 kHz | 229.0 to 287.7 kHz | schematic | `carrier` |
+| OTA phase margin in its integrator | at least 60 degrees | 69.9 degrees | 68.9 to 71.5 degrees | schematic | `ota_loop` |
+| OTA phase margin, extracted core | at least 60 degrees | 67.5 degrees | 66.7 to 69.2 degrees | extracted | `ota_loop` in `ota_trim.toml` |
+| OTA tail current after a supply ramp of 1 us or 1 ms | at least 2 uA | 4.02 uA | 3.90 to 4.19 uA | schematic | `bias_startup` |
+| overshoot of the regulated cascode loop | at most 20% | 0.029% | 0.026 to 0.034% | schematic | `regulation_loop` |
+| loop unity-gain frequency | at least 20 kHz | 39.0 kHz | 28.1 to 53.3 kHz | schematic | `loop` |
+| loop unity gain times pi over the carrier | at most 1 | 0.48 | 0.38 to 0.58 | schematic | `loop` |
+| enable to ready | at most 500 us | 96.5 us | 96.5 us in every run that finished | schematic | `startup` |
+| offset after calibration, each integrator | within 1 mV | -0.22 to +0.22 mV | -0.26 to +0.22 mV in 28 of 32 runs | schematic | `startup` |
+| bridge offset after calibration | within 8 mV | -1.93 to +1.37 mV | -1.99 to +1.37 mV in 28 of 32 runs | schematic | `startup` |
+| offset after calibration under a full-scale tone | within 1 mV | -0.12 and -0.10 mV | | schematic | `startup_tone` |
+| plate switch resistance, 0.15 to 0.45 V | at most 10 kOhm | 0.79 kOhm | 0.42 to 3.37 kOhm | schematic | `plate_switch` |
+| comparator hysteresis | 15 to 30 mV | 21.9 mV | 19.1 to 22.9 mV | schematic | `comparator` |
+| comparator delay at the carrier slope | at most 100 ns | 69 ns | 67 to 78 ns | schematic | `comparator` |
+| calibration logic: bench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL | `logic_bench`, `logic_reset` |
+| routed logic: violations, worst setup and hold slack | 0, at least 0 ns | 0, 8.76 and 0.41 ns (slow), 9.51 and 0.14 ns (fast) | | routed | `flow` |
+
+The THD rows are open. In the results run, the `thd` run at tt stopped at 609.6 us and the one at
+slow_cold at 248.6 us, both with 'timestep too small' on a comparator edge, and the runs at
+slow_hot and fast_hot had not finished after 40 minutes while the machine ran more runs than it has
+cores. The start-up rows run at the four corners with eight fixed-seed mismatch samples each, and
+4 of those 32 runs (tt sample 5, slow_cold sample 1, slow_hot samples 2 and 6) stop the same way
+before they are measured. The design notes record what was tried.
+
+## Offset before and after trim
+
+Before trim is the `offset` bench (codes at mid-scale, closed loop, zero input) and after trim is
+the `startup` bench, both with the same eight mismatch samples at each corner. The `offset` runs
+at slow_hot and fast_hot were cut short to free the machine, so those corners hold only the
+samples named.
+
+| corner | before trim, positive side | before trim, negative side | after trim, both sides | bridge after trim |
 |---|---|---|---|---|
-| THD of the load current, 2 kHz, 70% depth | at most 1% | 0.010% | 0.010 to 0.026% | `thd` |
-| efficiency, bias included | at least 85% | 95.5% | 94.1 to 95.8% | `thd` |
-| gain | within 0.5 dB | -0.013 dB | -0.024 to -0.009 dB | `thd` |
-| quiescent power, bridge switching | at most 120 uW | 41.1 uW | | `idle` |
-| ripple current at zero input (rms) | at most 50 uA | under 0.001 uA | | `idle` |
-| carrier frequency | 200 to 320 kHz | 256.2 kHz | 229.9 to 288.7 kHz | `carrier` |
-| OTA phase margin in its integrator | at least 60 degrees | 68.5 degrees | 67.5 to 70.2 degrees | `ota_loop` |
-| loop unity-gain frequency | at least 20 kHz | 40.3 kHz | 30.2 to 52.4 kHz | `loop` |
-| loop unity gain times pi over the carrier | at most 1 | 0.49 | 0.41 to 0.57 | `loop` |
-| enable to ready | at most 500 us | 96.5 us | 96.5 us in 28 of 32 runs | `startup` |
-| offset after calibration, each integrator | within 1 mV | | -0.21 to +0.25 mV in 28 of 32 runs | `startup` |
-| bridge offset after calibration | within 8 mV | | -1.84 to +1.06 mV in 28 of 32 runs | `startup` |
-| offset after calibration under a full-scale tone | within 1 mV | -0.12 and -0.10 mV | | `startup_tone` |
-| plate switch resistance, 0.15 to 0.45 V | at most 10 kOhm | 0.79 kOhm | 0.42 to 3.37 kOhm | `plate_switch` |
-| comparator hysteresis | 15 to 30 mV | 21.9 mV | 19.1 to 22.9 mV | `comparator` |
-| comparator delay at the carrier slope | at most 100 ns | 69 ns | 67 to 78 ns | `comparator` |
-| calibration logic: bench failures, unknown outputs after reset | 0 | 0 and 0 | | `logic_bench`, `logic_reset` |
-| routed logic: violations, worst setup and hold slack | 0, at least 0 ns | 0, 8.76 and 0.41 ns (slow), 9.51 and 0.14 ns (fast) | | `flow` |
+| tt | -0.64 to +1.48 mV (8 samples) | -0.74 to +2.69 mV (8) | -0.22 to +0.22 mV (7 of 8) | -1.93 to +1.37 mV |
+| slow_cold | -0.71 to +1.43 mV (7 of 8) | -0.77 to +2.61 mV (7 of 8) | -0.16 to +0.15 mV (7 of 8) | -1.73 to +0.68 mV |
+| slow_hot | +1.39 mV (sample 1 only) | -0.67 mV (sample 1 only) | -0.26 to +0.18 mV (6 of 8) | -1.99 to +1.32 mV |
+| fast_hot | +0.45 to +1.38 mV (samples 1 and 2) | -0.59 to +0.32 mV (samples 1 and 2) | -0.19 to +0.22 mV (8 of 8) | -1.73 to +1.31 mV |
 
-The start-up rows run at the four corners with eight fixed-seed mismatch samples each. Four of
-those 32 runs stop in ngspice with 'timestep too small' on an edge of the carrier comparator
-before they are measured, so these rows are open in `signoff/pending`; the design notes record
-what was tried. The specification asks for THD, the calibrated offsets and the OTA phase margin on
-the extracted core, which is not drawn yet, so those rows are met on the schematic only.
+At slow_cold the trim range is +13.3 and -13.3 mV (`trim_step`, code step 0.42 mV). The 14
+untrimmed offsets there have a mean of +0.76 mV and a standard deviation of 1.16 mV, so five sigma
+about the mean reaches 6.6 mV, within the range. The sample count is small, so this is an estimate.
+
+## Open items
+
+`signoff/pending` lists what is not met or not built, each with its reason, and CI prints it:
+
+- THD, efficiency and gain, whose `thd` runs stop or run out of time
+- the start-up rows and the calibrated ripple, where 4 of 32 runs stop
+- the driver benches on the extracted core, which is drawn and signed off on its own
+- the phase margin row of `ota_trim.toml`, whose bench also simulates the undrawn loop network
+  and comparator
+- the real-number model with its agreement goal, the circuit fault that a model figure must
+  catch, and the datasheet
 
 ## Quick start
 
@@ -77,8 +122,8 @@ Run the tests:
 
 `scripts/setup.sh` installs the Debian packages that the build needs (make, tcl, patch) and checks
 that ngspice, xschem, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` are
-present. `make` netlists the leaf cells from xschem and compiles the calibration logic for
-ngspice's d_cosim.
+present. `make` netlists the leaf cells from xschem, compiles the calibration logic for ngspice's
+d_cosim, draws the core with Magic (`layout/ota_trim.tcl`) and extracts it.
 
 ## Sign-off
 
@@ -86,7 +131,8 @@ The project needs the `signoff` command, which judges every row of the specifica
 corners and mismatch samples. Only a run whose last line reads `SIGNOFF PASS` is signed off. Rows
 that are not met yet are listed with their reasons in `signoff/pending`, which CI prints.
 
-    signoff run signoff/driver.toml                          whole sign-off, as CI runs it
+    signoff run signoff/driver.toml                          the whole driver, as CI runs it
+    signoff run signoff/ota_trim.toml                        the drawn core: DRC, LVS, phase margin
     signoff sim signoff/driver.toml BENCH --corner tt        one bench at one corner
 
 ## Corners
@@ -98,41 +144,93 @@ that are not met yet are listed with their reasons in `signoff/pending`, which C
 | slow_hot | slow | 1.08 V | 70 C | worst case |
 | fast_hot | fast | 1.32 V | 70 C | best case |
 
+## Drawn core
+
+`layout/ota_trim.tcl` draws `ota_trim` when Magic runs it in batch with the kit's rc file (`make
+layout`). The script reads the devices, sizes and nets from the netlisted schematic, places every
+finger with Magic's own IHP generators, and joins the nets with straight straps on a fixed track
+grid: Metal1 rails (vdd at the top and vss at the bottom of each row), Metal2 tracks along the rows
+and Metal3 columns across them. The ports are labelled on metal along the bottom edge, in the
+schematic's order. The cell measures 152.9 x 111.9 um (17,109 um2).
+
+| group | arrangement |
+|---|---|
+| input pair M1/M2 | 8 fingers of 11.25 um each in two rows, AABBBBAA over BBAAAABB, with dummies on `tail`, in an n-well at `tail` ringed by its own taps |
+| folding sinks M3/M4 | ABBA in shared-drain pairs with MB and MBP in the middle, and end dummies |
+| tail MT | MPB in the middle of MT's chain, with end dummies |
+| cascodes M5/M6 | two fingers each, ABBA |
+| mirror M7 to M10 | side by side, symmetric about their shared source |
+| regulation amplifier MA1/MA2 | in its own n-well at `ta`, ringed by its own taps |
+| trim DAC | 72 units of 0.5/10 um in six rows of six two-unit slots, with dummies at every row end. Bit 5 takes the outer ring, bits 4 and 3 are point-symmetric about the centre, the reference units (MDR) are spread across the centre, and bit 0 and the half step sit at the centre |
+| bias decoupling CB | a 36 x 36 um cap_cmim at the free end of the core row |
+
+![ota_trim layout](doc/ota_trim_layout.png)
+
+`signoff run signoff/ota_trim.toml` runs the kit's DRC, LVS against the schematic, and the
+`ota_loop` bench on Magic's extraction at the four corners. The planted layout fault
+(`tests/faults/tail_ring_on_vdd.patch`) straps the tail well's tap ring to the vdd rail, which LVS
+must catch.
+
+The extraction keeps every finger as a device, 257 in all (236 fingers, 20 tied dummies and the
+capacitor) against the schematic's 65, because the ratioed groups are drawn at the schematic's
+finger width. With that netlist in both integrators, the `thd` bench did not finish within 30
+minutes. `make extracted` writes the extraction with its parallel fingers merged by
+`scripts/merge_fingers.tcl`: fingers that share all four nets and their size become one device
+with `ng` set to their count and their junctions summed, dummies that sit wholly on one net are
+dropped, and every parasitic capacitor is kept. On the `ota_loop` bench it reads the same DC gain
+and supply current as Magic's netlist, with a unity gain 2.5% higher and a phase margin 1 degree
+higher at each corner. The `thd` bench did not finish within 40 minutes on it either, so the driver
+benches still simulate the `ota_trim` schematic, and the extracted core is an open item.
+
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`, run by `signoff` with the corner's models.
-CPU times are user times of one run at tt on this machine, measured with `time signoff sim`.
+Each bench is a plain ngspice deck in `benches/`, run by `signoff` with the corner's models. The
+short benches were timed alone at tt with `time signoff sim` (user time). The driver benches are
+timed as the wall time of each run at tt in the sign-off run named under Results, where more runs
+than cores shared the machine, so they read high.
 
-| bench | what it runs | rows | CPU time at tt |
+| bench | what it runs | rows | time at tt |
 |---|---|---|---|
-| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms, `fourier` on the receiver current over the last period | THD, efficiency, gain | 16 min |
-| `idle` | whole driver at zero input, 20 carrier periods after 100 us | quiescent power, ripple | 2.2 min (10 ns step) |
-| `startup` | whole driver with the calibration logic in d_cosim, enable at 10 us | offsets, bridge offset, enable to ready | 3.5 min (10 ns step) |
-| `startup_tone` | as `startup`, with a full-scale tone through calibration | offsets under a tone | about 3.5 min |
-| `offset` | whole driver, codes at mid-scale, zero input | untrimmed offsets (reported) | about 2 min |
-| `loop` | driver core with five tones in series with Rf | loop unity gain and its ratio | 3.4 min (10 ns step) |
-| `carrier` | reference divider, carrier and both PWM comparators as load | carrier frequency | 14 s |
-| `comparator` | one comparator on a slow ramp | hysteresis, delay | 2 s |
-| `ota_loop` | OTA in its integrator, AC loop break | phase margin | 1.5 s |
-| `plate_switch` | loop network, plate switch from 0.15 to 0.45 V | plate switch resistance | 1 s |
-| `trim_step` | OTA with its trim DAC swept through the codes | code step and range (reported) | 21 s |
-| `logic_bench` | self-checking Icarus bench of the calibration logic | failures | 1 s |
+| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms, `fourier` on the receiver current over the last period | THD, efficiency, gain | stopped at 609.6 us after 16 min |
+| `idle` | whole driver at zero input, 20 carrier periods after 100 us | quiescent power, ripple | 10 min |
+| `startup` | whole driver with the calibration logic in d_cosim, enable at 10 us, offsets and load ripple over ten carrier periods after `ready` | offsets, bridge offset, enable to ready, calibrated ripple | 11.5 to 12.5 min |
+| `startup_tone` | as `startup`, with a full-scale tone through calibration | offsets under a tone | 7 min |
+| `offset` | whole driver, codes at mid-scale, zero input, 110 us | untrimmed offsets (reported) | 4.5 min |
+| `loop` | driver core with five tones in series with Rf | loop unity gain and its ratio | 8.5 min |
+| `carrier` | reference divider, carrier and both PWM comparators as load | carrier frequency | 30 s |
+| `comparator` | one comparator on a slow ramp | hysteresis, delay | 5 s |
+| `ota_loop` | OTA in its integrator, AC loop break | phase margin | 7 s |
+| `plate_switch` | loop network, plate switch from 0.15 to 0.45 V | plate switch resistance | 2.5 s |
+| `trim_step` | OTA with its trim DAC swept through the codes | code step and range (reported) | 57 s |
+| `bias_startup` | OTA in its integrator, supply ramps of 1 us and 1 ms from zero | settled tail current | 43 s |
+| `regulation_loop` | OTA in its integrator, 2 nA step into the gate of the regulated cascode | overshoot of foldb against folda | 22 s |
+| `logic_bench` | self-checking Icarus bench of the calibration logic | failures | 2 s |
 | `logic_reset` | reset test of the calibration logic in Icarus | unknown outputs | 1 s |
-| `flow` | OpenROAD flow of the calibration logic on ihp-sg13g2, kit DRC, slack at slow and fast | violations, slack | 2.5 min |
+| `flow` | OpenROAD flow of the calibration logic on ihp-sg13g2, kit DRC, slack at slow and fast | violations, slack | 9 min |
 
-The driver benches run with a 5 ns maximum step. Times marked with a 10 ns step were measured
-before that change and are about 30% short of what the benches take now. The kit's global density rules are left out of the flow's violations, because a
-150 um logic block without fill cannot meet them and density is judged on the whole die.
+The driver benches run with a 5 ns maximum step. The start-up decks keep ngspice's default
+truncation tolerance with `set xtrtol=7`, because the XSPICE devices of the logic would otherwise
+cut it to 1 for the whole circuit. The kit's global density rules are left out of the flow's
+violations, because a 150 um logic block without fill cannot meet them and density is judged on
+the whole die.
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block once at the crossings of the ranges (slow
+and cold at 1.08 V, fast and hot at 1.08 V, fast and cold at 1.32 V, slow and hot at 1.32 V, and
+slow devices with best-case passives and fast devices with worst-case passives) and writes
+`doc/crossings.md` from the runs. These runs are not part of CI.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `cells/` | xschem leaf schematics |
+| `layout/` | Magic Tcl script of the drawn core |
 | `spice/` | SPICE levels `carrier`, `channel`, `driver` and the d_cosim wrapper of the logic |
 | `benches/` | ngspice decks, their shared fixture and measurement fragments |
 | `rtl/` | calibration controller in SystemVerilog |
-| `scripts/` | set-up and the THD measurement |
+| `scripts/` | set-up, the THD measurement, the finger merge of the extraction, the layout picture and the crossings page |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | test runner, test decks (`cases/`), logic tests and planted faults |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, crossings, layout picture |
