@@ -73,12 +73,15 @@ at a 205 kHz carrier) to 0.013% (297 kHz), from the test cases `ideal_three_leve
 | calibration logic: bench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL | `logic_bench`, `logic_reset` |
 | routed logic: violations, worst setup and hold slack | 0, at least 0 ns | 0, 8.76 and 0.41 ns (slow), 9.51 and 0.14 ns (fast) | | routed | `flow` |
 
-The THD rows are open. In the results run, the `thd` run at tt stopped at 609.6 us and the one at
-slow_cold at 248.6 us, both with 'timestep too small' on a comparator edge, and the runs at
+The THD rows are open. In the results run, the `thd` run at tt stopped at 248.6 us and the one at
+slow_cold at 609.6 us, both with 'timestep too small' on a comparator edge, and the runs at
 slow_hot and fast_hot had not finished after 40 minutes while the machine ran more runs than it has
 cores. The start-up rows run at the four corners with eight fixed-seed mismatch samples each, and
 4 of those 32 runs (tt sample 5, slow_cold sample 1, slow_hot samples 2 and 6) stop the same way
-before they are measured. The design notes record what was tried.
+before they are measured. In the clean-clone CI run of 07:44 UTC (55 minutes of wall time, SIGNOFF
+OPEN for both configurations) the same runs stopped, and the `thd` runs at slow_hot and fast_hot
+finished with 0.029% and 0.018% THD and 94.1% and 95.8% efficiency. The design notes record what
+was tried.
 
 ## Offset before and after trim
 
@@ -191,7 +194,7 @@ than cores shared the machine, so they read high.
 
 | bench | what it runs | rows | time at tt |
 |---|---|---|---|
-| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms, `fourier` on the receiver current over the last period | THD, efficiency, gain | stopped at 609.6 us after 16 min |
+| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms, `fourier` on the receiver current over the last period | THD, efficiency, gain | stopped at 248.6 us after 16 min |
 | `idle` | whole driver at zero input, 20 carrier periods after 100 us | quiescent power, ripple | 10 min |
 | `startup` | whole driver with the calibration logic in d_cosim, enable at 10 us, offsets and load ripple over ten carrier periods after `ready` | offsets, bridge offset, enable to ready, calibrated ripple | 11.5 to 12.5 min |
 | `startup_tone` | as `startup`, with a full-scale tone through calibration | offsets under a tone | 7 min |

@@ -81,6 +81,8 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - With the bias decoupling in, the offset run of tt sample 4 stopped at 35.4 us with 'trouble with node "xdut.cal_a"'. The saved waveforms put this stop at the output edge of the positive PWM comparator (o1 rising, cmp_p at 0.55 V), again after 5 ns steps with nothing moving at the named node. The stops are Newton failures at any step size on the regenerative edge of a comparator, named at whatever node fails the test first, and the step sequence decides which edge is hit, so removing rshunt, KLU, or tighter tolerances each let this one sample through. Tighter tolerances (abstol 10 fA, vntol 0.1 uV) were run on 21 offset runs: one still stopped (slow_hot sample 8, 'trouble with node "outn"') and the runs took longer, so they were not kept. The cause is not found yet. Runs that stop are listed as open items with the run that stopped.
 - The offset bench measured ten carrier periods from 55 us in a 100 us run, which at the slow corners (about 230 kHz) ends past the run, so every slow-corner sample printed no offset. The locked row runs at tt only, so this was not seen before. Fix: the run is 110 us long.
 
+- In the results run, with the bias decoupling in and the OTA's wire estimates gone, the `thd` bench stopped at tt (248.6 us, 'trouble with node "ibias_ota_p"') and at slow_cold (609.6 us, 'trouble with node "outn"'), both Newton failures on a comparator edge, and the runs at slow_hot and fast_hot had not finished after 40 minutes while more runs than cores shared the machine. The slow_cold run took 35 minutes to reach 609.6 us. In the clean-clone CI run that followed, with the machine not overloaded, the same two runs stopped at the same times and the slow_hot run finished in 31 minutes. Cause not found: the stops follow the step sequence, which every change of the netlist moves. THD, efficiency and gain are listed as open.
+
 ## Calibration logic
 
 - Symptom: in the d_cosim smoke run, cal and the codes read zero in the operating point and only reached the en-low state (cal high, mid-scale) at the first rising clock edge. Cause: d_cosim starts every output at zero, and the Icarus shim sets en low before any process waits on it, so the asynchronous clear never fires at time zero. Fix: the wrapper holds cal, trim_p5 and trim_n5 high through an XSPICE flop (ic=1) and OR gates until the controller first raises cal, so the operating point already has cal high and mid-scale codes.
