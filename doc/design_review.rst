@@ -119,8 +119,13 @@ plan for the drawn core and the model was reviewed before that work started.
        node fails Newton on a carrier comparator edge.
      - high
      - The start-up decks keep the default truncation tolerance (``set xtrtol=7``). A 1.9 pF
-       cap_cmim decouples the bias line of ``ota_trim``.
-     - ``startup`` rows at four corners and eight samples, ``offset`` at eight samples
+       cap_cmim decouples the bias line of ``ota_trim``. The Newton failures were then traced to
+       NaN solutions: a diverging iterate on a switching edge, which the PDK's OSDI devices do not
+       limit, and from which ngspice 45 retries every shorter step. The bias node is only the
+       first node in the benches' order. No circuit fix was found, and the runs that still stop are
+       open with reasons that begin 'tool:'.
+     - ``startup`` rows at four corners and eight samples, ``offset`` at eight samples, the
+       ``set ngdebug`` rerun of tt sample 5 in the design notes
    * - R14
      - Well taps along the vdd rail would short the input pair's well (``tail``) and the
        regulation amplifier's well (``ta``) to the supply.
