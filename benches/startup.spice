@@ -72,3 +72,24 @@ if settled_us < 112
 end
 .endc
 .include benches/calibrated_offsets.ngspice
+
+* write the calibration sequence for the datasheet plots
+.control
+setplot new
+let time = 50n * vector(3201)
+setscale time
+let threshold = 0.5 * tran1.v(vdd)[length(tran1.v(vdd)) - 1]
+let en_v = interpolate(tran1.v(en))
+let cal_v = interpolate(tran1.v(cal))
+let ready_v = interpolate(tran1.v(ready))
+let load_ma = 1e3 * interpolate(tran1.lrec#branch)
+let code_p_t = 0 * time
+let code_n_t = 0 * time
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  let code_p_t = code_p_t + weight * (interpolate(tran1.v(tp$bit)) gt threshold)
+  let code_n_t = code_n_t + weight * (interpolate(tran1.v(tn$bit)) gt threshold)
+  let weight = 2 * weight
+end
+wrdata startup_sequence.txt en_v cal_v ready_v code_p_t code_n_t load_ma
+.endc

@@ -45,5 +45,12 @@ set nfreqs=11
 fourier 2k lrec#branch
 echo "thd_input_v = $&input_v"
 echo "thd_load_ohm = 100.786"
+
+* write the last audio period of the load current for the datasheet plots
+setplot new
+let time = 0.25m + 50n * vector(10001)
+setscale time
+let load_ma = 1e3 * interpolate(tran1.lrec#branch)
+wrdata load_current.txt load_ma
 .endc
 .end

@@ -85,6 +85,8 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 
 - The stops named above are NaN solutions, and the node that ngspice names is not where they start. The start-up run of tt sample 5, rerun with `set ngdebug`, printed "non-convergence, node ibias_ota_p is nan" at every retry down to a 6.25e-21 s step, and then stopped with 'trouble with node "xdut.cal_a"'. ngspice checks the nodes in netlist order and stops at the first NaN, and ibias_ota_p comes right after the supply node (which its source holds) in every driver bench, so the bias node was named whenever the whole solution was NaN. The other names (xdut.cal_a, outn, 'cause unrecorded') are left from an earlier iteration. Cause: one Newton iteration on a switching edge diverges, and the PSP and r3_cmc devices of the PDK (compiled Verilog-A, loaded through OSDI) have no voltage limiting, so nothing stops the iterate on its way to a value that overflows. The iterates themselves could not be printed. A DC run of one PSP device showed how fast its current grows out of range (2.6e33 A at 1 MV across the channel). After a failed step ngspice 45 cuts the step and starts Newton again from the last iterate rather than from the accepted solution. Its own device models step from the accepted point in that case (MODEINITPRED), but the OSDI devices read the last iterate and return NaN, so every shorter step fails the same way. Fix: none in the circuit. The 1.9 pF bias decoupling was added under the earlier reading of the name and is kept as ordinary decoupling of a 1 uA bias line. Runs that stop are listed as open items with reasons that begin 'tool:', because no change of the circuit or of a tolerance can be shown to end them.
 
+- The slowness of the extracted core was the machine's, not the extraction's. Run alone on one core, the `offset` bench at tt sample 1 took 213 s with the merged extraction against 191 s with the schematic (11% more), and 207 s with every coupling capacitor split to ground, so the coupling capacitors cost little. The `thd` bench at tt on the merged extraction then finished in 23.4 minutes (THD 0.0154%, efficiency 95.5%, gain -0.013 dB), where the schematic run stops on the NaN iterate described above. The earlier runs that passed 40 minutes shared the machine with more runs than cores. The driver still signs off on the schematic core, because the clean-clone CI run already spends 409 CPU minutes in 54 minutes of wall time on 8 cores, and 11% more on every bench that holds an OTA would take it to the 60-minute bound.
+
 ## Calibration logic
 
 - Symptom: in the d_cosim smoke run, cal and the codes read zero in the operating point and only reached the en-low state (cal high, mid-scale) at the first rising clock edge. Cause: d_cosim starts every output at zero, and the Icarus shim sets en low before any process waits on it, so the asynchronous clear never fires at time zero. Fix: the wrapper holds cal, trim_p5 and trim_n5 high through an XSPICE flop (ic=1) and OR gates until the controller first raises cal, so the operating point already has cal high and mid-scale codes.
