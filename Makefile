@@ -25,14 +25,20 @@ build/cells/%.spice: cells/%.sch
 
 logic: build/rtl/calibration_controller.vvp
 
-# The drawn core: Magic in batch runs the layout script on the netlisted schematic
-layout: build/layout/ota_trim.gds
+# The drawn cells: Magic in batch runs each layout script on the netlisted schematic
+LAYOUTS := ota_trim comparator
+GDS := $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 
-build/layout/ota_trim.gds: layout/ota_trim.tcl build/cells/ota_trim.spice
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.tcl build/cells/%.spice
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_trim.tcl </dev/null >build/layout/ota_trim.log 2>&1
-	@test -s $@ || { grep -i -B2 -A8 error build/layout/ota_trim.log; echo "$@ was not written; see build/layout/ota_trim.log"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { grep -i -B2 -A8 error build/layout/$*.log; echo "$@ was not written; see build/layout/$*.log"; exit 1; }
+
+# The comparator and the loop network share the row placement
+build/layout/comparator.gds: layout/rows.tcl layout/rows_place.tcl
 
 # Extract the drawn core and merge its parallel fingers, for timing the driver on it
 extracted: build/extracted/ota_trim.merged.spice
@@ -41,9 +47,11 @@ build/extracted/ota_trim.merged.spice: build/layout/ota_trim.gds build/cells/ota
 	signoff extract signoff/ota_trim.toml ota_trim
 	tclsh scripts/merge_fingers.tcl build/extracted/ota_trim.spice $@
 
-# The picture of the drawn core in doc/
-layout-png: build/layout/ota_trim.gds
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/ota_trim.gds doc/ota_trim_layout.png
+# The pictures of the drawn cells in doc/
+layout-png: $(GDS)
+	@for cell in $(LAYOUTS); do \
+	    $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 build/rtl/calibration_controller.vvp: rtl/calibration_controller.sv
 	@mkdir -p build/rtl

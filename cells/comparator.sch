@@ -123,33 +123,3 @@ C {lab_pin.sym} 520 600 0 0 {name=l70 lab=o2}
 C {lab_pin.sym} 560 630 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 560 600 0 1 {name=l72 lab=vss}
 T {drives about 15 fF} 620 590 0 0 0.2 0.2 {}
-C {capa.sym} 1260 450 0 0 {name=C1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1260 420 0 1 {name=l73 lab=o1}
-C {lab_pin.sym} 1260 480 0 1 {name=l74 lab=vss}
-T {estimate: wiring} 1320 440 0 0 0.2 0.2 {}
-C {capa.sym} 1260 600 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1260 570 0 1 {name=l75 lab=out}
-C {lab_pin.sym} 1260 630 0 1 {name=l76 lab=vss}
-T {estimate: output wiring} 1320 590 0 0 0.2 0.2 {}
-C {capa.sym} 0 900 0 0 {name=CW1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 870 0 0 {name=lwCW1 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 0 930 0 0 {name=lvCW1 sig_type=std_logic lab=vss}
-C {capa.sym} 160 900 0 0 {name=CW2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 160 870 0 0 {name=lwCW2 sig_type=std_logic lab=na}
-C {lab_pin.sym} 160 930 0 0 {name=lvCW2 sig_type=std_logic lab=vss}
-C {capa.sym} 320 900 0 0 {name=CW3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 320 870 0 0 {name=lwCW3 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 320 930 0 0 {name=lvCW3 sig_type=std_logic lab=vss}
-C {capa.sym} 480 900 0 0 {name=CW4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 480 870 0 0 {name=lwCW4 sig_type=std_logic lab=pm}
-C {lab_pin.sym} 480 930 0 0 {name=lvCW4 sig_type=std_logic lab=vss}
-C {capa.sym} 640 900 0 0 {name=CW5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 640 870 0 0 {name=lwCW5 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 640 930 0 0 {name=lvCW5 sig_type=std_logic lab=vss}
-C {capa.sym} 800 900 0 0 {name=CW6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 870 0 0 {name=lwCW6 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 800 930 0 0 {name=lvCW6 sig_type=std_logic lab=vss}
-C {capa.sym} 960 900 0 0 {name=CW7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 960 870 0 0 {name=lwCW7 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 960 930 0 0 {name=lvCW7 sig_type=std_logic lab=vss}
-T {estimates: local wiring on the internal nets above} 0 960 0 0 0.2 0.2 {}

@@ -1,9 +1,9 @@
-"""Generates doc/ota_trim_layout.png, a small picture of the drawn core.
+"""Generates a small picture of a drawn cell for doc/.
 
 Run with the Python that has the klayout module, from the project root:
     $PYTHON_EXE scripts/layout_png.py [GDS] [PNG] [WIDTH]
-It reads build/layout/ota_trim.gds (make layout) and writes an image 800
-pixels wide by default.
+It reads build/layout/ota_trim.gds (make layout) and writes
+doc/ota_trim_layout.png unless told otherwise, 800 pixels wide by default.
 """
 
 import sys
