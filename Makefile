@@ -26,7 +26,7 @@ build/cells/%.spice: cells/%.sch
 logic: build/rtl/calibration_controller.vvp
 
 # The drawn cells: Magic in batch runs each layout script on the netlisted schematic
-LAYOUTS := ota_trim comparator
+LAYOUTS := ota_trim comparator loop_network
 GDS := $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 
 layout: $(GDS)
@@ -38,7 +38,15 @@ build/layout/%.gds: layout/%.tcl build/cells/%.spice
 	@test -s $@ || { grep -i -B2 -A8 error build/layout/$*.log; echo "$@ was not written; see build/layout/$*.log"; exit 1; }
 
 # The comparator and the loop network share the row placement
-build/layout/comparator.gds: layout/rows.tcl layout/rows_place.tcl
+build/layout/comparator.gds build/layout/loop_network.gds: layout/rows.tcl layout/rows_place.tcl
+
+# Magic writes rppd without EXTBlock, which its own extraction needs
+build/layout/loop_network.gds: layout/loop_network.tcl build/cells/loop_network.spice scripts/add_extblock.py
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/loop_network.tcl </dev/null >build/layout/loop_network.log 2>&1
+	@test -s $@ || { grep -i -B2 -A8 error build/layout/loop_network.log; echo "$@ was not written; see build/layout/loop_network.log"; exit 1; }
+	$(PYTHON_EXE) scripts/add_extblock.py $@
 
 # Extract the drawn core and merge its parallel fingers, for timing the driver on it
 extracted: build/extracted/ota_trim.merged.spice

@@ -60,10 +60,13 @@ C {lab_pin.sym} 1160 -820 0 1 {name=l25 lab=vmid}
 C {lab_pin.sym} 1160 -850 0 1 {name=l26 lab=vss}
 T {tie, low Ron so reset barely moves vg} 1080 -802 0 0 0.15 0.15 {}
 T {integrating capacitor and plate switches} -40 -510 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=CINT w=77.5u l=77.5u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=CINT1 w=38.72u l=77.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 1 {name=l27 lab=vg}
 C {lab_pin.sym} 0 -370 0 1 {name=l28 lab=plate}
-T {9 pF} -60 -352 0 0 0.15 0.15 {}
+T {9 pF in two units, since a MIM may not exceed 5625 um2} -60 -352 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -400 0 0 {name=CINT2 w=38.72u l=77.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 200 -430 0 1 {name=l27b lab=vg}
+C {lab_pin.sym} 200 -370 0 1 {name=l28b lab=plate}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -400 0 0 {name=MPN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -430 0 1 {name=l29 lab=plate}
 C {lab_pin.sym} 360 -400 0 0 {name=l30 lab=calb}
@@ -119,38 +122,5 @@ C {lab_pin.sym} 2060 -1080 0 0 {name=l62 lab=rst}
 C {lab_pin.sym} 2100 -1110 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 2100 -1080 0 1 {name=l64 lab=vdd}
 T {minimum, static logic} 2020 -1032 0 0 0.15 0.15 {}
-T {estimated parasitics} 1660 -810 0 0 0.3 0.3 {}
-C {capa.sym} 1700 -700 0 0 {name=C1 value=900f}
-C {lab_pin.sym} 1700 -730 0 1 {name=l65 lab=plate}
-C {lab_pin.sym} 1700 -670 0 1 {name=l66 lab=vss}
-T {bottom plate, 10% of CINT (estimate)} 1640 -652 0 0 0.15 0.15 {}
-C {capa.sym} 2080 -700 0 0 {name=C2 value=20f}
-C {lab_pin.sym} 2080 -730 0 1 {name=l67 lab=vg}
-C {lab_pin.sym} 2080 -670 0 1 {name=l68 lab=vss}
-T {wiring (estimate)} 2020 -652 0 0 0.15 0.15 {}
-C {capa.sym} 1700 -480 0 0 {name=C3 value=10f}
-C {lab_pin.sym} 1700 -510 0 1 {name=l69 lab=out}
-C {lab_pin.sym} 1700 -450 0 1 {name=l70 lab=vss}
-T {wiring (estimate)} 1640 -432 0 0 0.15 0.15 {}
-C {capa.sym} 2080 -480 0 0 {name=C4 value=10f}
-C {lab_pin.sym} 2080 -510 0 1 {name=l71 lab=plate}
-C {lab_pin.sym} 2080 -450 0 1 {name=l72 lab=vss}
-T {wiring (estimate)} 2020 -432 0 0 0.15 0.15 {}
 T {Every switch at vg sits at 0.3 V in operation, so its Ron stays linear. With cal high, the} 1700 -300 0 0 0.2 0.2 {}
 T {resistors are open at vg, so the tie carries no current from in or fb.} 1700 -270 0 0 0.2 0.2 {}
-C {capa.sym} 0 2000 0 0 {name=CW1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1970 0 0 {name=lwCW1 sig_type=std_logic lab=calb}
-C {lab_pin.sym} 0 2030 0 0 {name=lvCW1 sig_type=std_logic lab=vss}
-C {capa.sym} 160 2000 0 0 {name=CW2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 160 1970 0 0 {name=lwCW2 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 160 2030 0 0 {name=lvCW2 sig_type=std_logic lab=vss}
-C {capa.sym} 320 2000 0 0 {name=CW3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 320 1970 0 0 {name=lwCW3 sig_type=std_logic lab=rf}
-C {lab_pin.sym} 320 2030 0 0 {name=lvCW3 sig_type=std_logic lab=vss}
-C {capa.sym} 480 2000 0 0 {name=CW4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 480 1970 0 0 {name=lwCW4 sig_type=std_logic lab=rh}
-C {lab_pin.sym} 480 2030 0 0 {name=lvCW4 sig_type=std_logic lab=vss}
-C {capa.sym} 640 2000 0 0 {name=CW5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 640 1970 0 0 {name=lwCW5 sig_type=std_logic lab=ri}
-C {lab_pin.sym} 640 2030 0 0 {name=lvCW5 sig_type=std_logic lab=vss}
-T {estimates: local wiring on the internal nets above} 0 2060 0 0 0.2 0.2 {}

@@ -246,9 +246,16 @@ set wanted {}
 foreach net [lsort [array names CONN]] {
     set zones [zones_of $net]
     if {$net in {vdd vss}} {
-        # A supply strip off its rail: a short column to this row's rail
+        # A supply strip off its rail: a short column to this row's rail.
+        # A supply wanted at the top edge rises from the first row's rail.
         dict for {key intervals} $zones {
             lassign $key r zone
+            if {$zone eq "top"} {
+                lassign [lindex $intervals 0] lo hi
+                set x [col_place $net [zone_centre $intervals] $lo $hi -1 0]
+                add_column $net $x -1 0 [list $key [list 0 rail]]
+                continue
+            }
             set x [col_place $net [zone_centre $intervals] $xlo $xhi $r $r]
             add_column $net $x $r $r [list $key [list $r rail]]
         }
@@ -283,7 +290,12 @@ foreach net [lsort [array names CONN]] {
     lappend wanted [list $net $pref $lo $hi $rlo $rhi [dict keys $zones] $isport]
 }
 
-# Ports first, in the schematic's order from left to right, then the longest
+# Columns held to one x first, then the ports in the schematic's order from
+# left to right, then the longest
+foreach want $wanted {
+    lassign $want net pref lo hi rlo rhi keys isport
+    if {$lo == $hi && !$isport} {add_column $net [col_place $net $pref $lo $hi $rlo $rhi] $rlo $rhi $keys}
+}
 foreach port $ports {
     foreach want $wanted {
         lassign $want net pref lo hi rlo rhi keys isport
@@ -296,7 +308,7 @@ foreach port $ports {
 foreach want [lsort -decreasing -command {apply {{a b} {
     expr {([lindex $a 5] - [lindex $a 4]) - ([lindex $b 5] - [lindex $b 4])}}}} $wanted] {
     lassign $want net pref lo hi rlo rhi keys isport
-    if {$isport} continue
+    if {$isport || $lo == $hi} continue
     add_column $net [col_place $net $pref $lo $hi $rlo $rhi] $rlo $rhi $keys
 }
 
