@@ -124,3 +124,8 @@ C {lab_pin.sym} 2100 -1080 0 1 {name=l64 lab=vdd}
 T {minimum, static logic} 2020 -1032 0 0 0.15 0.15 {}
 T {Every switch at vg sits at 0.3 V in operation, so its Ron stays linear. With cal high, the} 1700 -300 0 0 0.2 0.2 {}
 T {resistors are open at vg, so the tie carries no current from in or fb.} 1700 -270 0 0 0.2 0.2 {}
+T {output load} 1660 -810 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 -700 0 0 {name=CCOMP w=30.1u l=11u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1700 -730 0 1 {name=l65 lab=out}
+C {lab_pin.sym} 1700 -670 0 1 {name=l66 lab=vss}
+T {0.5 pF, holds the OTA phase margin above 60 deg} 1640 -652 0 0 0.15 0.15 {}

@@ -56,12 +56,18 @@ lassign [measure $segment m1] headx0 head0 headx1 head1
 # ---------------------------------------------------------------- integrating capacitor
 
 # CINT is two MIM units side by side, from one generator cell, with their
-# plates joined
+# plates joined. CCOMP, the output load with its bottom plate on vss, lies
+# over the right end of the switch row.
 set mimdevs {}
 foreach dev [dict keys $devices] {
-    if {[dict get $devices $dev type] eq "c"} {lappend mimdevs $dev}
+    if {[dict get $devices $dev type] ne "c"} continue
+    if {[dict get $devices $dev bottom] eq "vss"} {
+        set ccomp $dev
+    } else {
+        lappend mimdevs $dev
+    }
 }
-if {[llength $mimdevs] != 2} {error "expected two MIM units, found $mimdevs"}
+if {[llength $mimdevs] != 2 || ![info exists ccomp]} {error "expected two CINT units and CCOMP"}
 lassign $mimdevs cap0 cap1
 foreach key {w l top bottom} {
     if {[dict get $devices $cap0 $key] ne [dict get $devices $cap1 $key]} {error "$cap0 and $cap1 differ in $key"}
@@ -73,6 +79,12 @@ set mimcell [magic::gencell_makecell sg13g2::cap_cmim w [dict get $devices $cap0
     l [dict get $devices $cap0 l] nx 2 ny 1 doports 0]
 lassign [measure $mimcell m5] m5x0 m5y0 m5x1 m5y1
 lassign [measure $mimcell mimcc] m6x0 m6y0 m6x1 m6y1
+lappend elsewhere $ccomp
+set compnet [dict get $devices $ccomp top]
+set compcell [magic::gencell_makecell sg13g2::cap_cmim w [dict get $devices $ccomp w] \
+    l [dict get $devices $ccomp l] nx 1 ny 1 doports 0]
+lassign [measure $compcell m5] c5x0 c5y0 c5x1 c5y1
+lassign [measure $compcell mimcc] c6x0 c6y0 c6x1 c6y1
 
 # ---------------------------------------------------------------- floorplan in x
 
@@ -135,6 +147,8 @@ set capx0 [expr {$mimx + $m5x0}]
 lappend tops [list $capnet(top) [expr {$mimx + $m6x0 + 1.0}] [expr {$capx0 + 12.0}]]
 lappend tops [list $capnet(bottom) [expr {$capx0 + 1.0}] [expr {$capx0 + 12.0}]]
 lappend tops [list vss [expr {$ring(xl) + 1.0}] [expr {$ring(xl) + 6.0}]]
+set compx [snap [expr {$capx0 + 30.0 - $c5x0}]]
+lappend tops [list $compnet [expr {$compx + $c6x0 + 1.0}] [expr {$compx + $c6x0 + 4.0}]]
 
 source layout/rows_place.tcl
 
@@ -256,6 +270,26 @@ set y [expr {$mimy + $m5y0 - 1.5}]
 vstrap m3 $x $ytop_rows [expr {$y + 0.15}]
 upstack $x $y 1
 rect m6 [expr {$x - 0.82}] $y [expr {$x + 0.82}] [expr {$mimy + $m6y0 + 1.0}]
+
+# CCOMP over the row, under its output's via stack; its bottom plate reaches
+# the vss spine on Metal5
+foreach group $groups {
+    if {[lindex $group 3] + 3.0 > $compx + $c5x0} {error "CCOMP overlaps the devices of the row"}
+}
+set compy [snap [expr {$ytop_rows + 0.35 - $c5y1}]]
+if {$compy + $c5y0 < 0.5} {error "CCOMP is taller than the row"}
+box values 0 0 0 0
+getcell $compcell child 0 0 parent ${compx}um ${compy}um
+set x $TOPX($compnet)
+set y [expr {$ytop_rows + 1.0}]
+vstrap m3 $x $ytop_rows [expr {$y + 0.15}]
+upstack $x $y 1
+rect m6 [expr {$x - 0.82}] [expr {$compy + $c6y1 - 1.64}] [expr {$x + 0.82}] $y
+vstrap m3 $vssx 0 [expr {$compy + 3.15}]
+foreach dy {-3.0 0.0 3.0} {
+    upstack $vssx [expr {$compy + $dy}]
+}
+rect m5 [expr {$compx + $c5x1 - 1.0}] [expr {$compy - 3.4}] [expr {$vssx + 0.4}] [expr {$compy + 3.4}]
 
 # ---------------------------------------------------------------- output
 
