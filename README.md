@@ -6,8 +6,9 @@ earbud, designed at transistor level on IHP SG13G2 with the sg13_lv devices. It 
 filter. Two integrating loops make unipolar three-level PWM against one triangle carrier, so at
 zero input both bridge pins switch together and no carrier current flows in the receiver. At
 enable, a successive-approximation search in SystemVerilog trims the offset of each integrator.
-The integrator core (`ota_trim`, the OTA with its 6-bit trim DAC) is drawn in Magic, and both
-integrators of the driver are simulated from its extraction.
+The integrator core (`ota_trim`, the OTA with its 6-bit trim DAC), the comparator and the loop
+network are drawn in Magic and signed off on their extraction. The driver benches still simulate
+the schematics (see Open items). The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -83,6 +84,23 @@ OPEN for both configurations) the same runs stopped, and the `thd` runs at slow_
 finished with 0.029% and 0.018% THD and 94.1% and 95.8% efficiency. The design notes record what
 was tried.
 
+The comparator and the loop network were drawn after that run. Their schematics lost their
+estimated wire capacitors, and the loop network gained a 0.5 pF MIM load at the integrator output
+(it replaces a 0.9 pF bottom-plate estimate that had set the OTA's phase margin). The short driver
+benches were run again on these schematics with `signoff sim` at 12:36 UTC and meet their rows:
+carrier 229.9 to 288.9 kHz, hysteresis 19.0 to 22.7 mV, delay 64 to 73 ns, plate switch 0.42 to
+3.37 kOhm, tail current 3.90 to 4.19 uA, cascode-loop overshoot 0.026 to 0.033%, phase margin 64.8
+to 67.7 degrees, loop unity gain 29.2 to 52.4 kHz (0.40 to 0.57 of the carrier over pi), quiescent
+power 41.1 uW. The whole driver was not signed off on them before CI.
+
+The runs that stop end in a NaN solution on a switching edge. ngspice names the first node after
+the supply (`ibias_ota_p`) or a node left from an earlier iteration, not the place where it starts.
+The kit's PSP and r3_cmc devices, loaded through OSDI, have no voltage limiting, and after a failed
+step ngspice 45 retries from the last Newton iterate, which those devices read as it stands, so
+every shorter step fails too (design notes, Driver level). These rows are open with reasons that
+begin 'tool:'. Run alone, the `thd` bench at tt on the merged extraction of `ota_trim` finished
+(standalone run of 10:01 UTC, 23.4 minutes): THD 0.0154%, efficiency 95.5%, gain -0.013 dB.
+
 ## Offset before and after trim
 
 Before trim is the `offset` bench (codes at mid-scale, closed loop, zero input) and after trim is
@@ -105,13 +123,15 @@ about the mean reaches 6.6 mV, within the range. The sample count is small, so t
 
 `signoff/pending` lists what is not met or not built, each with its reason, and CI prints it:
 
-- THD, efficiency and gain, whose `thd` runs stop or run out of time
-- the start-up rows and the calibrated ripple, where 4 of 32 runs stop
-- the driver benches on the extracted core, which is drawn and signed off on its own
-- the phase margin row of `ota_trim.toml`, whose bench also simulates the undrawn loop network
-  and comparator
-- the real-number model with its agreement goal, the circuit fault that a model figure must
-  catch, and the datasheet
+- THD, efficiency and gain, whose `thd` runs at tt and slow_cold stop on a NaN solution (tool)
+- the start-up rows and the calibrated ripple, where 4 of 32 runs stop the same way (tool)
+- the driver benches on the extracted core, which is drawn and signed off on its own, because CI
+  has no room for the 11% more CPU time under its 60-minute bound
+- the real-number model with its agreement goal and the circuit fault that a model figure must
+  catch
+
+`signoff run signoff/ota_trim.toml` passes (SIGNOFF PASS at 12:37 UTC): DRC and LVS of the three
+drawn cells, and the phase margin on their extraction at the four corners.
 
 ## Quick start
 
@@ -169,8 +189,16 @@ schematic's order. The cell measures 152.9 x 111.9 um (17,109 um2).
 
 ![ota_trim layout](doc/ota_trim_layout.png)
 
+`layout/comparator.tcl` and `layout/loop_network.tcl` draw the other two cells of the `ota_loop`
+bench with the same row placer (`layout/rows.tcl`). The comparator (46.0 x 22.6 um) has its input
+pair and diode loads common-centroid and its cross-coupled loads interdigitated. The loop network
+(213.1 x 106.5 um) draws each 1970 um rppd unit as 25 straight segments, interleaved so that R_in
+and R_f share one centroid, and C_int as two MIM units, because one 77.5 um square breaks the kit's
+MIM area rule. `scripts/add_extblock.py` adds the resistor marker that Magic leaves out.
+
 `signoff run signoff/ota_trim.toml` runs the kit's DRC, LVS against the schematic, and the
-`ota_loop` bench on Magic's extraction at the four corners. The planted layout fault
+`ota_loop` bench on Magic's extraction of all three cells at the four corners (phase margin 66.2
+to 69.8 degrees). The planted layout fault
 (`tests/faults/tail_ring_on_vdd.patch`) straps the tail well's tap ring to the vdd rail, which LVS
 must catch.
 
@@ -229,11 +257,11 @@ slow devices with best-case passives and fast devices with worst-case passives) 
 | folder | contents |
 |---|---|
 | `cells/` | xschem leaf schematics |
-| `layout/` | Magic Tcl script of the drawn core |
+| `layout/` | Magic Tcl scripts of the drawn cells |
 | `spice/` | SPICE levels `carrier`, `channel`, `driver` and the d_cosim wrapper of the logic |
 | `benches/` | ngspice decks, their shared fixture and measurement fragments |
 | `rtl/` | calibration controller in SystemVerilog |
 | `scripts/` | set-up, the THD measurement, the finger merge of the extraction, the layout picture and the crossings page |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | test runner, test decks (`cases/`), logic tests and planted faults |
-| `doc/` | design review, design notes, crossings, layout picture |
+| `doc/` | datasheet and its plots, design review, design notes, crossings, layout pictures |

@@ -110,6 +110,11 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - The OTA supply current was 4.4% high (0.38 uA). Cause: MBC drawn as two 12 um fingers moved its gate-source voltage and so the MB to MBP mirror ratio. Fix: MBC is drawn as the schematic's single 24 um finger.
 - Finger width is part of the circuit in this kit: the current per um rises 24% from 1.08 to 6.75 um NMOS fingers at L = 1.8 um and falls 20% from 0.5 to 8 um PMOS fingers at L = 2.4 um. Ratioed groups are therefore drawn at the schematic's finger width, and only the input pair (8 fingers of 11.25 um) and M5/M6 (two fingers each) were widened or split.
 
+- The rppd segments of the loop network extracted as bare poly, with no resistor. Cause: Magic writes rppd without the EXTBlock layer (111/0) but reads a resistor back only where it is. Fix: `scripts/add_extblock.py` adds EXTBlock over the resistor bodies after Magic writes the GDS.
+- The kit's full rule deck flagged C_int, one 77.5 um square cap_cmim, under MIM.g (at most 5625 um2 per device), which the sign-off table does not check. Fix: C_int is two 38.72 x 77.5 um units of the same capacitance.
+- LVS found two MIM devices against one, with one top plate open. Cause: in the generator's cell TopMetal1 lies in the contact layer, so the strap that joins the plates was measured on nothing and came out 5 nm long. Fix: the plates are joined over the contact's extent.
+- With the estimates gone from the comparator and the loop network, the phase margin on the three extracted cells fell to 54.9 to 60.1 degrees and failed at three corners. Cause: the 0.9 pF bottom-plate estimate on the plate had been the OTA's load, and the drawn plate has 55 fF. Fix: a 0.5 pF cap_cmim (CCOMP) from the integrator output to vss in the loop network. The margin is 66.2 to 69.8 degrees on the extraction.
+
 ## Benches
 
 - The regulation-loop bench failed its operating point at slow_cold once the bias capacitor was in, and ngspice fell back to a transient operating point that left out ramping at 15 mV/us. Fix: a nodeset at the virtual ground, and the bench stops if out moves before the step.

@@ -1,0 +1,152 @@
+# Tayreceiverdriver datasheet
+
+Tayreceiverdriver is a filterless closed-loop Class-D driver for the balanced-armature receiver of a
+hearing aid or earbud, on IHP SG13G2 with the 1.2 V sg13_lv devices. It drives 100 Ohm in series
+with 1 mH through a full H-bridge, with no LC filter, from one supply of 1.08 to 1.32 V. Two
+integrating loops make unipolar three-level PWM against one triangle carrier, so at zero input both
+pins switch together and no carrier current flows in the receiver. At enable, a successive-
+approximation search trims the input offset of each integrator before the bridge is released.
+
+You place it between an audio DAC or codec with a differential output around 0.6 V and the receiver
+pads. It needs a 0.6 V reference, four 1 uA bias currents, a 1 MHz clock and an enable.
+
+## Features
+
+- Filterless three-level PWM at about 256 kHz, closed loop with a loop gain of 13 to 30 at 2 kHz
+- Differential gain of 1 (0 dB) from `inp - inn` to the receiver voltage
+- THD of the load current under 0.03% at 2 kHz and 70% depth on every corner that was simulated
+- Efficiency about 95% at 3.5 mW into the receiver
+- Quiescent power about 41 uW with the bridge switching
+- Automatic offset calibration at enable, 6 bits per channel, ready 97 us after enable
+- Integrator core, comparator and loop network drawn in Magic, DRC clean and LVS matched
+
+## Block diagram
+
+```
+ inn --> loop_network + ota_trim --> comparator --> gate_driver --> bridge_leg --> outp --+
+           ^                                                                             | receiver
+           +-------------------- Rf from outp ------------------------------------------+ 100 Ohm
+ inp --> loop_network + ota_trim --> comparator --> gate_driver --> bridge_leg --> outn --+ 1 mH
+           ^                                                                             |
+           +-------------------- Rf from outn ------------------------------------------+
+                        ^ tri, 0.18 to 0.42 V
+ vref --> reference_divider --> carrier (carrier_core + comparator)
+ clk, en --> calibration_controller --> cal, rst, trim_p[5:0], trim_n[5:0], ready
+```
+
+The channel that drives `outp` takes `inn`, because each channel inverts.
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| `vdd`, `vss` | supply | 1.08 to 1.32 V | one supply for all blocks |
+| `inp`, `inn` | input | 0.6 V common mode, up to 0.7 x vdd differential peak | audio input |
+| `outp`, `outn` | output | 0 or vdd | bridge pins to the receiver |
+| `vref` | input | 0.6 V through 1 kOhm | feeds the tap divider only |
+| `ibias_ota_p`, `ibias_ota_n`, `ibias_cmp`, `ibias_car` | input | 1 uA each, sunk into the cell | bias currents |
+| `clk` | input | 1 MHz logic | calibration clock |
+| `en` | input | logic | enable; a fall at any time returns the driver to its muted state |
+| `ready` | output | logic | high once calibrated and amplifying |
+| `cmp_p`, `cmp_n` | output | logic | comparator decisions, for test |
+
+The trim codes, `cal` and `rst` run between the calibration controller and the analog top through
+kit buffers (`sg13g2_buf_1`), and are not pins of the IP.
+
+## Electrical characteristics
+
+Conditions: 100 Ohm and 1 mH load, input common mode 0.6 V. The corners are tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, 0 C, worst-case passives), slow_hot (ss, 1.08 V, 70 C) and fast_hot (ff,
+1.32 V, 70 C, best-case passives). Rows with samples ran eight fixed-seed mismatch samples at each
+corner. Unless a row says otherwise, the figures come from the clean-clone CI run of 2026-12-23
+07:44 UTC, on the schematic of every block (the `ota_trim` schematic has no wire loads).
+
+The THD measurement has its own floor: an ideal three-level current reads 0.009% (205 kHz carrier)
+to 0.013% (297 kHz) through it. Every THD figure below stands beside that floor.
+
+| parameter | min | typ | max | limit | source |
+|---|---|---|---|---|---|
+| THD, 2 kHz, 70% depth (floor 0.009 to 0.013%) | 0.015% (tt) | 0.015% | 0.029% (slow_hot) | at most 1% | typical: `thd` at tt on the merged extraction of `ota_trim`, standalone run of 10:01; others: CI run, schematic. The schematic runs at tt and slow_cold stopped (see Open rows) |
+| efficiency, 2 kHz, 70% depth, bias included | 94.1% (slow_hot) | 95.5% | 95.8% (fast_hot) | at least 85% | as THD |
+| gain | -0.024 dB (slow_hot) | -0.013 dB | -0.009 dB (fast_hot) | within 0.5 dB | as THD |
+| load power, 2 kHz, 70% depth | | 3.46 mW | | | standalone run of 10:01, extracted core |
+| quiescent power, zero input, bridge switching | | 41.1 uW | | at most 120 uW | `idle`, tt |
+| ripple current at zero input, rms | | under 0.001 uA | | at most 50 uA | `idle`, tt |
+| ripple current after calibration, rms | 0.9 uA | | 19.7 uA | at most 50 uA | `startup`, 28 of 32 runs |
+| carrier frequency | 229.9 kHz | 255.6 kHz | 288.9 kHz | 200 to 320 kHz | `carrier`, signoff sim of 12:36 with the drawn cells' schematics |
+| loop unity-gain frequency | 29.2 kHz | 39.0 kHz | 52.4 kHz | at least 20 kHz | `loop`, signoff sim of 12:37 with the drawn cells' schematics |
+| OTA phase margin in the integrator | 66.2 deg | 66.9 deg | 69.8 deg | at least 60 deg | `ota_loop` on the extracted `ota_trim`, `comparator` and `loop_network`, `signoff run signoff/ota_trim.toml` of 12:37 |
+| offset before calibration, each integrator | -0.74 mV | | +2.69 mV | none | `offset`, tt, 8 samples |
+| offset after calibration, each integrator | -0.26 mV | | +0.22 mV | within 1 mV | `startup`, 28 of 32 runs |
+| differential offset across the bridge after calibration | -1.99 mV | | +1.37 mV | within 8 mV | `startup`, 28 of 32 runs |
+| enable to ready | | 96.5 us | | at most 500 us | `startup` |
+| trim range, each integrator | | +-13.3 mV (slow_cold) | | 5 sigma of the untrimmed offset | `trim_step` |
+| comparator hysteresis | 19.0 mV | | 22.7 mV | 15 to 30 mV | `comparator`, signoff sim of 12:36 |
+| comparator delay at the carrier slope | 64 ns | | 73 ns | at most 100 ns | `comparator`, signoff sim of 12:36 |
+| OTA tail current after a 1 us or 1 ms supply ramp | 3.90 uA | 4.02 uA | 4.19 uA | at least 2 uA | `bias_startup` |
+
+## Load current
+
+![Load current over one 2 kHz period from 0.25 ms, and its harmonics](plot_load_current.png)
+
+The plot shows the load current over the last audio period of the `thd` bench at tt, 1.2 V, 70%
+depth, with the merged extraction of `ota_trim` (standalone run of 10:01), and its harmonics 2 to 10
+from the bench's own fourier table. The harmonics sit 80 dB or more below the fundamental, which is
+the measurement's floor. `scripts/datasheet_plots.tcl` made this plot and the next from the runs'
+own output files (`load_current.txt` and `startup_sequence.txt`, which the `thd` and `startup`
+benches write).
+
+## Calibration sequence
+
+![Trim codes and load current through the calibration](plot_startup.png)
+
+| phase | clocks at 1 MHz | state |
+|---|---|---|
+| `en` low | | `cal` high, codes at mid-scale, low sides of the bridge on, carrier parked, loop resistors open |
+| settle | 16 | bias, taps and parked carrier settle |
+| search | 6 bits x 8 | both channels in parallel; the first clock of each bit holds `rst`, then the OTA runs open loop and the comparator keeps or clears the bit |
+| reset | 1 | both OTA outputs at `vmid` |
+| release | | `cal` falls, loop closes, both pins start at the same duty |
+| settle loop | 32 | `ready` rises |
+
+The plot is tt sample 1 of the `startup` bench (`signoff sim` of 10:02, before the comparator and
+loop network lost their wire estimates): the codes settle on 30 and 33, `cal` falls at 74 us, and
+the load current settles within about 10 us of release. `en` rises at 10 us.
+
+## Layout
+
+| cell | size | area | extraction |
+|---|---|---|---|
+| `ota_trim` (OTA and 6-bit trim DAC) | 152.6 x 112.1 um | 17,109 um2 | 65 devices, 1.14 pF of wiring |
+| `comparator` | 46.0 x 22.6 um | 1,041 um2 | 18 devices in 29 fingers, 92 fF |
+| `loop_network` | 213.1 x 106.5 um | 22,704 um2 | 21 devices, 1.47 pF |
+
+![ota_trim](ota_trim_layout.png)
+
+The input pair sits common-centroid in its own n-well at `tail`, and the 72 trim DAC units form one
+array with dummies. The resistors of the loop network are interleaved so that R_in and R_f share
+one centroid. The bridge legs, gate drivers, carrier core and divider are not drawn yet.
+
+## Application notes
+
+- Connect the receiver straight across `outp` and `outn`. No filter is needed, because at zero
+  input both pins switch in phase and the receiver sees only the differential pulses.
+- Keep the input common mode at 0.6 V. The loop holds each bridge pin's mean at 0.6 V by the
+  Rf/2 balance, so a common-mode error moves both pins and reduces the headroom at 1.08 V.
+- Hold the input quiet or at a low level during the 97 us after `en` rises. The loop resistors are
+  open during calibration, so a tone does not disturb the trim (tested under a full-scale 2 kHz
+  tone, residuals -0.12 and -0.10 mV), but the output stays muted until `ready`.
+- Route `outp` and `outn` as a pair with low resistance. Each pin carries up to about 10 mA peak,
+  and 1 Ohm of wiring costs about 1% of efficiency.
+- Supply the four bias currents from a clean reference. The OTA bias line is decoupled inside
+  `ota_trim` by 1.9 pF.
+
+## Open rows
+
+- THD, efficiency and gain at tt and slow_cold on the schematic core, and 4 of 32 start-up runs,
+  stop in ngspice with a NaN solution on a switching edge, a limit of the simulator with the kit's
+  OSDI devices (design notes, Driver level). The runs that finish meet every row.
+- The driver benches simulate the `ota_trim` schematic; only the phase margin and the standalone
+  typical THD run above come from the extraction.
+- The real-number model, its sweeps and its agreement with the transistors are not part of this
+  release of the datasheet.
