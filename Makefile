@@ -10,7 +10,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all cells logic layout extracted layout-png test thd signoff crossings clean
+.PHONY: all cells logic model layout extracted layout-png test thd signoff crossings clean
 
 all: cells logic layout
 
@@ -48,6 +48,18 @@ layout-png: build/layout/ota_trim.gds
 build/rtl/calibration_controller.vvp: rtl/calibration_controller.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# Real-number model in Verilator, one thread, portable code
+MODEL_SOURCES := model/driver_model.sv model/harmonic_meter.sv model/model_bench.sv rtl/calibration_controller.sv
+
+model: build/model/model_bench
+
+build/model/model_bench: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing --build-jobs 2 --top-module model_bench -Wno-fatal -Wno-lint \
+	    -Wno-style --Mdir build/model/obj -o model_bench -CFLAGS -O2 $(MODEL_SOURCES) \
+	    >build/model/build.log 2>&1 || { tail -20 build/model/build.log; exit 1; }
+	cp build/model/obj/model_bench $@
 
 test: all
 	tclsh tests/run_tests.tcl

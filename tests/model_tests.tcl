@@ -1,0 +1,127 @@
+#!/usr/bin/env tclsh
+# Real-number model tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build tests model]
+file delete -force $work
+file mkdir $work
+set typical [file join $root tests cases model_typical.params]
+set passed 0
+set failed 0
+
+proc report {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "PASS $name $detail"
+    } else {
+        incr failed
+        puts "FAIL $name $detail"
+    }
+    flush stdout
+}
+
+proc within {value low high} {
+    expr {[string is double -strict $value] && $value >= $low && $value <= $high}
+}
+
+# Run the model; returns {status figures output}
+proc run_model {params args} {
+    global root
+    set status [catch {exec bash [file join $root model run_model.sh] $params {*}$args 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+        if {[regexp {^model: pin means (\S+) V \(outp\) and (\S+) V \(outn\)} $line -> p n]} {
+            dict set figures outp_mean $p
+            dict set figures outn_mean $n
+        }
+    }
+    return [list $status $figures $output]
+}
+
+proc figure {figures name} {
+    expr {[dict exists $figures $name] ? [dict get $figures $name] : "none"}
+}
+
+# Write a copy of the typical parameters with one edit
+proc edited_params {name edit} {
+    global typical work
+    set handle [open $typical]
+    set text [read $handle]
+    close $handle
+    set text [{*}$edit $text]
+    set path [file join $work $name.params]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc drop_line {pattern text} {
+    regsub -line "^$pattern\[^\n\]*\n" $text ""
+}
+
+proc replace_line {pattern replacement text} {
+    regsub -line "^$pattern\[^\n\]*$" $text $replacement
+}
+
+# Check the harmonic meter on known waveforms
+puts "running the harmonic meter on synthetic waveforms"
+set meter_binary [file join $work harmonic_meter_tb.vvp]
+set summary 0
+if {[catch {exec iverilog -g2012 -o $meter_binary [file join $root model harmonic_meter.sv] \
+                [file join $root tests model harmonic_meter_tb.sv] 2>@1} message]} {
+    report meter_build 0 $message
+} else {
+    catch {exec vvp -n $meter_binary 2>@1} output
+    foreach line [split $output \n] {
+        if {[regexp {^(PASS|FAIL) (\S+) (.*)$} $line -> verdict name detail]} {
+            report $name [expr {$verdict eq "PASS"}] $detail
+        }
+        if {[regexp {^\d+ passed, \d+ failed$} $line]} { set summary 1 }
+    }
+    report meter_summary $summary "the meter testbench ran to its summary"
+}
+
+# Typical parameters
+puts "running the model with the typical parameters"
+lassign [run_model $typical] status figures output
+set thd [figure $figures thd_pct]
+set gain [figure $figures gain_db]
+set efficiency [figure $figures efficiency_pct]
+report typical_runs [expr {$status == 0}] "exit $status, run_seconds [figure $figures run_seconds]"
+report typical_thd [within $thd 0 1] "thd $thd %, limit 1 %"
+report typical_gain [within $gain -0.5 0.5] "gain $gain dB, limit +-0.5 dB"
+report typical_efficiency [within $efficiency 80 100] "efficiency $efficiency %"
+report typical_pin_mean [within [figure $figures outp_mean] 0.58 0.62] \
+    "outp mean [figure $figures outp_mean] V, outn mean [figure $figures outn_mean] V"
+
+# Broken parameter files must stop the model with a message
+set broken [list \
+    missing {drop_line {c_int_f}} {missing parameter 'c_int_f'} \
+    unknown {replace_line {c_int_f} {c_integrator_f = 9e-12}} {unknown parameter 'c_integrator_f'} \
+    garbled {replace_line {c_int_f} {c_int_f = 9e-12x}} {'c_int_f' is not a number} \
+    duplicated {replace_line {c_int_f} "c_int_f = 9e-12\nc_int_f = 9e-12"} {'c_int_f' is given twice} \
+]
+foreach {case edit message} $broken {
+    puts "running the model on the $case parameter file"
+    set path [edited_params $case $edit]
+    lassign [run_model $path] status figures output
+    set said [expr {[string first $message $output] >= 0}]
+    report params_$case [expr {$status != 0 && $said}] \
+        "exit $status, [expr {$said ? "says" : "does not say"}] \"$message\""
+}
+
+# Doubled R_f/2 moves the pins' mean and clips them
+puts "running the model with R_f/2 doubled"
+set path [edited_params doubled_r_half {replace_line {r_half_ohm} {r_half_ohm = 2.05e6}}]
+lassign [run_model $path] status figures output
+set thd [figure $figures thd_pct]
+set mean [figure $figures outp_mean]
+report doubled_r_half_runs [expr {$status == 0}] "exit $status"
+report doubled_r_half_thd [within $thd 3 100] "thd $thd %, expected above 3 %"
+report doubled_r_half_mean [within $mean 0 0.45] "outp mean $mean V, expected well under 0.6 V"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
