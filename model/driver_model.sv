@@ -289,8 +289,8 @@ module integrator #(
     import driver_model_pkg::*;
 
     real out;
-    real plate;
-    real ground;
+    real c_int_voltage;
+    real virtual_ground;
     real v_os;
     real i_r;
     real i_ota;
@@ -327,7 +327,7 @@ module integrator #(
 
     initial begin
         out = 0.3;
-        plate = 0.0;
+        c_int_voltage = 0.0;
         v_out = 0.3;
         v_g = 0.3;
     end
@@ -341,22 +341,24 @@ module integrator #(
 
         if (cal) begin
             // Loop resistors open, v_g tied to vmid, C_int parked with no charge
-            ground = vmid_v;
-            plate = 0.0;
+            virtual_ground = vmid_v;
+            c_int_voltage = 0.0;
             if (rst) begin
-                out = ground;
+                out = virtual_ground;
             end else begin
                 // C_out dv_out/dt = gm (v_mid + v_os - v_g) - (v_out - v_mid) / R_out(v_out)
-                i_ota = ota_gm_s * (vmid_v + v_os - ground)
+                // The output conductance is referred to vmid, the level at which the offset
+                // is measured, so v_os alone decides the direction from the reset level.
+                i_ota = ota_gm_s * (vmid_v + v_os - virtual_ground)
                         - (out - vmid_v) / output_resistance(out);
                 out = clamp(out + STEP_S * i_ota / ota_cout_f);
             end
         end else if (rst) begin
             // Reset switch from the output to v_g, with C_int shorted
-            plate = 0.0;
-            ground = (v_in / r_in_ohm + v_pin / r_f_ohm)
+            c_int_voltage = 0.0;
+            virtual_ground = (v_in / r_in_ohm + v_pin / r_f_ohm)
                      / (1.0 / r_in_ohm + 1.0 / r_f_ohm + 1.0 / r_half_ohm);
-            out = ground;
+            out = virtual_ground;
         end else begin
             // Split the step so that the OTA pole at C_out / gm stays well resolved
             substeps = int'($ceil(10.0 * STEP_S * ota_gm_s / ota_cout_f));
@@ -364,23 +366,23 @@ module integrator #(
                 substeps = 1;
             h = STEP_S / substeps;
             for (int substep = 0; substep < substeps; substep++) begin
-                ground = out + plate;
+                virtual_ground = out + c_int_voltage;
 
                 // C_int d(v_g - v_out)/dt = (v_in - v_g)/R_in + (v_pin - v_g)/R_f - v_g/(R_f/2)
-                i_r = (v_in - ground) / r_in_ohm + (v_pin - ground) / r_f_ohm
-                      - ground / r_half_ohm;
+                i_r = (v_in - virtual_ground) / r_in_ohm + (v_pin - virtual_ground) / r_f_ohm
+                      - virtual_ground / r_half_ohm;
 
                 // C_out dv_out/dt = gm (v_mid + v_os - v_g) - (v_out - v_mid)/R_out(v_out) - C_int d(v_out - v_g)/dt
-                i_ota = ota_gm_s * (vmid_v + v_os - ground)
+                i_ota = ota_gm_s * (vmid_v + v_os - virtual_ground)
                         - (out - vmid_v) / output_resistance(out);
-                plate = plate + h * i_r / c_int_f;
+                c_int_voltage = c_int_voltage + h * i_r / c_int_f;
                 out = clamp(out + h * (i_ota + i_r) / ota_cout_f);
             end
-            ground = out + plate;
+            virtual_ground = out + c_int_voltage;
         end
 
         v_out <= out;
-        v_g <= ground;
+        v_g <= virtual_ground;
     end
 endmodule
 

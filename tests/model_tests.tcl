@@ -123,5 +123,54 @@ report doubled_r_half_runs [expr {$status == 0}] "exit $status"
 report doubled_r_half_thd [within $thd 3 100] "thd $thd %, expected above 3 %"
 report doubled_r_half_mean [within $mean 0 0.45] "outp mean $mean V, expected well under 0.6 V"
 
+# Start the calibration bench on a copy of the sources; returns a pipe
+proc start_logic_bench {name patch} {
+    global root work
+    set copy [file join $work $name]
+    file mkdir [file join $copy tests]
+    foreach folder {rtl model tests/logic tests/cases} {
+        file copy [file join $root $folder] [file join $copy $folder]
+    }
+    if {$patch ne ""} {
+        if {[catch {exec patch -p1 -d $copy -i [file join $root $patch] 2>@1} message]} {
+            return [list "" "patch did not apply: $message"]
+        }
+    }
+    set pipe [open "|env -u SIGNOFF_DIR bash [file join $copy tests logic simulate.sh] --figures calibration_model_tb 2>@1" r]
+    return [list $pipe ""]
+}
+
+# Read a bench to its end; returns {failures summary status}
+proc finish_logic_bench {pipe} {
+    set failures none
+    set summary ""
+    while {[gets $pipe line] >= 0} {
+        if {[regexp {^failures = (\d+)$} $line -> count]} { set failures $count }
+        if {[regexp {^\d+ passed, \d+ failed$} $line]} { set summary $line }
+    }
+    set status [catch {close $pipe} message]
+    return [list $failures $summary $status]
+}
+
+# The calibration bench on the model, as built and with the controller sampling early
+puts "running the calibration bench on the model, as built and with tests/faults/early_sample.patch"
+lassign [start_logic_bench as_built ""] built_pipe built_error
+lassign [start_logic_bench early_sample tests/faults/early_sample.patch] early_pipe early_error
+foreach {name pipe error} [list as_built $built_pipe $built_error early_sample $early_pipe $early_error] {
+    if {$pipe eq ""} {
+        report logic_bench_$name 0 $error
+        continue
+    }
+    lassign [finish_logic_bench $pipe] failures summary status
+    puts "calibration bench, $name: $summary"
+    if {$name eq "as_built"} {
+        report logic_bench_as_built [expr {$status == 0 && $failures ne "none"}] \
+            "ran to its figures, failures = $failures"
+    } else {
+        report logic_bench_early_sample [expr {$status == 0 && [within $failures 1 1000000]}] \
+            "failures = $failures, expected above 0"
+    }
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -3,7 +3,7 @@
 set -uo pipefail
 
 status=0
-for test in calibration_controller_tb reset_test; do
+for test in calibration_controller_tb reset_test calibration_model_tb; do
     bash "$(dirname "$0")/simulate.sh" "$test" || status=1
 done
 

@@ -15,8 +15,14 @@ build="${SIGNOFF_DIR:-$root/build/tests/logic}"
 mkdir -p "$build"
 cd "$root"
 
+# Add the driver model to the benches that run the controller around it
+sources=(rtl/calibration_controller.sv)
+case "$test" in
+    calibration_model_tb) sources=(model/driver_model.sv "${sources[@]}") ;;
+esac
+
 echo "== $test"
-iverilog -g2012 -o "$build/$test.vvp" rtl/calibration_controller.sv "tests/logic/$test.sv"
+iverilog -g2012 -s "$test" -o "$build/$test.vvp" "${sources[@]}" "tests/logic/$test.sv"
 status=0
 if [ "$figures" -eq 1 ]; then plusargs=""; else plusargs="+strict"; fi
 vvp -n "$build/$test.vvp" $plusargs | tee "$build/$test.log" || status=$?
