@@ -125,8 +125,8 @@ package driver_model_pkg;
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "model: cannot open parameter file '%s'", path);
-        foreach (seen[index])
-            seen[index] = 1'b0;
+        foreach (seen[slot])
+            seen[slot] = 1'b0;
         line_number = 0;
         errors = 0;
 
@@ -185,9 +185,9 @@ package driver_model_pkg;
         end
         $fclose(file);
 
-        foreach (seen[index]) begin
-            if (!seen[index]) begin
-                $display("model: %s: missing parameter '%s'", path, parameter_names[index]);
+        foreach (seen[slot]) begin
+            if (!seen[slot]) begin
+                $display("model: %s: missing parameter '%s'", path, parameter_names[slot]);
                 errors++;
             end
         end

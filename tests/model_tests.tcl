@@ -152,6 +152,19 @@ proc finish_logic_bench {pipe} {
     return [list $failures $summary $status]
 }
 
+# Calibration mode: the controller trims 2.1 mV and -1.6 mV to codes 28 and 35
+puts "running the model in calibration mode with offsets of 2.1 and -1.6 mV"
+set path [edited_params offsets {apply {{text} {
+    set text [replace_line {ota_offset_p_v} {ota_offset_p_v = 2.1e-3} $text]
+    replace_line {ota_offset_n_v} {ota_offset_n_v = -1.6e-3} $text
+}}}]
+lassign [run_model $path mode=calibration] status figures output
+set codes "[figure $figures trim_p_code] [figure $figures trim_n_code]"
+report calibration_mode_codes [expr {$status == 0 && $codes eq "28 35"}] \
+    "exit $status, codes $codes, expected 28 35"
+report calibration_mode_thd [within [figure $figures thd_pct] 0 1] \
+    "thd [figure $figures thd_pct] % after the search, ready at [figure $figures ready_us] us"
+
 # The calibration bench on the model, as built and with the controller sampling early
 puts "running the calibration bench on the model, as built and with tests/faults/early_sample.patch"
 lassign [start_logic_bench as_built ""] built_pipe built_error
