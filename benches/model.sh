@@ -1,0 +1,66 @@
+#!/usr/bin/env bash
+# Real-number model at one corner
+set -euo pipefail
+
+decks="carrier comparator ota loop_network bridge"
+figures="thd_pct gain_db efficiency_pct"
+
+fail() {
+    echo "model: $*" >&2
+    exit 1
+}
+
+# Check the run settings
+for name in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER; do
+    [ -n "${!name:-}" ] || fail "$name is not set; run this bench through signoff"
+done
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
+    [ -r "$file" ] || fail "cannot read $file"
+done
+root=$(pwd)
+run=$SIGNOFF_DIR
+mkdir -p "$run"
+
+# Run each block deck at this corner
+logs=()
+for deck in $decks; do
+    source=$root/benches/model/$deck.sp
+    target=$run/model_$deck.sp
+    log=$run/model_$deck.log
+    [ -r "$source" ] || fail "no deck $source"
+    rm -f "$target" "$log"
+    {
+        head -n 1 "$source"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        tail -n +2 "$source"
+    } > "$target"
+    echo "running $deck at $SIGNOFF_CORNER" >&2
+    if ! (cd "$run" && ngspice -b "$target" > "$log" 2>&1); then
+        tail -n 20 "$log" >&2
+        fail "ngspice stopped on $deck, see $log"
+    fi
+
+    # ngspice exits 0 after failed measures and missing vectors, so read its log too
+    if grep -n -i -E 'error|failed!|checkvalid|timestep too small|aborted' "$log" >&2; then
+        fail "ngspice reported the errors above on $deck, see $log"
+    fi
+    logs+=("$log")
+done
+
+# Collect and check the parameters
+tclsh "$root/scripts/model_parameters.tcl" "$run/model.params" "${logs[@]}" \
+    || fail "the block runs gave no complete parameter set"
+
+# Run the model on them
+runner=$root/model/run_model.sh
+[ -r "$runner" ] || fail "model/run_model.sh is missing, so the model was not run; the parameters are in $run/model.params"
+if ! bash "$runner" "$run/model.params" > "$run/model_run.log" 2>&1; then
+    tail -n 20 "$run/model_run.log" >&2
+    fail "model/run_model.sh failed, see $run/model_run.log"
+fi
+for figure in $figures; do
+    lines=$(grep -c -E "^$figure = " "$run/model_run.log" || true)
+    [ "$lines" = 1 ] || fail "the model printed $lines lines of $figure, see $run/model_run.log"
+    grep -E "^$figure = " "$run/model_run.log"
+done
