@@ -51,6 +51,7 @@ build/rtl/calibration_controller.vvp: rtl/calibration_controller.sv
 
 test: all
 	tclsh tests/run_tests.tcl
+	tclsh tests/parameter_tests.tcl
 
 thd: all
 	signoff sim $(CONFIG) thd --corner $(CORNER)

@@ -18,8 +18,10 @@ for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
     [ -r "$file" ] || fail "cannot read $file"
 done
 root=$(pwd)
-run=$SIGNOFF_DIR
-mkdir -p "$run"
+mkdir -p "$SIGNOFF_DIR"
+run=$(cd "$SIGNOFF_DIR" && pwd)
+header=$(realpath "$SIGNOFF_HEADER")
+netlist=$(realpath "$SIGNOFF_NETLIST")
 
 # Run each block deck at this corner
 logs=()
@@ -31,8 +33,8 @@ for deck in $decks; do
     rm -f "$target" "$log"
     {
         head -n 1 "$source"
-        echo ".include $SIGNOFF_HEADER"
-        echo ".include $SIGNOFF_NETLIST"
+        echo ".include $header"
+        echo ".include $netlist"
         tail -n +2 "$source"
     } > "$target"
     echo "running $deck at $SIGNOFF_CORNER" >&2
