@@ -10,7 +10,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all cells logic layout extracted layout-png test thd signoff crossings clean
+.PHONY: all cells logic layout extracted layout-png test thd signoff crossings model-sweeps model-calibration clean
 
 all: cells logic layout
 
@@ -73,6 +73,13 @@ crossings: all
 	    echo "  signoff sim exit $$?"; \
 	done
 	tclsh scripts/crossings.tcl build/crossings doc/crossings.md "$(CROSSINGS)" "$(CROSSING_BENCHES)"
+
+# Sweeps and a calibration record of the real-number model, outside CI
+model-sweeps: cells
+	bash scripts/model_sweeps.sh sweeps
+
+model-calibration: cells
+	bash scripts/model_sweeps.sh calibration
 
 clean:
 	rm -rf build

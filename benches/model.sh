@@ -3,6 +3,10 @@
 set -euo pipefail
 
 decks="carrier comparator ota loop_network bridge"
+parameters_only=0
+if [ "${1:-}" = "--parameters-only" ]; then
+    parameters_only=1
+fi
 figures="thd_pct gain_db efficiency_pct"
 
 fail() {
@@ -55,6 +59,9 @@ tclsh "$root/scripts/model_parameters.tcl" "$run/model.params" "${logs[@]}" \
     || fail "the block runs gave no complete parameter set"
 
 # Run the model on them
+if [ "$parameters_only" = 1 ]; then
+    exit 0
+fi
 runner=$root/model/run_model.sh
 [ -r "$runner" ] || fail "model/run_model.sh is missing, so the model was not run; the parameters are in $run/model.params"
 if ! bash "$runner" "$run/model.params" > "$run/model_run.log" 2>&1; then
