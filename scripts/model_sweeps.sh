@@ -23,9 +23,15 @@ esac
 
 rm -rf "$work"
 mkdir -p "$work/runs"
-commit=$(git rev-parse --short HEAD 2>/dev/null || echo unknown)
-if [ -n "$(git status --porcelain 2>/dev/null)" ]; then
-    commit="$commit with local changes"
+# Name the source tree; MODEL_SWEEP_SOURCE describes one that is not a git checkout
+if [ -n "${MODEL_SWEEP_SOURCE:-}" ]; then
+    commit=$MODEL_SWEEP_SOURCE
+elif commit=$(git rev-parse --short HEAD 2>/dev/null); then
+    if [ -n "$(git status --porcelain 2>/dev/null)" ]; then
+        commit="$commit with local changes"
+    fi
+else
+    commit="unknown, not a git checkout"
 fi
 
 # Write the configuration that takes the parameters only
@@ -60,7 +66,7 @@ describe_parameters() {
     local vdd=$1
     local file=$work/parameters_$vdd.params
     if [ -r "$file" ]; then
-        echo "# parameter set at $vdd V: benches/model.sh at tt, commit $commit"
+        echo "# parameter set at $vdd V: benches/model.sh at tt, source $commit"
         grep -v '^#' "$file" | sed 's/^/#   /'
     else
         echo "# parameter set at $vdd V: missing, the block runs failed (build/model_sweeps/parameters_$vdd.log)"
@@ -157,8 +163,9 @@ if [ "$task" = calibration ]; then
 fi
 
 for vdd in $supplies; do
-    take_parameters "$vdd"
+    take_parameters "$vdd" &
 done
+wait
 
 points=()
 for depth in $depths; do
