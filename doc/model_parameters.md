@@ -86,3 +86,12 @@ These values come from `signoff sim` of the bench at each corner on the schemati
 ## Sweeps
 
 `make model-sweeps` takes the parameters at tt for 1.08, 1.2 and 1.32 V and runs the model against depth (5 to 100% at 2 kHz), signal frequency (100 Hz to 10 kHz at 70% depth) and supply (at 2 kHz and 70% depth). It writes `doc/model_sweep_depth.csv`, `doc/model_sweep_frequency.csv` and `doc/model_sweep_supply.csv`, each headed by comment lines with the time of the run and the parameter sets, and a failed point is a row with status `failed` and its reason. Up to three model runs go at once (`JOBS`, at most 3). `make model-calibration` runs the model once in calibration at full-scale depth and writes `doc/model_calibration.csv`.
+
+The recorded sweeps were run on an export of the `model` branch at da91705 with this branch's bench, since the model is not on this branch yet. At 2 kHz and 1.2 V the model's THD stays between 0.008 and 0.08% from 5 to 80% depth, and rises to 0.50% at 90% and 1.37% at 100%.
+
+| condition | model THD | model gain | model efficiency |
+|---|---|---|---|
+| 70% depth, 2 kHz, 1.2 V | 0.0083% | -0.012 dB | 95.5% |
+| 70% depth, 2 kHz, 1.08 V | 0.0109% | -0.015 dB | 94.8% |
+| 70% depth, 2 kHz, 1.32 V | 0.0070% | -0.010 dB | 95.9% |
+| 70% depth, 100 Hz to 10 kHz, 1.2 V | 0.0006 to 0.082% | -0.001 to -0.26 dB | 95.0 to 95.5% |
