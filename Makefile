@@ -10,9 +10,9 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all cells logic model layout extracted layout-png test thd signoff crossings clean
+.PHONY: all cells logic model layout extracted layout-png test thd signoff crossings model-sweeps model-calibration clean
 
-all: cells logic layout
+all: cells logic model layout
 
 cells: $(NETLISTS)
 
@@ -79,6 +79,8 @@ build/model/model_bench: $(MODEL_SOURCES)
 
 test: all
 	tclsh tests/run_tests.tcl
+	tclsh tests/parameter_tests.tcl
+	tclsh tests/model_tests.tcl
 
 thd: all
 	signoff sim $(CONFIG) thd --corner $(CORNER)
@@ -100,6 +102,13 @@ crossings: all
 	    echo "  signoff sim exit $$?"; \
 	done
 	tclsh scripts/crossings.tcl build/crossings doc/crossings.md "$(CROSSINGS)" "$(CROSSING_BENCHES)"
+
+# Sweeps and a calibration record of the real-number model, outside CI
+model-sweeps: cells
+	bash scripts/model_sweeps.sh sweeps
+
+model-calibration: cells
+	bash scripts/model_sweeps.sh calibration
 
 clean:
 	rm -rf build
