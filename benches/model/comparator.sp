@@ -51,15 +51,17 @@ meas tran trip_down find slow_difference at=t_down_slow
 let comparator_hysteresis_v = trip_up - trip_down
 
 * delay from each trip point at the carrier slope, two edges each way after 10 us
+* Each output edge is taken after its own input crossing, because an edge caused by a
+* crossing just before 10 us would otherwise pair with the next crossing.
 let difference = v(integrator) - v(tri)
 meas tran in_up_1 when difference=$&trip_up rise=1 from=10u
-meas tran out_up_1 when v(cmp)=$&half rise=1 from=10u
+meas tran out_up_1 when v(cmp)=$&half rise=1 from=$&in_up_1
 meas tran in_up_2 when difference=$&trip_up rise=2 from=10u
-meas tran out_up_2 when v(cmp)=$&half rise=2 from=10u
+meas tran out_up_2 when v(cmp)=$&half rise=1 from=$&in_up_2
 meas tran in_down_1 when difference=$&trip_down fall=1 from=10u
-meas tran out_down_1 when v(cmp)=$&half fall=1 from=10u
+meas tran out_down_1 when v(cmp)=$&half fall=1 from=$&in_down_1
 meas tran in_down_2 when difference=$&trip_down fall=2 from=10u
-meas tran out_down_2 when v(cmp)=$&half fall=2 from=10u
+meas tran out_down_2 when v(cmp)=$&half fall=1 from=$&in_down_2
 let delay_up = (out_up_1 - in_up_1 + out_up_2 - in_up_2) / 2
 let delay_down = (out_down_1 - in_down_1 + out_down_2 - in_down_2) / 2
 let comparator_delay_s = (delay_up + delay_down) / 2
