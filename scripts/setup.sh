@@ -15,7 +15,7 @@ fi
 
 # Check the simulators, the kit and signoff, which come with the machine
 status=0
-for tool in ngspice xschem iverilog yosys magic openroad signoff; do
+for tool in ngspice xschem iverilog verilator yosys magic openroad signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: missing tool $tool"
         status=1

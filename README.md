@@ -127,11 +127,39 @@ about the mean reaches 6.6 mV, within the range. The sample count is small, so t
 - the start-up rows and the calibrated ripple, where 4 of 32 runs stop the same way (tool)
 - the driver benches on the extracted core, which is drawn and signed off on its own, because CI
   has no room for the 11% more CPU time under its 60-minute bound
-- the real-number model with its agreement goal and the circuit fault that a model figure must
-  catch
+- the model's agreement with the transistors at tt, where both runs stop (tool), and the
+  project's own agreement goals and full-depth transistor run, which are not built yet
 
 `signoff run signoff/ota_trim.toml` passes (SIGNOFF PASS at 12:37 UTC): DRC and LVS of the three
 drawn cells, and the phase margin on their extraction at the four corners.
+
+## Real-number model
+
+`model/driver_model.sv` models the driver in SystemVerilog reals, one module a block (carrier,
+integrator with its OTA, PWM comparator, gate driver and bridge leg, receiver, supply), on a 1 ns
+step with interpolated crossings. `model/run_model.sh PARAMS` builds it with Verilator and prints
+THD, gain and efficiency, taken as the `thd` bench takes them. One audio run takes about 1 s,
+against 23 minutes for the `thd` bench on transistors. The `model` bench (`benches/model.sh`) takes
+the 31 parameters from short block decks at each corner (`doc/model_parameters.md`) and then runs
+the model. With the comparator and loop network as now drawn, `signoff sim` at 13:08 UTC gave:
+
+| corner | model THD | model gain | model efficiency |
+|---|---|---|---|
+| tt | the comparator deck stops at 15.6 us (NaN, as above) | | |
+| slow_cold | 0.0145% | -0.021 dB | 94.5% |
+| slow_hot | 0.0135% | -0.023 dB | 94.1% |
+| fast_hot | 0.0041% | -0.008 dB | 95.8% |
+
+The model row of the project's own asks at most 1% at every corner. The planted fault
+`tests/faults/rhalf_double_length.patch` draws R_f/2 at twice its length, which moves both pins'
+mean from 0.6 to 0.32 V, so they clip, and the model row must catch it. `make model-sweeps` writes
+`doc/model_sweep_depth.csv`, `doc/model_sweep_frequency.csv` and `doc/model_sweep_supply.csv`, and
+`make model-calibration` a full calibration record on the model (`doc/model_calibration.csv`). The
+recorded files were made at 12:49 UTC on the schematics before the comparator and the loop network
+were drawn, as their headers say: THD 0.008 to 0.08% from 5 to 80% depth and 1.37% at full depth,
+0.0006% at 100 Hz to 0.082% at 10 kHz. The calibration controller's self-checking bench also runs
+around the model in calibration mode (`tests/logic/calibration_model_tb.sv`), and a controller that
+samples a clock too early fails it (`tests/faults/early_sample.patch`, run by `make test`).
 
 ## Quick start
 
@@ -261,6 +289,7 @@ slow devices with best-case passives and fast devices with worst-case passives) 
 | `spice/` | SPICE levels `carrier`, `channel`, `driver` and the d_cosim wrapper of the logic |
 | `benches/` | ngspice decks, their shared fixture and measurement fragments |
 | `rtl/` | calibration controller in SystemVerilog |
+| `model/` | real-number model of the driver and its runner |
 | `scripts/` | set-up, the THD measurement, the finger merge of the extraction, the layout picture and the crossings page |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | test runner, test decks (`cases/`), logic tests and planted faults |

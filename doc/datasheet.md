@@ -148,5 +148,6 @@ one centroid. The bridge legs, gate drivers, carrier core and divider are not dr
   OSDI devices (design notes, Driver level). The runs that finish meet every row.
 - The driver benches simulate the `ota_trim` schematic; only the phase margin and the standalone
   typical THD run above come from the extraction.
-- The real-number model, its sweeps and its agreement with the transistors are not part of this
-  release of the datasheet.
+- The real-number model (README, Real-number model) reads 0.0041 to 0.0145% THD at slow_cold,
+  slow_hot and fast_hot; its run at tt stops like the transistor run. Its THD sweeps are not yet
+  plotted here.
