@@ -161,13 +161,18 @@ plan for the drawn core and the model was reviewed before that work started.
    * - R19
      - A model OTA with only a DC gain cannot calibrate or clip.
      - high
-     - The model's OTA takes gm, output capacitance, output limits and output resistance.
-     - Not built yet, listed in the pending file
+     - The model's OTA takes gm, output capacitance, output limits and output resistance at five
+       output levels, in node equations at the virtual ground and the output that serve normal
+       operation and calibration.
+     - ``tests/logic/calibration_model_tb.sv`` (the controller around the model in calibration
+       mode, at slow and fast parameter sets) and its early-sample patch, ``tests/model_tests.tcl``
    * - R20
      - The model agreement goal cannot fail at the THD floor, and no model fault exists.
      - high
-     - Rows of the project's own on the model and a circuit fault that a model row catches.
-     - Not built yet, listed in the pending file
+     - A row of the project's own holds the model's THD to 1% at every corner, and the fault
+       ``rhalf_double_length`` (R_f/2 at twice its length) must trip it. The agreement goals on
+       efficiency and gain at tt and the full-depth transistor run are not built yet.
+     - ``model_thd_max`` and the fault in ``signoff/driver.toml``; the rest is in the pending file
    * - R21
      - The reported THD at typical sits at the floor of the measurement itself.
      - low

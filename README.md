@@ -101,6 +101,14 @@ every shorter step fails too (design notes, Driver level). These rows are open w
 begin 'tool:'. Run alone, the `thd` bench at tt on the merged extraction of `ota_trim` finished
 (standalone run of 10:01 UTC, 23.4 minutes): THD 0.0154%, efficiency 95.5%, gain -0.013 dB.
 
+The last clean-clone CI run (13:05 UTC, commit c243344, empty HOME) took 3221 s (53.7 minutes).
+`make test` passed (53, 35 and 29 cases). `ota_trim.toml` signed off (SIGNOFF PASS). `driver.toml`
+ended SIGNOFF FAIL on one item: the fault `rhalf_double_length` could not be judged, because its row
+`model_thd_max` also fails without it where the model bench stops at tt. That item is now listed
+with a 'tool:' reason, a change to `signoff/pending` only, and CI was not run again on it. In that
+run the `thd` bench finished at tt (THD 0.011%, efficiency 95.5%, gain -0.013 dB), slow_cold
+(0.025%) and fast_hot (0.017%) and stopped at slow_hot, and 4 of 32 start-up runs stopped.
+
 ## Offset before and after trim
 
 Before trim is the `offset` bench (codes at mid-scale, closed loop, zero input) and after trim is
