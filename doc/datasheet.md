@@ -66,7 +66,7 @@ to 0.013% (297 kHz) through it. Every THD figure below stands beside that floor.
 
 | parameter | min | typ | max | limit | source |
 |---|---|---|---|---|---|
-| THD, 2 kHz, 70% depth (floor 0.009 to 0.013%) | 0.015% (tt) | 0.015% | 0.029% (slow_hot) | at most 1% | typical: `thd` at tt on the merged extraction of `ota_trim`, standalone run of 10:01; others: CI run, schematic. The schematic runs at tt and slow_cold stopped (see Open rows) |
+| THD, 2 kHz, 70% depth (floor 0.009 to 0.013%) | 0.015% (tt) | 0.015% | 0.029% (slow_hot) | at most 1% | typical: `thd` at tt on the merged extraction of `ota_trim`, standalone run of 10:01 (the schematic read 0.011%, 95.5% and -0.013 dB at tt in the CI run of 13:05); others: CI run of 07:44, schematic |
 | efficiency, 2 kHz, 70% depth, bias included | 94.1% (slow_hot) | 95.5% | 95.8% (fast_hot) | at least 85% | as THD |
 | gain | -0.024 dB (slow_hot) | -0.013 dB | -0.009 dB (fast_hot) | within 0.5 dB | as THD |
 | load power, 2 kHz, 70% depth | | 3.46 mW | | | standalone run of 10:01, extracted core |
