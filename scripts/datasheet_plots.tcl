@@ -39,26 +39,6 @@ proc table_rows {path columns} {
     return $rows
 }
 
-# Rows of a CSV file, comment lines skipped, as dicts by header name
-proc csv_rows {path} {
-    set header {}
-    set rows {}
-    foreach line [split [read_file $path] \n] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        set fields [split $line ,]
-        if {$header eq ""} {
-            set header $fields
-            continue
-        }
-        if {[llength $fields] != [llength $header]} { fail "$path: '$line' does not match its header" }
-        set row [dict create]
-        foreach name $header value $fields { dict set row [string trim $name] [string trim $value] }
-        lappend rows $row
-    }
-    if {![llength $rows]} { fail "$path holds no rows" }
-    return $rows
-}
-
 # Harmonic magnitudes from the single fourier table of a thd run log
 proc harmonics {log} {
     set lines [split [read_file $log] \n]
