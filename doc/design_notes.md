@@ -87,6 +87,8 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 
 - The slowness of the extracted core was the machine's, not the extraction's. Run alone on one core, the `offset` bench at tt sample 1 took 213 s with the merged extraction against 191 s with the schematic (11% more), and 207 s with every coupling capacitor split to ground, so the coupling capacitors cost little. The `thd` bench at tt on the merged extraction then finished in 23.4 minutes (THD 0.0154%, efficiency 95.5%, gain -0.013 dB), where the schematic run stops on the NaN iterate described above. The earlier runs that passed 40 minutes shared the machine with more runs than cores. The driver still signs off on the schematic core, because the clean-clone CI run already spends 409 CPU minutes in 54 minutes of wall time on 8 cores, and 11% more on every bench that holds an OTA would take it to the 60-minute bound.
 
+- The model bench read a comparator delay of -1.66 us at fast_hot once the comparator lost its wire estimates. Cause: the delay deck took the first input crossing and the first output edge after 10 us separately, so an output edge caused by a crossing just before 10 us was paired with the next crossing, half a carrier period later. Fix: each output edge is now taken after its own input crossing, and fast_hot reads 62.7 ns.
+
 ## Calibration logic
 
 - Symptom: in the d_cosim smoke run, cal and the codes read zero in the operating point and only reached the en-low state (cal high, mid-scale) at the first rising clock edge. Cause: d_cosim starts every output at zero, and the Icarus shim sets en low before any process waits on it, so the asynchronous clear never fires at time zero. Fix: the wrapper holds cal, trim_p5 and trim_n5 high through an XSPICE flop (ic=1) and OR gates until the controller first raises cal, so the operating point already has cal high and mid-scale codes.
