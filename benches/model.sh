@@ -2,7 +2,7 @@
 # Real-number model at one corner
 set -euo pipefail
 
-decks="carrier comparator ota loop_network bridge"
+decks="carrier comparator_trip comparator ota loop_network bridge"
 parameters_only=0
 if [ "${1:-}" = "--parameters-only" ]; then
     parameters_only=1
@@ -27,7 +27,8 @@ run=$(cd "$SIGNOFF_DIR" && pwd)
 header=$(realpath "$SIGNOFF_HEADER")
 netlist=$(realpath "$SIGNOFF_NETLIST")
 
-# Run each block deck at this corner
+# Run each block deck at this corner, with no trip points left from an earlier run
+rm -f "$run/comparator_trips.inc"
 logs=()
 for deck in $decks; do
     source=$root/benches/model/$deck.sp
@@ -52,6 +53,19 @@ for deck in $decks; do
         fail "ngspice reported the errors above on $deck, see $log"
     fi
     logs+=("$log")
+
+    # The delay deck measures from the trip points, so hand them on as sources
+    if [ "$deck" = comparator_trip ]; then
+        {
+            echo "* Comparator trip points at $SIGNOFF_CORNER, written by benches/model.sh from $(basename "$log")"
+            for trip in up down; do
+                value=$(sed -n -E "s/^trip_${trip}_v = (\S+)\s*$/\1/p" "$log")
+                [ "$(printf '%s\n' "$value" | grep -c -E '^[+-]?[0-9.]+([eE][+-]?[0-9]+)?$')" = 1 ] \
+                    || fail "the trip deck gave no single number for trip_${trip}_v, see $log"
+                echo "vtrip_$trip trip_${trip}_in 0 $value"
+            done
+        } > "$run/comparator_trips.inc"
+    fi
 done
 
 # Collect and check the parameters

@@ -1,4 +1,4 @@
-Comparator parameters for the real-number model
+Comparator delay at the carrier slope for the real-number model
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -25,30 +25,17 @@ xpwm_load integrator tri cmp_load ibias_cmp vdd 0 comparator
 cload cmp 0 15f
 cload_load cmp_load 0 15f
 
-* slow ramp on a separate comparator for its trip points
-islow vdd ibias_slow 0.3333u
-rslow vdd ibias_slow 1g
-vramp ramp_src 0 pwl(0 0.24 2u 0.24 12u 0.36 22u 0.24 24u 0.24)
-rramp ramp_src ramp 1k
-vhold hold_src 0 0.3
-rhold hold_src hold 100k
-chold hold 0 2p
-xslow ramp hold slow_out ibias_slow vdd 0 comparator
-cslow slow_out 0 15f
+* trip points from the trip deck, as sources that the control section reads
+.include comparator_trips.inc
 
 .control
 set num_threads=1
-save v(tri) v(integrator) v(cmp) v(ramp) v(hold) v(slow_out) v(vdd)
+save v(tri) v(integrator) v(cmp) v(vdd) v(trip_up_in) v(trip_down_in)
 tran 1n 24u 0 5n
 let half = v(vdd)[0] / 2
 
-* trip points on the slow ramp, as input difference
-let slow_difference = v(ramp) - v(hold)
-meas tran t_up_slow when v(slow_out)=$&half rise=1 to=12.5u
-meas tran t_down_slow when v(slow_out)=$&half fall=1 from=12.5u to=22.5u
-meas tran trip_up find slow_difference at=t_up_slow
-meas tran trip_down find slow_difference at=t_down_slow
-let comparator_hysteresis_v = trip_up - trip_down
+let trip_up = v(trip_up_in)[0]
+let trip_down = v(trip_down_in)[0]
 
 * delay from each trip point at the carrier slope, two edges each way after 10 us
 * Each output edge is taken after its own input crossing, because an edge caused by a
@@ -65,7 +52,7 @@ meas tran out_down_2 when v(cmp)=$&half fall=1 from=$&in_down_2
 let delay_up = (out_up_1 - in_up_1 + out_up_2 - in_up_2) / 2
 let delay_down = (out_down_1 - in_down_1 + out_down_2 - in_down_2) / 2
 let comparator_delay_s = (delay_up + delay_down) / 2
-print comparator_hysteresis_v comparator_delay_s delay_up delay_down
+print comparator_delay_s delay_up delay_down
 .endc
 
 .end
