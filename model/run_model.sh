@@ -25,8 +25,10 @@ for setting in "$@"; do
     esac
 done
 
-# Build once, then only when a source changes
-make -s -C "$root" model >&2 || fail "the model did not build"
+# Build once, then only when a source changes; runs at several corners share one build,
+# so each waits for the others' make to finish
+mkdir -p "$root/build"
+flock "$root/build/model.lock" make -s -C "$root" model >&2 || fail "the model did not build"
 
 log=$(mktemp)
 trap 'rm -f "$log"' EXIT
