@@ -10,7 +10,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all cells logic model layout extracted layout-png test thd signoff crossings model-sweeps model-calibration clean
+.PHONY: all cells logic model layout extracted layout-png test test-benches test-parameters test-model thd signoff crossings model-sweeps model-calibration clean
 
 all: cells logic model layout
 
@@ -77,9 +77,18 @@ build/model/model_bench: $(MODEL_SOURCES)
 	    >build/model/build.log 2>&1 || { tail -20 build/model/build.log; exit 1; }
 	cp build/model/obj/model_bench $@
 
+# The three test scripts work in folders of their own, so they run side by side,
+# each one's output printed whole when it ends
 test: all
+	$(MAKE) --no-print-directory --output-sync=target -j3 test-benches test-parameters test-model
+
+test-benches: all
 	tclsh tests/run_tests.tcl
+
+test-parameters: all
 	tclsh tests/parameter_tests.tcl
+
+test-model: all
 	tclsh tests/model_tests.tcl
 
 thd: all

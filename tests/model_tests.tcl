@@ -2,7 +2,7 @@
 # Real-number model tests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set work [file join $root build tests model]
+set work [file join $root build model_tests]
 file delete -force $work
 file mkdir $work
 set typical [file join $root tests cases model_typical.params]

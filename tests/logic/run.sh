@@ -2,8 +2,9 @@
 # Calibration logic tests
 set -uo pipefail
 
+# The bench around the driver model runs from tests/model_tests.tcl, as built and patched
 status=0
-for test in calibration_controller_tb reset_test calibration_model_tb; do
+for test in calibration_controller_tb reset_test; do
     bash "$(dirname "$0")/simulate.sh" "$test" || status=1
 done
 
