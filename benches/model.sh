@@ -78,7 +78,12 @@ if [ "$parameters_only" = 1 ]; then
 fi
 runner=$root/model/run_model.sh
 [ -r "$runner" ] || fail "model/run_model.sh is missing, so the model was not run; the parameters are in $run/model.params"
-if ! bash "$runner" "$run/model.params" > "$run/model_run.log" 2>&1; then
+# The depth is the model's own setting (70% unless a row sets depth); the supply is in the parameters
+settings=()
+if [ -n "${SIGNOFF_DEPTH:-}" ]; then
+    settings+=("depth=$SIGNOFF_DEPTH")
+fi
+if ! bash "$runner" "$run/model.params" "${settings[@]}" > "$run/model_run.log" 2>&1; then
     tail -n 20 "$run/model_run.log" >&2
     fail "model/run_model.sh failed, see $run/model_run.log"
 fi

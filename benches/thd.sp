@@ -4,53 +4,7 @@ Tayreceiverdriver THD, efficiency and gain
 .include spice/driver.spice
 .include benches/fixture.spice
 
-* supply, bias and 70% depth at 2 kHz
-xsupply vdd 0 bench_supply
-xbias vdd 0 vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car bench_bias
-xaudio inp inn 0 audio amplitude={0.35*vdd} frequency=2k
-xlogic vdd 0 cal rst tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 pinned_logic release=10u
-bdepth depth 0 v={0.7*vdd}
-
-xdut inp inn outp outn vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car cal rst
-+ tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 cmp_p cmp_n vdd 0 driver
-ccmp_p cmp_p 0 5f
-ccmp_n cmp_n 0 5f
-
-* receiver model
-rload outp receiver 100
-lrec receiver outn 1m
-
-.control
-set num_threads=1
-save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch vdd depth
-tran 2n 0.75m 0 5n uic
-
-* power over the last audio period
-let load_square = lrec#branch * lrec#branch
-let supply_draw = -v(vdd) * v.xsupply.vsource#branch
-meas tran load_square_mean avg load_square from=0.25m to=0.75m
-meas tran supply_power avg supply_draw from=0.25m to=0.75m
-meas tran reference_current avg v.xbias.vreference#branch from=0.25m to=0.75m
-meas tran input_v find v(depth) at=0.5m
-let load_power = 100 * load_square_mean
-let input_power = supply_power - 0.6 * reference_current
-let load_power_mw = 1e3 * load_power
-let input_power_mw = 1e3 * input_power
-let efficiency_pct = 100 * load_power / input_power
-print load_power_mw input_power_mw efficiency_pct
-
-* fourier over the last period, fine grid to keep carrier ripple out of the harmonics
-set fourgridsize=20000
-set nfreqs=11
-fourier 2k lrec#branch
-echo "thd_input_v = $&input_v"
-echo "thd_load_ohm = 100.786"
-
-* write the last audio period of the load current for the datasheet plots
-setplot new
-let time = 0.25m + 50n * vector(10001)
-setscale time
-let load_ma = 1e3 * interpolate(tran1.lrec#branch)
-wrdata load_current.txt load_ma
-.endc
+* 70% modulation depth, the specification's operating point
+.param mod_depth=0.7
+.include benches/thd_run.spice
 .end
