@@ -7,7 +7,8 @@ root=$(pwd)
 work=$root/build/model_sweeps
 jobs=${JOBS:-3}
 runner=$root/model/run_model.sh
-depths="0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 1.0"
+# Finer steps above 75%, where the pulses near the carrier peaks start to drop
+depths="0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.75 0.8 0.85 0.88 0.9 0.92 0.95 0.98 1.0"
 frequencies="100 200 500 1000 2000 3000 5000 7000 10000"
 supplies="1.08 1.2 1.32"
 figures="thd_pct gain_db efficiency_pct load_power_mw input_power_mw run_seconds"
@@ -172,6 +173,12 @@ for depth in $depths; do
     points+=("$depth 2000 1.2")
 done
 sweep model_sweep_depth "Model THD against modulation depth at 2 kHz and 1.2 V, parameters at tt" "${points[@]}"
+
+points=()
+for depth in $depths; do
+    points+=("$depth 2000 1.08")
+done
+sweep model_sweep_depth_1v08 "Model THD against modulation depth at 2 kHz and 1.08 V, parameters at tt and 1.08 V" "${points[@]}"
 
 points=()
 for frequency in $frequencies; do
