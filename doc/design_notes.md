@@ -88,6 +88,8 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - The slowness of the extracted core was the machine's, not the extraction's. Run alone on one core, the `offset` bench at tt sample 1 took 213 s with the merged extraction against 191 s with the schematic (11% more), and 207 s with every coupling capacitor split to ground, so the coupling capacitors cost little. The `thd` bench at tt on the merged extraction then finished in 23.4 minutes (THD 0.0154%, efficiency 95.5%, gain -0.013 dB), where the schematic run stops on the NaN iterate described above. The earlier runs that passed 40 minutes shared the machine with more runs than cores. The driver still signs off on the schematic core, because the clean-clone CI run already spends 409 CPU minutes in 54 minutes of wall time on 8 cores, and 11% more on every bench that holds an OTA would take it to the 60-minute bound.
 
 - The model bench read a comparator delay of -1.66 us at fast_hot once the comparator lost its wire estimates. Cause: the delay deck took the first input crossing and the first output edge after 10 us separately, so an output edge caused by a crossing just before 10 us was paired with the next crossing, half a carrier period later. Fix: each output edge is now taken after its own input crossing, and fast_hot reads 62.7 ns.
+- The model bench at tt stopped in its comparator deck at 15.6 us on the NaN iterate described above, so the model's typical THD, the agreement goal and the R_f/2 fault (which needs its row to pass clean at every corner) could not be judged. The deck ran the slow-ramp comparator for the trip points and the carrier with its PWM comparators for the delay in one 24 us transient. Fix: two decks, one for the trip points and one for the delay at the carrier slope; `benches/model.sh` hands the trip points from the first to the second as two sources. tt then ran through (model THD 0.0090%), and the other corners read as before.
+- Four model runs started together (one a corner, as a fault run starts them) stopped with a failed Verilator make when no model was built yet. Cause: each run's `model/run_model.sh` ran `make model` in the same object folder at once. Fix: the build is taken under a lock (`flock build/model.lock`), so the first run builds and the others wait.
 
 ## Calibration logic
 
