@@ -10,7 +10,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all cells logic model layout extracted layout-png test test-benches test-parameters test-model thd signoff crossings model-sweeps model-calibration clean
+.PHONY: all cells logic model layout extracted layout-png datasheet-plots test test-benches test-parameters test-model thd signoff crossings model-sweeps model-calibration clean
 
 all: cells logic model layout
 
@@ -54,6 +54,18 @@ extracted: build/extracted/ota_trim.merged.spice
 build/extracted/ota_trim.merged.spice: build/layout/ota_trim.gds build/cells/ota_trim.spice scripts/merge_fingers.tcl
 	signoff extract signoff/ota_trim.toml ota_trim
 	tclsh scripts/merge_fingers.tcl build/extracted/ota_trim.spice $@
+
+# The datasheet's plots from the runs of a sign-off (or signoff sim runs named here) and the
+# model sweeps in doc/; gnuplot comes from Debian's gnuplot-nox
+SIGNOFF_RUNS ?= build/signoff/driver/spec
+THD_RUN ?= $(SIGNOFF_RUNS)/thd/tt
+THD_FULL_RUN ?= $(SIGNOFF_RUNS)/thd_full/tt_vdd_1.08
+STARTUP_RUN ?= $(SIGNOFF_RUNS)/startup/tt_sample_1
+SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
+
+datasheet-plots:
+	@command -v gnuplot >/dev/null || { $(SUDO) apt-get update -q && $(SUDO) apt-get install -y -q gnuplot-nox; }
+	tclsh scripts/datasheet_plots.tcl $(THD_RUN) $(THD_FULL_RUN) $(STARTUP_RUN) doc
 
 # The pictures of the drawn cells in doc/
 layout-png: $(GDS)

@@ -170,9 +170,13 @@ plan for the drawn core and the model was reviewed before that work started.
      - The model agreement goal cannot fail at the THD floor, and no model fault exists.
      - high
      - A row of the project's own holds the model's THD to 1% at every corner, and the fault
-       ``rhalf_double_length`` (R_f/2 at twice its length) must trip it. The agreement goals on
-       efficiency and gain at tt and the full-depth transistor run are not built yet.
-     - ``model_thd_max`` and the fault in ``signoff/driver.toml``; the rest is in the pending file
+       ``rhalf_double_length`` (R_f/2 at twice its length) must trip it. Goals of the project's
+       own hold the model's efficiency to 1 point and its gain to 0.05 dB of the ``thd`` bench at
+       tt, and its THD to a factor of 1.5 of one transistor run at 95% depth and 1.08 V, where
+       THD is about 4%, far above the measurement's floor.
+     - ``model_thd_max``, the fault, the goals ``model_efficiency_agreement_pt``,
+       ``model_gain_agreement_db`` and ``model_full_depth_ratio`` and the ``thd_full`` bench in
+       ``signoff/driver.toml``
    * - R21
      - The reported THD at typical sits at the floor of the measurement itself.
      - low

@@ -55,6 +55,57 @@ proc harmonics {log} {
     return $magnitude
 }
 
+# Columns of the ok rows of a model sweep CSV, as a list of rows in the order of names
+proc sweep_rows {path names} {
+    set header {}
+    set rows {}
+    foreach line [split [read_file $path] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [split $line ,]
+        if {$header eq ""} {
+            set header $fields
+            foreach name [concat $names status] {
+                if {[lsearch -exact $header $name] < 0} { fail "$path has no column $name" }
+            }
+            continue
+        }
+        if {[lindex $fields [lsearch -exact $header status]] ne "ok"} continue
+        set row {}
+        foreach name $names {
+            lappend row [number [lindex $fields [lsearch -exact $header $name]] "$path $name"]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 3} { fail "$path holds only [llength $rows] rows that ran" }
+    return $rows
+}
+
+# The one value printed as "name = value" in a log
+proc printed {log name} {
+    set values [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)" [read_file $log]]
+    if {[llength $values] != 2} { fail "$log: expected one $name, found [expr {[llength $values] / 2}]" }
+    return [number [lindex $values 1] "$name in $log"]
+}
+
+# The last value given to a parameter in a run deck
+proc deck_parameter {deck name} {
+    set values [regexp -all -inline -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" [read_file $deck]]
+    if {[llength $values] == 0} { fail "$deck sets no $name" }
+    return [number [lindex $values end] "$name in $deck"]
+}
+
+# A thd run's point: depth in %, supply, THD, load power in mW and efficiency
+proc thd_point {run} {
+    set deck [file join $run run.sp]
+    return [list [expr {100.0 * [deck_parameter $deck mod_depth]}] [deck_parameter $deck vdd] \
+        [printed [file join $run post.log] thd_pct] [printed [file join $run run.log] load_power_mw] \
+        [printed [file join $run run.log] efficiency_pct]]
+}
+
+proc write_rows {path rows} {
+    write_file $path "[join [lmap row $rows {join $row " "}] \n]\n"
+}
+
 proc gnuplot {script} {
     global work
     set path [file join $work plot.gp]
@@ -62,10 +113,11 @@ proc gnuplot {script} {
     if {[catch {exec gnuplot $path 2>@1} message]} { fail "gnuplot: $message" }
 }
 
-set usage "usage: datasheet_plots.tcl THD_RUN_FOLDER STARTUP_RUN_FOLDER OUTPUT_FOLDER"
-if {[llength $argv] != 3} { fail $usage }
-lassign $argv thd_run startup_run output
-set work [file join [file dirname [info script]] .. build datasheet]
+set usage "usage: datasheet_plots.tcl THD_RUN_FOLDER THD_FULL_RUN_FOLDER STARTUP_RUN_FOLDER OUTPUT_FOLDER"
+if {[llength $argv] != 4} { fail $usage }
+lassign $argv thd_run thd_full_run startup_run output
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build datasheet]
 file mkdir $work $output
 set style "set terminal pngcairo size 640,400 font 'sans,10'\nset grid\n"
 
@@ -119,4 +171,49 @@ set ytics auto
 plot '$sequence' using (\$1*1e6):12 with lines lw 1 notitle
 unset multiplot
 "
-puts "wrote plot_load_current.png and plot_startup.png in $output"
+# Model sweeps with the transistor points on them
+puts "plotting the model sweeps from doc/model_sweep_*.csv with $thd_run and $thd_full_run"
+set points [list [thd_point $thd_run] [thd_point $thd_full_run]]
+write_rows [file join $work transistor.dat] $points
+set columns {depth vdd_v thd_pct load_power_mw efficiency_pct frequency_hz}
+foreach table {model_sweep_depth model_sweep_depth_1v08 model_sweep_frequency} {
+    set rows [sweep_rows [file join $root doc $table.csv] $columns]
+    write_rows [file join $work $table.dat] [lmap row $rows {lreplace $row 0 0 [expr {100.0 * [lindex $row 0]}]}]
+}
+set transistor [file join $work transistor.dat]
+set floor "0.009 title 'floor, 205 kHz' dt 3 lc rgb 'gray40', 0.013 title 'floor, 297 kHz' dt 2 lc rgb 'gray40'"
+gnuplot "$style
+set output '[file join $output plot_thd_depth.png]'
+set xlabel 'modulation depth (%)'
+set ylabel 'THD of the load current (%)'
+set logscale y
+set key top left
+plot '[file join $work model_sweep_depth.dat]' using 1:3 with linespoints pt 7 ps 0.6 title 'model, 1.2 V', \\
+     '[file join $work model_sweep_depth_1v08.dat]' using 1:3 with linespoints pt 5 ps 0.6 title 'model, 1.08 V', \\
+     '$transistor' using 1:3 with points pt 9 ps 2 lc rgb 'black' title 'transistors (schematic)', \\
+     $floor
+"
+set thd_frequency [lindex $points 0]
+write_rows [file join $work transistor_frequency.dat] [list [list 2000 [lindex $thd_frequency 2]]]
+gnuplot "$style
+set output '[file join $output plot_thd_frequency.png]'
+set xlabel 'signal frequency (Hz)'
+set ylabel 'THD of the load current (%)'
+set logscale xy
+set key top left
+plot '[file join $work model_sweep_frequency.dat]' using 6:3 with linespoints pt 7 ps 0.6 title 'model, 70%, 1.2 V', \\
+     '[file join $work transistor_frequency.dat]' using 1:2 with points pt 9 ps 2 lc rgb 'black' title 'transistors (schematic)', \\
+     $floor
+"
+gnuplot "$style
+set output '[file join $output plot_efficiency.png]'
+set xlabel 'power into the receiver (mW)'
+set ylabel 'efficiency, bias included (%)'
+set logscale x
+set yrange \[0:100\]
+set key bottom right
+plot '[file join $work model_sweep_depth.dat]' using 4:5 with linespoints pt 7 ps 0.6 title 'model, 1.2 V', \\
+     '[file join $work model_sweep_depth_1v08.dat]' using 4:5 with linespoints pt 5 ps 0.6 title 'model, 1.08 V', \\
+     '$transistor' using 4:5 with points pt 9 ps 2 lc rgb 'black' title 'transistors (schematic)'
+"
+puts "wrote plot_load_current.png, plot_startup.png, plot_thd_depth.png, plot_thd_frequency.png and plot_efficiency.png in $output"
