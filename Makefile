@@ -31,22 +31,20 @@ GDS := $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 
 layout: $(GDS)
 
+# Magic writes rppd without EXTBlock, which its own extraction needs, so the cells with
+# rppd resistors get it added after Magic
+RPPD_LAYOUTS := loop_network
+
 build/layout/%.gds: layout/%.tcl build/cells/%.spice
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { grep -i -B2 -A8 error build/layout/$*.log; echo "$@ was not written; see build/layout/$*.log"; exit 1; }
+	$(if $(filter $*,$(RPPD_LAYOUTS)),$(PYTHON_EXE) scripts/add_extblock.py $@)
 
 # The comparator and the loop network share the row placement
 build/layout/comparator.gds build/layout/loop_network.gds: layout/rows.tcl layout/rows_place.tcl
-
-# Magic writes rppd without EXTBlock, which its own extraction needs
-build/layout/loop_network.gds: layout/loop_network.tcl build/cells/loop_network.spice scripts/add_extblock.py
-	@mkdir -p build/layout
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/loop_network.tcl </dev/null >build/layout/loop_network.log 2>&1
-	@test -s $@ || { grep -i -B2 -A8 error build/layout/loop_network.log; echo "$@ was not written; see build/layout/loop_network.log"; exit 1; }
-	$(PYTHON_EXE) scripts/add_extblock.py $@
+$(patsubst %,build/layout/%.gds,$(RPPD_LAYOUTS)): scripts/add_extblock.py
 
 # Extract the drawn core and merge its parallel fingers, for timing the driver on it
 extracted: build/extracted/ota_trim.merged.spice
