@@ -78,11 +78,16 @@ if [ "$parameters_only" = 1 ]; then
 fi
 runner=$root/model/run_model.sh
 [ -r "$runner" ] || fail "model/run_model.sh is missing, so the model was not run; the parameters are in $run/model.params"
-# The depth is the model's own setting (70% unless a row sets depth); the supply is in the parameters
+# Depth, signal frequency and the start of the measured period are the model's own settings
+# (70%, 2 kHz and 0.25 ms unless a row sets depth, frequency_hz or start_s); the supply is in
+# the parameters
 settings=()
-if [ -n "${SIGNOFF_DEPTH:-}" ]; then
-    settings+=("depth=$SIGNOFF_DEPTH")
-fi
+for setting in depth frequency_hz start_s; do
+    variable=SIGNOFF_${setting^^}
+    if [ -n "${!variable:-}" ]; then
+        settings+=("$setting=${!variable}")
+    fi
+done
 if ! bash "$runner" "$run/model.params" "${settings[@]}" > "$run/model_run.log" 2>&1; then
     tail -n 20 "$run/model_run.log" >&2
     fail "model/run_model.sh failed, see $run/model_run.log"

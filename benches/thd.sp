@@ -4,7 +4,8 @@ Tayreceiverdriver THD, efficiency and gain
 .include spice/driver.spice
 .include benches/fixture.spice
 
-* 70% modulation depth, the specification's operating point
-.param mod_depth=0.7
+* 70% modulation depth at 2 kHz, the specification's operating point, measured over
+* one period after 0.25 ms
+.param mod_depth=0.7 signal_hz=2k window_start=0.25m
 .include benches/thd_run.spice
 .end

@@ -1,10 +1,11 @@
 * THD, efficiency and gain run of the driver, shared by the thd decks
-* The including deck sets mod_depth, the differential peak input over vdd.
+* The including deck sets mod_depth, the differential peak input over vdd, signal_hz,
+* the tone's frequency, and window_start, where the one measured period begins.
 
-* supply, bias and the audio tone at depth mod_depth and 2 kHz
+* supply, bias and the audio tone at depth mod_depth and signal_hz
 xsupply vdd 0 bench_supply
 xbias vdd 0 vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car bench_bias
-xaudio inp inn 0 audio amplitude={0.5*mod_depth*vdd} frequency=2k
+xaudio inp inn 0 audio amplitude={0.5*mod_depth*vdd} frequency={signal_hz}
 xlogic vdd 0 cal rst tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 pinned_logic release=10u
 bdepth depth 0 v={mod_depth*vdd}
 
@@ -17,18 +18,23 @@ ccmp_n cmp_n 0 5f
 rload outp receiver 100
 lrec receiver outn 1m
 
+* the run's timing, for the control section
+.csparam signal_hz={signal_hz}
+.csparam window_start={window_start}
+
 .control
 set num_threads=1
 save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch vdd depth
-tran 2n 0.75m 0 5n uic
+let window_stop = window_start + 1 / signal_hz
+tran 2n $&window_stop 0 5n uic
 
-* power over the last audio period
+* power over the measured period
 let load_square = lrec#branch * lrec#branch
 let supply_draw = -v(vdd) * v.xsupply.vsource#branch
-meas tran load_square_mean avg load_square from=0.25m to=0.75m
-meas tran supply_power avg supply_draw from=0.25m to=0.75m
-meas tran reference_current avg v.xbias.vreference#branch from=0.25m to=0.75m
-meas tran input_v find v(depth) at=0.5m
+meas tran load_square_mean avg load_square from=$&window_start to=$&window_stop
+meas tran supply_power avg supply_draw from=$&window_start to=$&window_stop
+meas tran reference_current avg v.xbias.vreference#branch from=$&window_start to=$&window_stop
+meas tran input_v find v(depth) at=$&window_start
 let load_power = 100 * load_square_mean
 let input_power = supply_power - 0.6 * reference_current
 let load_power_mw = 1e3 * load_power
@@ -36,16 +42,18 @@ let input_power_mw = 1e3 * input_power
 let efficiency_pct = 100 * load_power / input_power
 print load_power_mw input_power_mw efficiency_pct
 
-* fourier over the last period, fine grid to keep carrier ripple out of the harmonics
+* fourier over the last period, fine grid to keep carrier ripple out of the harmonics;
+* the load is 100 Ohm with 1 mH
 set fourgridsize=20000
 set nfreqs=11
-fourier 2k lrec#branch
+fourier $&signal_hz lrec#branch
+let load_ohm = sqrt(100 * 100 + (2 * pi * signal_hz * 1m) * (2 * pi * signal_hz * 1m))
 echo "thd_input_v = $&input_v"
-echo "thd_load_ohm = 100.786"
+echo "thd_load_ohm = $&load_ohm"
 
-* write the last audio period of the load current for the datasheet plots
+* write the measured period of the load current for the datasheet plots
 setplot new
-let time = 0.25m + 50n * vector(10001)
+let time = window_start + (1 / signal_hz / 10000) * vector(10001)
 setscale time
 let load_ma = 1e3 * interpolate(tran1.lrec#branch)
 wrdata load_current.txt load_ma

@@ -5,7 +5,7 @@ module model_bench;
     import driver_model_pkg::*;
 
     localparam real PI = 3.14159265358979323846;
-    localparam real WINDOW_START_S = 0.25e-3;
+    localparam real DEFAULT_START_S = 0.25e-3;
     localparam real RELEASE_S = 10.0e-6;
     localparam real ENABLE_S = 1.0e-6;
     localparam logic [5:0] MID_SCALE = 6'b100000;
@@ -39,6 +39,7 @@ module model_bench;
     real   depth = 0.7;
     real   frequency_hz = 2000.0;
     real   stop_s = -1.0;
+    real   window_start_s = DEFAULT_START_S;
     string mode = "audio";
     string parameter_file;
     real   window_end_s;
@@ -62,22 +63,22 @@ module model_bench;
 
     harmonic_meter current_meter (
         .tick(tick), .now_s(now_s), .sample(i_load), .frequency_hz(frequency_hz),
-        .start_s(WINDOW_START_S)
+        .start_s(window_start_s)
     );
 
     harmonic_meter #(.HARMONICS(0)) power_meter (
         .tick(tick), .now_s(now_s), .sample(p_in), .frequency_hz(frequency_hz),
-        .start_s(WINDOW_START_S)
+        .start_s(window_start_s)
     );
 
     harmonic_meter #(.HARMONICS(0)) outp_meter (
         .tick(tick), .now_s(now_s), .sample(outp), .frequency_hz(frequency_hz),
-        .start_s(WINDOW_START_S)
+        .start_s(window_start_s)
     );
 
     harmonic_meter #(.HARMONICS(0)) outn_meter (
         .tick(tick), .now_s(now_s), .sample(outn), .frequency_hz(frequency_hz),
-        .start_s(WINDOW_START_S)
+        .start_s(window_start_s)
     );
 
     // Codes pinned at mid-scale, or the controller's search
@@ -128,12 +129,17 @@ module model_bench;
         depth = setting("depth", 0.7);
         frequency_hz = setting("frequency_hz", 2000.0);
         stop_s = setting("stop_s", -1.0);
+        window_start_s = setting("start_s", DEFAULT_START_S);
         void'($value$plusargs("mode=%s", mode));
         if (mode != "audio" && mode != "calibration")
             $fatal(1, "model: mode must be audio or calibration, not '%s'", mode);
         if (frequency_hz <= 0.0)
             $fatal(1, "model: frequency_hz must be positive");
-        window_end_s = WINDOW_START_S + 1.0 / frequency_hz;
+        if (window_start_s <= RELEASE_S)
+            $fatal(1, "model: start_s = %g s must come after the release at %g s", window_start_s,
+                   RELEASE_S);
+        // The measured period: one signal period from start_s
+        window_end_s = window_start_s + 1.0 / frequency_hz;
         if (stop_s < 0.0)
             stop_s = window_end_s > 0.75e-3 ? window_end_s : 0.75e-3;
         if (stop_s < window_end_s)
@@ -160,7 +166,7 @@ module model_bench;
         // Take the figures over the measured period
         if (!current_meter.complete() || !power_meter.complete())
             $fatal(1, "model: the measured period was not covered");
-        if (calibrating && (ready_s < 0.0 || ready_s > WINDOW_START_S))
+        if (calibrating && (ready_s < 0.0 || ready_s > window_start_s))
             $fatal(1, "model: ready did not rise before the measured period");
         impedance_ohm = $sqrt(load_r_ohm * load_r_ohm
                               + (2.0 * PI * frequency_hz * load_l_h)

@@ -20,8 +20,8 @@ for setting in "$@"; do
     value=${setting#*=}
     [ "$name" != "$setting" ] && [ -n "$value" ] || fail "setting '$setting' is not name=value"
     case "$name" in
-        depth|frequency_hz|stop_s|mode) plusargs+=("+$name=$value") ;;
-        *) fail "unknown setting '$name' (depth, frequency_hz, stop_s, mode)" ;;
+        depth|frequency_hz|start_s|stop_s|mode) plusargs+=("+$name=$value") ;;
+        *) fail "unknown setting '$name' (depth, frequency_hz, start_s, stop_s, mode)" ;;
     esac
 done
 
