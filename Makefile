@@ -58,12 +58,13 @@ build/extracted/ota_trim.merged.spice: build/layout/ota_trim.gds build/cells/ota
 SIGNOFF_RUNS ?= build/signoff/driver/spec
 THD_RUN ?= $(SIGNOFF_RUNS)/thd/tt
 THD_FULL_RUN ?= $(SIGNOFF_RUNS)/thd_full/tt_vdd_1.08
+MODEL_FULL_RUN ?= $(SIGNOFF_RUNS)/model/tt_depth_0.95_frequency_hz_8000.0_start_s_5e-05_vdd_1.08
 STARTUP_RUN ?= $(SIGNOFF_RUNS)/startup/tt_sample_1
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
 datasheet-plots:
 	@command -v gnuplot >/dev/null || { $(SUDO) apt-get update -q && $(SUDO) apt-get install -y -q gnuplot-nox; }
-	tclsh scripts/datasheet_plots.tcl $(THD_RUN) $(THD_FULL_RUN) $(STARTUP_RUN) doc
+	tclsh scripts/datasheet_plots.tcl $(THD_RUN) $(THD_FULL_RUN) $(MODEL_FULL_RUN) $(STARTUP_RUN) doc
 
 # The pictures of the drawn cells in doc/
 layout-png: $(GDS)

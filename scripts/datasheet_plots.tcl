@@ -87,19 +87,36 @@ proc printed {log name} {
     return [number [lindex $values 1] "$name in $log"]
 }
 
-# The last value given to a parameter in a run deck
-proc deck_parameter {deck name} {
-    set values [regexp -all -inline -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" [read_file $deck]]
-    if {[llength $values] == 0} { fail "$deck sets no $name" }
-    return [number [lindex $values end] "$name in $deck"]
+# A SPICE number with its scale suffix (8k, 50u, 1.2)
+proc spice_number {text what} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([+-]?[0-9.]+(?:e[+-]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} $text -> mantissa suffix]} {
+        fail "$what is not a number: '$text'"
+    }
+    set value [number $mantissa $what]
+    if {$suffix ne ""} { set value [expr {$value * [dict get $scales [string tolower $suffix]]}] }
+    return $value
 }
 
-# A thd run's point: depth in %, supply, THD, load power in mW and efficiency
+# The last value given to a parameter in a run deck's .param lines
+proc deck_parameter {deck name} {
+    set value ""
+    foreach line [split [read_file $deck] \n] {
+        if {![regexp -nocase {^\.param\s+(.*)$} $line -> assignments]} continue
+        foreach {- found} [regexp -all -inline "(?:^|\\s)$name\\s*=\\s*(\\S+)" $assignments] {
+            set value $found
+        }
+    }
+    if {$value eq ""} { fail "$deck sets no $name" }
+    return [spice_number $value "$name in $deck"]
+}
+
+# A thd run's point: depth in %, supply, THD, load power in mW, efficiency and frequency
 proc thd_point {run} {
     set deck [file join $run run.sp]
     return [list [expr {100.0 * [deck_parameter $deck mod_depth]}] [deck_parameter $deck vdd] \
         [printed [file join $run post.log] thd_pct] [printed [file join $run run.log] load_power_mw] \
-        [printed [file join $run run.log] efficiency_pct]]
+        [printed [file join $run run.log] efficiency_pct] [deck_parameter $deck signal_hz]]
 }
 
 proc write_rows {path rows} {
@@ -113,9 +130,9 @@ proc gnuplot {script} {
     if {[catch {exec gnuplot $path 2>@1} message]} { fail "gnuplot: $message" }
 }
 
-set usage "usage: datasheet_plots.tcl THD_RUN_FOLDER THD_FULL_RUN_FOLDER STARTUP_RUN_FOLDER OUTPUT_FOLDER"
-if {[llength $argv] != 4} { fail $usage }
-lassign $argv thd_run thd_full_run startup_run output
+set usage "usage: datasheet_plots.tcl THD_RUN_FOLDER THD_FULL_RUN_FOLDER MODEL_FULL_RUN_FOLDER STARTUP_RUN_FOLDER OUTPUT_FOLDER"
+if {[llength $argv] != 5} { fail $usage }
+lassign $argv thd_run thd_full_run model_full_run startup_run output
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build datasheet]
 file mkdir $work $output
@@ -174,7 +191,11 @@ unset multiplot
 # Model sweeps with the transistor points on them
 puts "plotting the model sweeps from doc/model_sweep_*.csv with $thd_run and $thd_full_run"
 set points [list [thd_point $thd_run] [thd_point $thd_full_run]]
-write_rows [file join $work transistor.dat] $points
+write_rows [file join $work transistor.dat] [lrange $points 0 0]
+lassign [lindex $points 1] full_depth full_vdd full_thd full_power full_efficiency full_frequency
+write_rows [file join $work transistor_full.dat] [list [lindex $points 1]]
+write_rows [file join $work model_full.dat] [list [list $full_depth [printed [file join $model_full_run command.log] thd_pct]]]
+set full_label "[format %g [expr {$full_frequency / 1e3}]] kHz, [format %g $full_vdd] V"
 set columns {depth vdd_v thd_pct load_power_mw efficiency_pct frequency_hz}
 foreach table {model_sweep_depth model_sweep_depth_1v08 model_sweep_frequency} {
     set rows [sweep_rows [file join $root doc $table.csv] $columns]
@@ -190,7 +211,9 @@ set logscale y
 set key top left
 plot '[file join $work model_sweep_depth.dat]' using 1:3 with linespoints pt 7 ps 0.6 title 'model, 1.2 V', \\
      '[file join $work model_sweep_depth_1v08.dat]' using 1:3 with linespoints pt 5 ps 0.6 title 'model, 1.08 V', \\
-     '$transistor' using 1:3 with points pt 9 ps 2 lc rgb 'black' title 'transistors (schematic)', \\
+     '$transistor' using 1:3 with points pt 9 ps 2 lc rgb 'black' title 'transistors (schematic), 2 kHz, 1.2 V', \\
+     '[file join $work model_full.dat]' using 1:2 with points pt 6 ps 2 lc rgb 'red' title 'model, $full_label', \\
+     '[file join $work transistor_full.dat]' using 1:3 with points pt 8 ps 2 lc rgb 'red' title 'transistors (schematic), $full_label', \\
      $floor
 "
 set thd_frequency [lindex $points 0]
@@ -202,7 +225,7 @@ set ylabel 'THD of the load current (%)'
 set logscale xy
 set key top left
 plot '[file join $work model_sweep_frequency.dat]' using 6:3 with linespoints pt 7 ps 0.6 title 'model, 70%, 1.2 V', \\
-     '[file join $work transistor_frequency.dat]' using 1:2 with points pt 9 ps 2 lc rgb 'black' title 'transistors (schematic)', \\
+     '[file join $work transistor_frequency.dat]' using 1:2 with points pt 9 ps 2 lc rgb 'black' title 'transistors (schematic), 70%, 1.2 V', \\
      $floor
 "
 gnuplot "$style
@@ -214,6 +237,7 @@ set yrange \[0:100\]
 set key bottom right
 plot '[file join $work model_sweep_depth.dat]' using 4:5 with linespoints pt 7 ps 0.6 title 'model, 1.2 V', \\
      '[file join $work model_sweep_depth_1v08.dat]' using 4:5 with linespoints pt 5 ps 0.6 title 'model, 1.08 V', \\
-     '$transistor' using 4:5 with points pt 9 ps 2 lc rgb 'black' title 'transistors (schematic)'
+     '$transistor' using 4:5 with points pt 9 ps 2 lc rgb 'black' title 'transistors (schematic), 2 kHz, 1.2 V', \\
+     '[file join $work transistor_full.dat]' using 4:5 with points pt 8 ps 2 lc rgb 'red' title 'transistors (schematic), $full_label'
 "
 puts "wrote plot_load_current.png, plot_startup.png, plot_thd_depth.png, plot_thd_frequency.png and plot_efficiency.png in $output"
