@@ -209,8 +209,8 @@ set xlabel 'modulation depth (%)'
 set ylabel 'THD of the load current (%)'
 set logscale y
 set key top left
-plot '[file join $work model_sweep_depth.dat]' using 1:3 with linespoints pt 7 ps 0.6 title 'model, 1.2 V', \\
-     '[file join $work model_sweep_depth_1v08.dat]' using 1:3 with linespoints pt 5 ps 0.6 title 'model, 1.08 V', \\
+plot '[file join $work model_sweep_depth.dat]' using 1:3 with linespoints pt 7 ps 0.6 title 'model, 2 kHz, 1.2 V', \\
+     '[file join $work model_sweep_depth_1v08.dat]' using 1:3 with linespoints pt 5 ps 0.6 title 'model, 2 kHz, 1.08 V', \\
      '$transistor' using 1:3 with points pt 9 ps 2 lc rgb 'black' title 'transistors (schematic), 2 kHz, 1.2 V', \\
      '[file join $work model_full.dat]' using 1:2 with points pt 6 ps 2 lc rgb 'red' title 'model, $full_label', \\
      '[file join $work transistor_full.dat]' using 1:3 with points pt 8 ps 2 lc rgb 'red' title 'transistors (schematic), $full_label', \\
@@ -235,8 +235,8 @@ set ylabel 'efficiency, bias included (%)'
 set logscale x
 set yrange \[0:100\]
 set key bottom right
-plot '[file join $work model_sweep_depth.dat]' using 4:5 with linespoints pt 7 ps 0.6 title 'model, 1.2 V', \\
-     '[file join $work model_sweep_depth_1v08.dat]' using 4:5 with linespoints pt 5 ps 0.6 title 'model, 1.08 V', \\
+plot '[file join $work model_sweep_depth.dat]' using 4:5 with linespoints pt 7 ps 0.6 title 'model, 2 kHz, 1.2 V', \\
+     '[file join $work model_sweep_depth_1v08.dat]' using 4:5 with linespoints pt 5 ps 0.6 title 'model, 2 kHz, 1.08 V', \\
      '$transistor' using 4:5 with points pt 9 ps 2 lc rgb 'black' title 'transistors (schematic), 2 kHz, 1.2 V', \\
      '[file join $work transistor_full.dat]' using 4:5 with points pt 8 ps 2 lc rgb 'red' title 'transistors (schematic), $full_label'
 "

@@ -36,13 +36,15 @@ follows `inp - inn` with a gain of 1.
 
 ## Results
 
-The figures below come from the `signoff run signoff/driver.toml` started on 2026-12-23 at 06:38
-UTC on 8 cores (the results run), unless a row says otherwise. The driver benches simulate the
-schematic of every block: xschem netlists with estimated wiring on the carrier, comparator and
-gate driver cells, and the `ota_trim` schematic without wire loads, because its extraction made
-the `thd` bench too slow (see Drawn core). Only the phase margin on the extracted core comes from
-an extracted layout, from `signoff run signoff/ota_trim.toml` at 06:55 UTC. No figure comes from
-a model yet. The results run took 65 minutes of wall time while other runs shared the machine.
+The figures below come from `signoff run signoff/driver.toml --release`, started on 2026-12-23 at
+15:49 UTC on 8 cores (the sign-off run of 15:49), unless a row says otherwise. It judged every row
+of the whole driver and ended SIGNOFF FAIL, because under `--release` nothing may be open and the
+rows listed in `signoff/pending` were still open: 21 of 29 spec items, all 4 goals and all 3 faults
+passed, and the 8 spec items that failed are the pending 'tool:' rows (one `thd` run and four
+start-up runs that stop, see below). The driver benches simulate the schematic of every block:
+xschem netlists with estimated wiring on the carrier core and gate driver, and the drawn cells'
+schematics without wire loads (see Drawn core). The phase margin on the extracted cells comes from
+`signoff run signoff/ota_trim.toml` (12:37 UTC). Model figures are marked as such.
 
 THD is read by the `thd` bench's own measurement, whose floor is 0.009% (ideal three-level current
 at a 205 kHz carrier) to 0.013% (297 kHz), from the test cases `ideal_three_level_205k` and
@@ -50,78 +52,69 @@ at a 205 kHz carrier) to 0.013% (297 kHz), from the test cases `ideal_three_leve
 
 | figure | specification | typical (tt) | over the four corners | netlist | bench |
 |---|---|---|---|---|---|
-| THD of the load current, 2 kHz, 70% depth | at most 1% | not measured, the run stops | not measured | schematic | `thd` |
-| THD, last runs that finished (floor 0.009 to 0.013%) | at most 1% | 0.010% | 0.010 to 0.026% | schematic, estimated OTA wiring, no bias decoupling | `thd`, CI run of 2026-12-23 00:40 |
-| efficiency, bias included, last runs that finished | at least 85% | 95.5% | 94.1 to 95.8% | as above | `thd`, CI run of 2026-12-23 00:40 |
-| gain, last runs that finished | within 0.5 dB | -0.013 dB | -0.024 to -0.009 dB | as above | `thd`, CI run of 2026-12-23 00:40 |
+| THD of the load current, 2 kHz, 70% depth (floor 0.009 to 0.013%) | at most 1% | 0.011% | 0.011 to 0.025% in 3 of 4 runs; slow_hot stops | schematic | `thd` |
+| efficiency, bias included | at least 85% | 95.5% | 94.5 to 95.8% in 3 of 4 runs | schematic | `thd` |
+| gain | within 0.5 dB | -0.013 dB | -0.021 to -0.009 dB in 3 of 4 runs | schematic | `thd` |
+| THD at 8 kHz, 95% depth, 1.08 V (floor as above) | none (own stretch row) | 1.41% | | schematic | `thd_full`, signoff sim of 17:14 |
 | quiescent power, bridge switching | at most 120 uW | 41.1 uW | | schematic | `idle` |
 | ripple current at zero input (rms) | at most 50 uA | under 0.001 uA | | schematic | `idle` |
-| ripple current after calibration (rms), each sample | at most 50 uA | 1.8 to 19.0 uA | 0.9 to 19.7 uA in 28 of 32 runs | schematic | `startup` |
-| carrier frequency | 200 to 320 kHz | 255.6 kHz | 229.0 to 287.7 kHz | schematic | `carrier` |
-| OTA phase margin in its integrator | at least 60 degrees | 69.9 degrees | 68.9 to 71.5 degrees | schematic | `ota_loop` |
-| OTA phase margin, extracted core | at least 60 degrees | 67.5 degrees | 66.7 to 69.2 degrees | extracted | `ota_loop` in `ota_trim.toml` |
+| ripple current after calibration (rms), each sample | at most 50 uA | 1.6 to 12.1 uA | 1.6 to 12.9 uA in 28 of 32 runs | schematic | `startup` |
+| carrier frequency | 200 to 320 kHz | 255.6 kHz | 229.9 to 288.9 kHz | schematic | `carrier` |
+| OTA phase margin in its integrator | at least 60 degrees | | 64.8 to 67.7 degrees | schematic | `ota_loop` |
+| OTA phase margin, extracted cells | at least 60 degrees | | 66.2 to 69.8 degrees | extracted | `ota_loop` in `ota_trim.toml` |
 | OTA tail current after a supply ramp of 1 us or 1 ms | at least 2 uA | 4.02 uA | 3.90 to 4.19 uA | schematic | `bias_startup` |
-| overshoot of the regulated cascode loop | at most 20% | 0.029% | 0.026 to 0.034% | schematic | `regulation_loop` |
-| loop unity-gain frequency | at least 20 kHz | 39.0 kHz | 28.1 to 53.3 kHz | schematic | `loop` |
-| loop unity gain times pi over the carrier | at most 1 | 0.48 | 0.38 to 0.58 | schematic | `loop` |
+| overshoot of the regulated cascode loop | at most 20% | | 0.026 to 0.033% | schematic | `regulation_loop` |
+| loop unity-gain frequency | at least 20 kHz | | 29.2 to 52.4 kHz | schematic | `loop` |
+| loop unity gain times pi over the carrier | at most 1 | | 0.40 to 0.57 | schematic | `loop` |
 | enable to ready | at most 500 us | 96.5 us | 96.5 us in every run that finished | schematic | `startup` |
-| offset after calibration, each integrator | within 1 mV | -0.22 to +0.22 mV | -0.26 to +0.22 mV in 28 of 32 runs | schematic | `startup` |
-| bridge offset after calibration | within 8 mV | -1.93 to +1.37 mV | -1.99 to +1.37 mV in 28 of 32 runs | schematic | `startup` |
+| offset after calibration, each integrator | within 1 mV | -0.18 to +0.23 mV | -0.30 to +0.32 mV in 28 of 32 runs | schematic | `startup` |
+| bridge offset after calibration | within 8 mV | -1.11 to +0.83 mV | -1.59 to +1.31 mV in 28 of 32 runs | schematic | `startup` |
 | offset after calibration under a full-scale tone | within 1 mV | -0.12 and -0.10 mV | | schematic | `startup_tone` |
-| plate switch resistance, 0.15 to 0.45 V | at most 10 kOhm | 0.79 kOhm | 0.42 to 3.37 kOhm | schematic | `plate_switch` |
-| comparator hysteresis | 15 to 30 mV | 21.9 mV | 19.1 to 22.9 mV | schematic | `comparator` |
-| comparator delay at the carrier slope | at most 100 ns | 69 ns | 67 to 78 ns | schematic | `comparator` |
-| calibration logic: bench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL | `logic_bench`, `logic_reset` |
+| plate switch resistance, 0.15 to 0.45 V | at most 10 kOhm | | 0.42 to 3.37 kOhm | schematic | `plate_switch` |
+| comparator hysteresis | 15 to 30 mV | | 19.0 to 22.7 mV | schematic | `comparator` |
+| comparator delay at the carrier slope | at most 100 ns | | 64 to 73 ns | schematic | `comparator` |
+| model THD, 2 kHz, 70% depth | at most 1% (own row) | 0.0090% | 0.0042 to 0.0145% | model on the schematic's parameters | `model` |
+| model against `thd` at tt: THD, efficiency, gain | 0.15 points, 1 point, 0.05 dB | 0.0019 points, 0.0024 points, 0.0010 dB | | model and schematic | goals |
+| model over `thd_full`: THD ratio | at most 1.5 | 1.04 (1.46% against 1.41%) | | model and schematic | goal, signoff sim of 17:14 and 17:20 |
+| calibration logic: bench failures around the model, unknown outputs after reset | 0 | 0 and 0 | | RTL and model | `logic_bench`, `logic_reset` |
 | routed logic: violations, worst setup and hold slack | 0, at least 0 ns | 0, 8.76 and 0.41 ns (slow), 9.51 and 0.14 ns (fast) | | routed | `flow` |
 
-The THD rows are open. In the results run, the `thd` run at tt stopped at 248.6 us and the one at
-slow_cold at 609.6 us, both with 'timestep too small' on a comparator edge, and the runs at
-slow_hot and fast_hot had not finished after 40 minutes while the machine ran more runs than it has
-cores. The start-up rows run at the four corners with eight fixed-seed mismatch samples each, and
-4 of those 32 runs (tt sample 5, slow_cold sample 1, slow_hot samples 2 and 6) stop the same way
-before they are measured. In the clean-clone CI run of 07:44 UTC (55 minutes of wall time, SIGNOFF
-OPEN for both configurations) the same runs stopped, and the `thd` runs at slow_hot and fast_hot
-finished with 0.029% and 0.018% THD and 94.1% and 95.8% efficiency. The design notes record what
-was tried.
+The sign-off run of 15:49 ran the full-depth check at 2 kHz over one period from 0.25 ms: 3.87%
+on the transistors against 3.94% from the model (ratio 1.02), efficiency 95.37% against 95.38%.
+That run took 25 minutes and started last, so the check now runs at 8 kHz over one period from
+50 us (5 minutes), with the rows above from `signoff sim` at 17:14 (transistors) and 17:20
+(model).
 
-The comparator and the loop network were drawn after that run. Their schematics lost their
-estimated wire capacitors, and the loop network gained a 0.5 pF MIM load at the integrator output
-(it replaces a 0.9 pF bottom-plate estimate that had set the OTA's phase margin). The short driver
-benches were run again on these schematics with `signoff sim` at 12:36 UTC and meet their rows:
-carrier 229.9 to 288.9 kHz, hysteresis 19.0 to 22.7 mV, delay 64 to 73 ns, plate switch 0.42 to
-3.37 kOhm, tail current 3.90 to 4.19 uA, cascode-loop overshoot 0.026 to 0.033%, phase margin 64.8
-to 67.7 degrees, loop unity gain 29.2 to 52.4 kHz (0.40 to 0.57 of the carrier over pi), quiescent
-power 41.1 uW. The whole driver was not signed off on them before CI.
-
-The runs that stop end in a NaN solution on a switching edge. ngspice names the first node after
-the supply (`ibias_ota_p`) or a node left from an earlier iteration, not the place where it starts.
-The kit's PSP and r3_cmc devices, loaded through OSDI, have no voltage limiting, and after a failed
-step ngspice 45 retries from the last Newton iterate, which those devices read as it stands, so
-every shorter step fails too (design notes, Driver level). These rows are open with reasons that
-begin 'tool:'. Run alone, the `thd` bench at tt on the merged extraction of `ota_trim` finished
+The rows still open stop in ngspice. In the sign-off run of 15:49, as in the clean-clone CI run of
+13:05, the `thd` run at slow_hot stopped at 177.4 us, and 4 of the 32 start-up runs (fast_hot
+sample 4, slow_hot samples 2, 4 and 7) stopped before they were measured. The runs that stop end
+in a NaN solution on a switching edge. ngspice names the first node after the supply
+(`ibias_ota_p`) or a node left from an earlier iteration, not the place where it starts. The kit's
+PSP and r3_cmc devices, loaded through OSDI, have no voltage limiting, and after a failed step
+ngspice 45 retries from the last Newton iterate, which those devices read as it stands, so every
+shorter step fails too (design notes, Driver level). These rows are open with reasons that begin
+'tool:'. Run alone, the `thd` bench at tt on the merged extraction of `ota_trim` finished
 (standalone run of 10:01 UTC, 23.4 minutes): THD 0.0154%, efficiency 95.5%, gain -0.013 dB.
 
-The last clean-clone CI run (13:05 UTC, commit c243344, empty HOME) took 3221 s (53.7 minutes).
-`make test` passed (53, 35 and 29 cases). `ota_trim.toml` signed off (SIGNOFF PASS). `driver.toml`
-ended SIGNOFF FAIL on one item: the fault `rhalf_double_length` could not be judged, because its row
-`model_thd_max` also fails without it where the model bench stops at tt. That item is now listed
-with a 'tool:' reason, a change to `signoff/pending` only, and CI was not run again on it. In that
-run the `thd` bench finished at tt (THD 0.011%, efficiency 95.5%, gain -0.013 dB), slow_cold
-(0.025%) and fast_hot (0.017%) and stopped at slow_hot, and 4 of 32 start-up runs stopped.
+The last clean-clone CI run before this session's changes (13:05 UTC, commit c243344, empty HOME)
+took 3221 s (53.7 minutes); its record is under Continuous integration.
 
 ## Offset before and after trim
 
 Before trim is the `offset` bench (codes at mid-scale, closed loop, zero input) and after trim is
-the `startup` bench, both with the same eight mismatch samples at each corner. The `offset` runs
-at slow_hot and fast_hot were cut short to free the machine, so those corners hold only the
-samples named.
+the `startup` bench, both with the same eight mismatch samples at each corner. The before-trim
+columns come from the sign-off run of 15:49 at tt and from the results run of 06:38 UTC (before
+the comparator and loop network were drawn) at the other corners, where the `offset` runs at slow_hot and fast_hot
+were cut short to free the machine, so those corners hold only the samples named; the locked row
+reads `offset` at tt only. The after-trim columns come from the sign-off run of 15:49, with the
+runs that stopped left out.
 
 | corner | before trim, positive side | before trim, negative side | after trim, both sides | bridge after trim |
 |---|---|---|---|---|
-| tt | -0.64 to +1.48 mV (8 samples) | -0.74 to +2.69 mV (8) | -0.22 to +0.22 mV (7 of 8) | -1.93 to +1.37 mV |
-| slow_cold | -0.71 to +1.43 mV (7 of 8) | -0.77 to +2.61 mV (7 of 8) | -0.16 to +0.15 mV (7 of 8) | -1.73 to +0.68 mV |
-| slow_hot | +1.39 mV (sample 1 only) | -0.67 mV (sample 1 only) | -0.26 to +0.18 mV (6 of 8) | -1.99 to +1.32 mV |
-| fast_hot | +0.45 to +1.38 mV (samples 1 and 2) | -0.59 to +0.32 mV (samples 1 and 2) | -0.19 to +0.22 mV (8 of 8) | -1.73 to +1.31 mV |
+| tt | -3.25 to +1.51 mV (8 samples, run of 15:49) | -2.69 to +2.81 mV (8, run of 15:49) | -0.18 to +0.23 mV (8 of 8) | -1.11 to +0.83 mV |
+| slow_cold | -0.71 to +1.43 mV (7 of 8) | -0.77 to +2.61 mV (7 of 8) | -0.26 to +0.22 mV (8 of 8) | -1.40 to +0.72 mV |
+| slow_hot | +1.39 mV (sample 1 only) | -0.67 mV (sample 1 only) | -0.27 to +0.26 mV (5 of 8) | -1.38 to +0.45 mV |
+| fast_hot | +0.45 to +1.38 mV (samples 1 and 2) | -0.59 to +0.32 mV (samples 1 and 2) | -0.30 to +0.32 mV (7 of 8) | -1.59 to +1.31 mV |
 
 At slow_cold the trim range is +13.3 and -13.3 mV (`trim_step`, code step 0.42 mV). The 14
 untrimmed offsets there have a mean of +0.76 mV and a standard deviation of 1.16 mV, so five sigma
@@ -129,45 +122,65 @@ about the mean reaches 6.6 mV, within the range. The sample count is small, so t
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, each with its reason, and CI prints it:
+`signoff/pending` lists what is not met, each with its reason, and CI prints it:
 
-- THD, efficiency and gain, whose `thd` runs at tt and slow_cold stop on a NaN solution (tool)
+- THD, efficiency and gain, whose `thd` run at slow_hot stops on a NaN solution (tool)
 - the start-up rows and the calibrated ripple, where 4 of 32 runs stop the same way (tool)
 - the driver benches on the extracted core, which is drawn and signed off on its own, because CI
   has no room for the 11% more CPU time under its 60-minute bound
-- the model's agreement with the transistors at tt, where both runs stop (tool), and the
-  project's own agreement goals and full-depth transistor run, which are not built yet
 
 `signoff run signoff/ota_trim.toml` passes (SIGNOFF PASS at 12:37 UTC): DRC and LVS of the three
-drawn cells, and the phase margin on their extraction at the four corners.
+drawn cells, and the phase margin on their extraction at the four corners. `signoff run
+signoff/driver.toml --release` was tried once (15:49 UTC) and ended SIGNOFF FAIL on the open rows
+above; every goal and fault passed in it.
+
+## Continuous integration
+
+`.ci/run` runs `scripts/setup.sh`, `make test`, prints `signoff/pending` and runs `signoff run` on
+both configurations. The last clean-clone run before this session's changes (13:05 UTC, commit
+c243344, empty HOME) took 3221 s (53.7 minutes): `make test` passed, `ota_trim.toml` signed off,
+and `driver.toml` ended SIGNOFF FAIL on the R_f/2 fault, whose row could not pass clean while the
+model bench stopped at tt. The model bench now runs its comparator trip points and delay as two
+decks and passes at tt.
 
 ## Real-number model
 
 `model/driver_model.sv` models the driver in SystemVerilog reals, one module a block (carrier,
 integrator with its OTA, PWM comparator, gate driver and bridge leg, receiver, supply), on a 1 ns
-step with interpolated crossings. `model/run_model.sh PARAMS` builds it with Verilator and prints
-THD, gain and efficiency, taken as the `thd` bench takes them. One audio run takes about 1 s,
-against 23 minutes for the `thd` bench on transistors. The `model` bench (`benches/model.sh`) takes
-the 31 parameters from short block decks at each corner (`doc/model_parameters.md`) and then runs
-the model. With the comparator and loop network as now drawn, `signoff sim` at 13:08 UTC gave:
+step with interpolated crossings. `model/run_model.sh PARAMS [depth=] [frequency_hz=] [start_s=]`
+builds it with Verilator and prints THD, gain and efficiency, taken as the `thd` bench takes them:
+harmonics 1 to 10 over one signal period from 0.25 ms unless `start_s` moves it. One audio run
+takes about 1 s, against 27 minutes for the `thd` bench on transistors. The `model` bench
+(`benches/model.sh`) takes the 31 parameters from short block decks at each corner
+(`doc/model_parameters.md`) and then runs the model. In the sign-off run of 15:49, on the
+schematics:
 
-| corner | model THD | model gain | model efficiency |
-|---|---|---|---|
-| tt | the comparator deck stops at 15.6 us (NaN, as above) | | |
-| slow_cold | 0.0145% | -0.021 dB | 94.5% |
-| slow_hot | 0.0135% | -0.023 dB | 94.1% |
-| fast_hot | 0.0041% | -0.008 dB | 95.8% |
+| corner | model THD | model gain | model efficiency | `thd` bench THD |
+|---|---|---|---|---|
+| tt | 0.0090% | -0.012 dB | 95.48% | 0.0110%, -0.013 dB, 95.47% |
+| slow_cold | 0.0145% | -0.021 dB | 94.5% | 0.0249% |
+| slow_hot | 0.0135% | -0.023 dB | 94.1% | stops at 177.4 us |
+| fast_hot | 0.0042% | -0.008 dB | 95.8% | 0.0172% |
 
-The model row of the project's own asks at most 1% at every corner. The planted fault
-`tests/faults/rhalf_double_length.patch` draws R_f/2 at twice its length, which moves both pins'
-mean from 0.6 to 0.32 V, so they clip, and the model row must catch it. `make model-sweeps` writes
-`doc/model_sweep_depth.csv`, `doc/model_sweep_frequency.csv` and `doc/model_sweep_supply.csv`, and
-`make model-calibration` a full calibration record on the model (`doc/model_calibration.csv`). The
-recorded files were made at 12:49 UTC on the schematics before the comparator and the loop network
-were drawn, as their headers say: THD 0.008 to 0.08% from 5 to 80% depth and 1.37% at full depth,
-0.0006% at 100 Hz to 0.082% at 10 kHz. The calibration controller's self-checking bench also runs
-around the model in calibration mode (`tests/logic/calibration_model_tb.sv`), and a controller that
-samples a clock too early fails it (`tests/faults/early_sample.patch`, run by `make test`).
+Goals of the project's own hold the model to the transistors: at tt, efficiency within 1 point
+and gain within 0.05 dB of the `thd` bench (0.0024 points and 0.0010 dB), and one transistor run
+near full depth, where THD stands two decades above the measurement's floor: `thd_full`, 95% depth
+at 8 kHz and 1.08 V over one period from 50 us, read 1.41% on the transistors and 1.46% from the
+model (ratio 1.04, limit 1.5; signoff sim of 17:14 and 17:20). The model row of the project's own
+asks at most 1% at every corner. The planted fault `tests/faults/rhalf_double_length.patch` draws
+R_f/2 at twice its length, which moves both pins' mean from 0.6 to 0.32 V, so they clip; the model
+reads 8.6 to 9.4% at the four corners with it, and sign-off counts it caught.
+
+`make model-sweeps` writes `doc/model_sweep_depth.csv` (1.2 V), `doc/model_sweep_depth_1v08.csv`,
+`doc/model_sweep_frequency.csv` and `doc/model_sweep_supply.csv`, and `make model-calibration` a
+full calibration record on the model (`doc/model_calibration.csv`), from the drawn cells'
+schematics at 15:40 and 15:49 UTC. At 1.2 V, THD stays at 0.009 to 0.010% from 40 to 85% depth and
+rises to 0.4 to 1.4% from 88%, where the pin that carries the signal nears 100% duty; at 1.08 V
+the rise comes above 75%, because each pin's mean sits at 0.6 V rather than at half the supply.
+The datasheet plots these sweeps with the transistor points. The calibration controller's
+self-checking bench runs around the model in calibration mode (`tests/logic/calibration_model_tb.sv`,
+the bench that the locked logic row reads), and a controller that samples a clock too early fails
+it (`tests/faults/early_sample.patch`, run by `make test`).
 
 ## Quick start
 
@@ -253,17 +266,18 @@ benches still simulate the `ota_trim` schematic, and the extracted core is an op
 
 Each bench is a plain ngspice deck in `benches/`, run by `signoff` with the corner's models. The
 short benches were timed alone at tt with `time signoff sim` (user time). The driver benches are
-timed as the wall time of each run at tt in the sign-off run named under Results, where more runs
-than cores shared the machine, so they read high.
+timed as the wall time of each run at tt in the sign-off run of 15:49 on 8 cores, and `thd_full`
+by its `signoff sim` of 17:14.
 
 | bench | what it runs | rows | time at tt |
 |---|---|---|---|
-| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms, `fourier` on the receiver current over the last period | THD, efficiency, gain | stopped at 248.6 us after 16 min |
-| `idle` | whole driver at zero input, 20 carrier periods after 100 us | quiescent power, ripple | 10 min |
-| `startup` | whole driver with the calibration logic in d_cosim, enable at 10 us, offsets and load ripple over ten carrier periods after `ready` | offsets, bridge offset, enable to ready, calibrated ripple | 11.5 to 12.5 min |
-| `startup_tone` | as `startup`, with a full-scale tone through calibration | offsets under a tone | 7 min |
-| `offset` | whole driver, codes at mid-scale, zero input, 110 us | untrimmed offsets (reported) | 4.5 min |
-| `loop` | driver core with five tones in series with Rf | loop unity gain and its ratio | 8.5 min |
+| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms, `fourier` on the receiver current over the last period (`benches/thd_run.spice`, shared with `thd_full`) | THD, efficiency, gain | 27 min |
+| `thd_full` | as `thd`, 8 kHz at 95% depth, one period from 50 us, at 1.08 V | full-depth THD for the model goal | 5 min |
+| `idle` | whole driver at zero input, 20 carrier periods after 100 us | quiescent power, ripple | 6 min |
+| `startup` | whole driver with the calibration logic in d_cosim, enable at 10 us, offsets and load ripple over ten carrier periods after `ready` | offsets, bridge offset, enable to ready, calibrated ripple | 6.5 min |
+| `startup_tone` | as `startup`, with a full-scale tone through calibration | offsets under a tone | 6 min |
+| `offset` | whole driver, codes at mid-scale, zero input, 110 us | untrimmed offsets (reported) | 4.7 min |
+| `loop` | driver core with five tones in series with Rf | loop unity gain and its ratio | 9 min |
 | `carrier` | reference divider, carrier and both PWM comparators as load | carrier frequency | 30 s |
 | `comparator` | one comparator on a slow ramp | hysteresis, delay | 5 s |
 | `ota_loop` | OTA in its integrator, AC loop break | phase margin | 7 s |
@@ -271,7 +285,8 @@ than cores shared the machine, so they read high.
 | `trim_step` | OTA with its trim DAC swept through the codes | code step and range (reported) | 57 s |
 | `bias_startup` | OTA in its integrator, supply ramps of 1 us and 1 ms from zero | settled tail current | 43 s |
 | `regulation_loop` | OTA in its integrator, 2 nA step into the gate of the regulated cascode | overshoot of foldb against folda | 22 s |
-| `logic_bench` | self-checking Icarus bench of the calibration logic | failures | 2 s |
+| `logic_bench` | self-checking Icarus bench of the calibration logic around the driver model in calibration mode | failures | 2.6 min |
+| `model` | short block decks for the 31 model parameters, then the model in Verilator | model THD, gain, efficiency | 1.3 min |
 | `logic_reset` | reset test of the calibration logic in Icarus | unknown outputs | 1 s |
 | `flow` | OpenROAD flow of the calibration logic on ihp-sg13g2, kit DRC, slack at slow and fast | violations, slack | 9 min |
 

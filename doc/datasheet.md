@@ -14,7 +14,8 @@ pads. It needs a 0.6 V reference, four 1 uA bias currents, a 1 MHz clock and an 
 
 - Filterless three-level PWM at about 256 kHz, closed loop with a loop gain of 13 to 30 at 2 kHz
 - Differential gain of 1 (0 dB) from `inp - inn` to the receiver voltage
-- THD of the load current under 0.03% at 2 kHz and 70% depth on every corner that was simulated
+- THD of the load current under 0.03% at 2 kHz and 70% depth on every corner whose run finished
+- A real-number model, fed from block simulations at each corner, within 1.5 times the transistors' THD near full depth
 - Efficiency about 95% at 3.5 mW into the receiver
 - Quiescent power about 41 uW with the bridge switching
 - Automatic offset calibration at enable, 6 bits per channel, ready 97 us after enable
@@ -58,31 +59,35 @@ kit buffers (`sg13g2_buf_1`), and are not pins of the IP.
 Conditions: 100 Ohm and 1 mH load, input common mode 0.6 V. The corners are tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, 0 C, worst-case passives), slow_hot (ss, 1.08 V, 70 C) and fast_hot (ff,
 1.32 V, 70 C, best-case passives). Rows with samples ran eight fixed-seed mismatch samples at each
-corner. Unless a row says otherwise, the figures come from the clean-clone CI run of 2026-12-23
-07:44 UTC, on the schematic of every block (the `ota_trim` schematic has no wire loads).
+corner. Unless a row says otherwise, the figures come from `signoff run signoff/driver.toml
+--release` of 2026-12-23 15:49 UTC (the sign-off run of 15:49), on the schematic of every block
+(the drawn cells' schematics have no wire loads).
 
 The THD measurement has its own floor: an ideal three-level current reads 0.009% (205 kHz carrier)
 to 0.013% (297 kHz) through it. Every THD figure below stands beside that floor.
 
 | parameter | min | typ | max | limit | source |
 |---|---|---|---|---|---|
-| THD, 2 kHz, 70% depth (floor 0.009 to 0.013%) | 0.015% (tt) | 0.015% | 0.029% (slow_hot) | at most 1% | typical: `thd` at tt on the merged extraction of `ota_trim`, standalone run of 10:01 (the schematic read 0.011%, 95.5% and -0.013 dB at tt in the CI run of 13:05); others: CI run of 07:44, schematic |
-| efficiency, 2 kHz, 70% depth, bias included | 94.1% (slow_hot) | 95.5% | 95.8% (fast_hot) | at least 85% | as THD |
-| gain | -0.024 dB (slow_hot) | -0.013 dB | -0.009 dB (fast_hot) | within 0.5 dB | as THD |
-| load power, 2 kHz, 70% depth | | 3.46 mW | | | standalone run of 10:01, extracted core |
+| THD, 2 kHz, 70% depth (floor 0.009 to 0.013%) | 0.011% (tt) | 0.011% | 0.025% (slow_cold) | at most 1% | `thd`, 3 of 4 corners (slow_hot stops); the merged extraction of `ota_trim` read 0.0154% at tt (standalone run of 10:01) |
+| efficiency, 2 kHz, 70% depth, bias included | 94.5% (slow_cold) | 95.5% | 95.8% (fast_hot) | at least 85% | as THD |
+| gain | -0.021 dB (slow_cold) | -0.013 dB | -0.009 dB (fast_hot) | within 0.5 dB | as THD |
+| THD, 8 kHz, 95% depth, 1.08 V, tt (floor as above) | | 1.41% | | none | `thd_full`, signoff sim of 17:14 |
+| load power, 2 kHz, 70% depth | 2.80 mW (slow_cold) | 3.46 mW | 4.19 mW (fast_hot) | | as THD |
 | quiescent power, zero input, bridge switching | | 41.1 uW | | at most 120 uW | `idle`, tt |
 | ripple current at zero input, rms | | under 0.001 uA | | at most 50 uA | `idle`, tt |
-| ripple current after calibration, rms | 0.9 uA | | 19.7 uA | at most 50 uA | `startup`, 28 of 32 runs |
-| carrier frequency | 229.9 kHz | 255.6 kHz | 288.9 kHz | 200 to 320 kHz | `carrier`, signoff sim of 12:36 with the drawn cells' schematics |
-| loop unity-gain frequency | 29.2 kHz | 39.0 kHz | 52.4 kHz | at least 20 kHz | `loop`, signoff sim of 12:37 with the drawn cells' schematics |
+| ripple current after calibration, rms | 1.6 uA | 3.0 uA (tt sample 1) | 12.9 uA | at most 50 uA | `startup`, 28 of 32 runs |
+| carrier frequency | 229.9 kHz | 255.6 kHz | 288.9 kHz | 200 to 320 kHz | `carrier` |
+| loop unity-gain frequency | 29.2 kHz | | 52.4 kHz | at least 20 kHz | `loop` |
 | OTA phase margin in the integrator | 66.2 deg | 66.9 deg | 69.8 deg | at least 60 deg | `ota_loop` on the extracted `ota_trim`, `comparator` and `loop_network`, `signoff run signoff/ota_trim.toml` of 12:37 |
-| offset before calibration, each integrator | -0.74 mV | | +2.69 mV | none | `offset`, tt, 8 samples |
-| offset after calibration, each integrator | -0.26 mV | | +0.22 mV | within 1 mV | `startup`, 28 of 32 runs |
-| differential offset across the bridge after calibration | -1.99 mV | | +1.37 mV | within 8 mV | `startup`, 28 of 32 runs |
+| offset before calibration, each integrator | -3.25 mV | | +2.81 mV | none | `offset`, tt, 8 samples |
+| offset after calibration, each integrator | -0.30 mV | | +0.32 mV | within 1 mV | `startup`, 28 of 32 runs |
+| differential offset across the bridge after calibration | -1.59 mV | | +1.31 mV | within 8 mV | `startup`, 28 of 32 runs |
 | enable to ready | | 96.5 us | | at most 500 us | `startup` |
 | trim range, each integrator | | +-13.3 mV (slow_cold) | | 5 sigma of the untrimmed offset | `trim_step` |
-| comparator hysteresis | 19.0 mV | | 22.7 mV | 15 to 30 mV | `comparator`, signoff sim of 12:36 |
-| comparator delay at the carrier slope | 64 ns | | 73 ns | at most 100 ns | `comparator`, signoff sim of 12:36 |
+| comparator hysteresis | 19.0 mV | | 22.7 mV | 15 to 30 mV | `comparator` |
+| comparator delay at the carrier slope | 64 ns | | 73 ns | at most 100 ns | `comparator` |
+| model THD, 2 kHz, 70% depth | 0.0042% (fast_hot) | 0.0090% | 0.0145% (slow_cold) | at most 1% (own row) | `model`, real-number model on the schematics' block parameters |
+| model THD, 8 kHz, 95% depth, 1.08 V | | 1.46% | | within 1.5 times the transistors | `model`, signoff sim of 17:20 |
 | OTA tail current after a 1 us or 1 ms supply ramp | 3.90 uA | 4.02 uA | 4.19 uA | at least 2 uA | `bias_startup` |
 
 ## Load current
@@ -90,11 +95,29 @@ to 0.013% (297 kHz) through it. Every THD figure below stands beside that floor.
 ![Load current over one 2 kHz period from 0.25 ms, and its harmonics](plot_load_current.png)
 
 The plot shows the load current over the last audio period of the `thd` bench at tt, 1.2 V, 70%
-depth, with the merged extraction of `ota_trim` (standalone run of 10:01), and its harmonics 2 to 10
-from the bench's own fourier table. The harmonics sit 80 dB or more below the fundamental, which is
-the measurement's floor. `scripts/datasheet_plots.tcl` made this plot and the next from the runs'
-own output files (`load_current.txt` and `startup_sequence.txt`, which the `thd` and `startup`
-benches write).
+depth, on the schematics (`signoff sim` of 17:23, the same figures as the sign-off run of 15:49),
+and its harmonics 2 to 10 from the bench's own fourier table. The harmonics sit 80 dB or more
+below the fundamental, at the measurement's floor. `make datasheet-plots` runs
+`scripts/datasheet_plots.tcl`, which made every plot on this page but the layout from the runs'
+own output files (`load_current.txt`, the logs and `startup_sequence.txt`, which the `thd`,
+`thd_full` and `startup` benches write) and from the model sweeps in `doc/`.
+
+## THD and efficiency against the operating point
+
+![THD against modulation depth](plot_thd_depth.png)
+
+![THD against signal frequency](plot_thd_frequency.png)
+
+![Efficiency against output power](plot_efficiency.png)
+
+The lines are the real-number model (`make model-sweeps` at 15:40, parameters from the block decks
+at tt on the drawn cells' schematics). The black marks are the `thd` bench at 2 kHz, 70% depth and
+1.2 V; the red marks are the model and the `thd_full` bench at 8 kHz, 95% depth and 1.08 V
+(`signoff sim` of 17:20 and 17:14). At 1.2 V THD stays near the measurement's floor up to 85%
+depth; at 1.08 V it rises above 75%, because each bridge pin's mean sits at 0.6 V and the pin that
+carries the signal reaches full duty sooner on the low supply. Above 0.5 kHz THD rises with
+frequency as the loop gain falls: 0.03% at 5 kHz and 0.11% at 10 kHz in the model. Efficiency
+stays above 90% from 0.5 mW into the receiver; below that the 41 uW of quiescent power dominates.
 
 ## Calibration sequence
 
@@ -109,9 +132,8 @@ benches write).
 | release | | `cal` falls, loop closes, both pins start at the same duty |
 | settle loop | 32 | `ready` rises |
 
-The plot is tt sample 1 of the `startup` bench (`signoff sim` of 10:02, before the comparator and
-loop network lost their wire estimates): the codes settle on 30 and 33, `cal` falls at 74 us, and
-the load current settles within about 10 us of release. `en` rises at 10 us.
+The plot is tt sample 1 of the `startup` bench in the sign-off run of 15:49: `en` rises at 10 us,
+`ready` at 96.5 us, and the load current settles within about 10 us of release.
 
 ## Layout
 
@@ -143,11 +165,9 @@ one centroid. The bridge legs, gate drivers, carrier core and divider are not dr
 
 ## Open rows
 
-- THD, efficiency and gain at tt and slow_cold on the schematic core, and 4 of 32 start-up runs,
-  stop in ngspice with a NaN solution on a switching edge, a limit of the simulator with the kit's
-  OSDI devices (design notes, Driver level). The runs that finish meet every row.
+- THD, efficiency and gain at slow_hot, and 4 of 32 start-up runs, stop in ngspice with a NaN
+  solution on a switching edge, a limit of the simulator with the kit's OSDI devices (design
+  notes, Driver level). The runs that finish meet every row.
 - The driver benches simulate the `ota_trim` schematic; only the phase margin and the standalone
   typical THD run above come from the extraction.
-- The real-number model (README, Real-number model) reads 0.0041 to 0.0145% THD at slow_cold,
-  slow_hot and fast_hot; its run at tt stops like the transistor run. Its THD sweeps are not yet
-  plotted here.
+- The bridge legs, gate drivers, carrier core and divider are not drawn yet.
