@@ -96,8 +96,8 @@ shorter step fails too (design notes, Driver level). These rows are open with re
 'tool:'. Run alone, the `thd` bench at tt on the merged extraction of `ota_trim` finished
 (standalone run of 10:01 UTC, 23.4 minutes): THD 0.0154%, efficiency 95.5%, gain -0.013 dB.
 
-The last clean-clone CI run before this session's changes (13:05 UTC, commit c243344, empty HOME)
-took 3221 s (53.7 minutes); its record is under Continuous integration.
+The last clean-clone CI run (17:51 UTC, commit 0aaaf33) confirmed these figures and exited 0, but
+took 62.0 minutes, past its 60-minute bound (see Continuous integration).
 
 ## Offset before and after trim
 
@@ -137,11 +137,23 @@ above; every goal and fault passed in it.
 ## Continuous integration
 
 `.ci/run` runs `scripts/setup.sh`, `make test`, prints `signoff/pending` and runs `signoff run` on
-both configurations. The last clean-clone run before this session's changes (13:05 UTC, commit
-c243344, empty HOME) took 3221 s (53.7 minutes): `make test` passed, `ota_trim.toml` signed off,
-and `driver.toml` ended SIGNOFF FAIL on the R_f/2 fault, whose row could not pass clean while the
-model bench stopped at tt. The model bench now runs its comparator trip points and delay as two
-decks and passes at tt.
+both configurations. The last clean-clone run (2026-12-23 17:51 UTC, commit 0aaaf33, empty HOME,
+`CI=true`) exited 0 after 3717 s (62.0 minutes), past the 60-minute bound that CI must keep:
+
+- `make test`: 53, 35 and 31 cases passed, none failed; two model cases of the early measured
+  period are listed misses (`tests/model_tests.tcl`)
+- `signoff run signoff/driver.toml`: SIGNOFF OPEN. 21 of 29 spec items passed in 3405 s; the 8 that
+  did not are the 'tool:' rows of `signoff/pending` (the `thd` run at slow_hot and 4 of 32 start-up
+  runs stop on the NaN iterate, the same runs as at 13:05 and 15:49). Goals 4 of 4 passed
+  (`model_agreement_pp` 0.0019, `model_efficiency_agreement_pt` 0.0024,
+  `model_gain_agreement_db` 0.0010, `model_full_depth_ratio` 1.039) and faults 3 of 3 were caught.
+- `signoff run signoff/ota_trim.toml`: SIGNOFF PASS
+
+The same runs took longer than in the sign-off run of 15:49 on the same machine (`thd` at tt 32.5
+against 27 minutes, start-up tt sample 1 6.8 against 6.5), and the run now also holds `thd_full`
+(5 to 6 minutes), one more model run and the logic bench around the model (2.6 minutes). The run
+of 13:05 (commit c243344) took 53.7 minutes. CI was not run again after the commit that records
+this run, which changes only the README, the design notes and the reason text of one pending row.
 
 ## Real-number model
 

@@ -91,6 +91,7 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - The model bench at tt stopped in its comparator deck at 15.6 us on the NaN iterate described above, so the model's typical THD, the agreement goal and the R_f/2 fault (which needs its row to pass clean at every corner) could not be judged. The deck ran the slow-ramp comparator for the trip points and the carrier with its PWM comparators for the delay in one 24 us transient. Fix: two decks, one for the trip points and one for the delay at the carrier slope; `benches/model.sh` hands the trip points from the first to the second as two sources. tt then ran through (model THD 0.0090%), and the other corners read as before.
 - Four model runs started together (one a corner, as a fault run starts them) stopped with a failed Verilator make when no model was built yet. Cause: each run's `model/run_model.sh` ran `make model` in the same object folder at once. Fix: the build is taken under a lock (`flock build/model.lock`), so the first run builds and the others wait.
 - The first full-depth check (`thd_full` at 2 kHz over one period from 0.25 ms, 25 minutes) made the sign-off run of 15:49 take 67.6 minutes for its spec rows. Cause: sign-off starts the runs in the order of the rows, the project's own rows come after the locked ones, so the run started at 42 minutes, when the other runs were nearly done. Fix: the check runs at 8 kHz over one period from 50 us (5 minutes), and the model takes the start of its measured period as a setting (`start_s`) so that both read the same period. The model's 2 kHz and 8 kHz ratios to the transistors were 1.02 and 1.04.
+- The clean-clone CI run of 17:51 took 62.0 minutes, past the 60-minute bound. Cause: about 9 CPU minutes more than the run of 13:05 (`thd_full`, a model run at full depth and the logic bench around the model), and the machine ran the same decks 5 to 20% slower than at 15:49 (`thd` at tt 32.5 against 27 minutes). No fix was made yet, and the extracted core, which would add 11%, stays out of CI.
 
 ## Calibration logic
 
