@@ -152,8 +152,8 @@ both configurations. The last clean-clone run (2026-12-23 17:51 UTC, commit 0aaa
 The same runs took longer than in the sign-off run of 15:49 on the same machine (`thd` at tt 32.5
 against 27 minutes, start-up tt sample 1 6.8 against 6.5), and the run now also holds `thd_full`
 (5 to 6 minutes), one more model run and the logic bench around the model (2.6 minutes). The run
-of 13:05 (commit c243344) took 53.7 minutes. CI was not run again after the commit that records
-this run, which changes only the README, the design notes and the reason text of one pending row.
+of 13:05 (commit c243344) took 53.7 minutes. CI was not run again on the two commits after 0aaaf33,
+which change only the README, the design notes and the reason text of one pending row.
 
 ## Real-number model
 
@@ -189,7 +189,9 @@ full calibration record on the model (`doc/model_calibration.csv`), from the dra
 schematics at 15:40 and 15:49 UTC. At 1.2 V, THD stays at 0.009 to 0.010% from 40 to 85% depth and
 rises to 0.4 to 1.4% from 88%, where the pin that carries the signal nears 100% duty; at 1.08 V
 the rise comes above 75%, because each pin's mean sits at 0.6 V rather than at half the supply.
-The datasheet plots these sweeps with the transistor points. The calibration controller's
+The datasheet plots these sweeps with the transistor points; `make datasheet-plots` redraws them
+from a sign-off run's folders (or from `signoff sim` folders named by `THD_RUN`, `THD_FULL_RUN`,
+`MODEL_FULL_RUN` and `STARTUP_RUN`) and installs gnuplot-nox when it is missing. The calibration controller's
 self-checking bench runs around the model in calibration mode (`tests/logic/calibration_model_tb.sv`,
 the bench that the locked logic row reads), and a controller that samples a clock too early fails
 it (`tests/faults/early_sample.patch`, run by `make test`).
