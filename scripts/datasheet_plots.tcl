@@ -190,10 +190,11 @@ unset multiplot
 "
 # Model sweeps with the transistor points on them
 puts "plotting the model sweeps from doc/model_sweep_*.csv with $thd_run and $thd_full_run"
-set points [list [thd_point $thd_run] [thd_point $thd_full_run]]
-write_rows [file join $work transistor.dat] [lrange $points 0 0]
-lassign [lindex $points 1] full_depth full_vdd full_thd full_power full_efficiency full_frequency
-write_rows [file join $work transistor_full.dat] [list [lindex $points 1]]
+set typical_point [thd_point $thd_run]
+set full_point [thd_point $thd_full_run]
+write_rows [file join $work transistor.dat] [list $typical_point]
+lassign $full_point full_depth full_vdd - - - full_frequency
+write_rows [file join $work transistor_full.dat] [list $full_point]
 write_rows [file join $work model_full.dat] [list [list $full_depth [printed [file join $model_full_run command.log] thd_pct]]]
 set full_label "[format %g [expr {$full_frequency / 1e3}]] kHz, [format %g $full_vdd] V"
 set columns {depth vdd_v thd_pct load_power_mw efficiency_pct frequency_hz}
@@ -216,8 +217,7 @@ plot '[file join $work model_sweep_depth.dat]' using 1:3 with linespoints pt 7 p
      '[file join $work transistor_full.dat]' using 1:3 with points pt 8 ps 2 lc rgb 'red' title 'transistors (schematic), $full_label', \\
      $floor
 "
-set thd_frequency [lindex $points 0]
-write_rows [file join $work transistor_frequency.dat] [list [list 2000 [lindex $thd_frequency 2]]]
+write_rows [file join $work transistor_frequency.dat] [list [list [lindex $typical_point 5] [lindex $typical_point 2]]]
 gnuplot "$style
 set output '[file join $output plot_thd_frequency.png]'
 set xlabel 'signal frequency (Hz)'

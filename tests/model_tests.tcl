@@ -6,29 +6,12 @@ set work [file join $root build model_tests]
 file delete -force $work
 file mkdir $work
 set typical [file join $root tests cases model_typical.params]
-set passed 0
-set failed 0
-set misses {}
+source [file join $root tests report.tcl]
 
 # Cases that fail today and stay listed, name and reason
 set known_misses {
     early_window_thd {at 70% depth the THD is near the floor, and the period from 0.1 ms still holds 0.008 points of the loop's settling}
     early_window_full_depth {with the typical test parameters at 1.2 V, 95% depth sits at the edge where pulses start to drop, and the period from 50 us reads 16% above the one from 0.25 ms; with the tt parameters at 1.08 V of the thd_full row the two read 1.460 and 1.434%}
-}
-
-proc report {name ok detail} {
-    global passed failed known_misses misses
-    if {$ok} {
-        incr passed
-        puts "PASS $name $detail"
-    } elseif {[dict exists $known_misses $name]} {
-        lappend misses $name
-        puts "MISS $name $detail (listed: [dict get $known_misses $name])"
-    } else {
-        incr failed
-        puts "FAIL $name $detail"
-    }
-    flush stdout
 }
 
 proc within {value low high} {
@@ -216,6 +199,4 @@ foreach {name pipe error} [list as_built $built_pipe $built_error early_sample $
     }
 }
 
-if {[llength $misses]} { puts "listed misses: [join $misses {, }]" }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -7,20 +7,8 @@ set fixtures [file join $cases model_logs]
 set work [file join $root build parameter_tests]
 file delete -force $work
 file mkdir $work
-set passed 0
-set failed 0
+source [file join $root tests report.tcl]
 set decks {carrier comparator ota loop_network bridge}
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "PASS $name $detail"
-    } else {
-        incr failed
-        puts "FAIL $name $detail"
-    }
-}
 
 proc read_file {path} {
     set handle [open $path]
@@ -160,5 +148,4 @@ foreach {level millivolts} {0.15 150 0.225 225 0.3 300 0.375 375 0.45 450} {
     near $figures ota_rout_${millivolts}mv_ohm [expr {1.0 / (10e-9 + 30e-9 * ($level - 0.3))}] 0.015
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -5,26 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build tests]
 file delete -force $work
 file mkdir $work
-set passed 0
-set failed 0
-set misses {}
-
-# Cases that fail today and stay listed, name and reason
-set known_misses {}
-
-proc report {name ok detail} {
-    global passed failed known_misses misses
-    if {$ok} {
-        incr passed
-        puts "PASS $name $detail"
-    } elseif {[dict exists $known_misses $name]} {
-        lappend misses $name
-        puts "MISS $name $detail (listed: [dict get $known_misses $name])"
-    } else {
-        incr failed
-        puts "FAIL $name $detail"
-    }
-}
+source [file join $root tests report.tcl]
 
 # Run one ngspice deck from tests/cases with substitutions
 proc spice {case name substitutions} {
@@ -259,6 +240,4 @@ if {[file exists [file join $root tests logic run.sh]]} {
     report calibration_logic 0 "tests/logic/run.sh is missing"
 }
 
-if {[llength $misses]} { puts "listed misses: [join $misses {, }]" }
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
