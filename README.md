@@ -152,8 +152,10 @@ both configurations. The last clean-clone run (2026-12-23 17:51 UTC, commit 0aaa
 The same runs took longer than in the sign-off run of 15:49 on the same machine (`thd` at tt 32.5
 against 27 minutes, start-up tt sample 1 6.8 against 6.5), and the run now also holds `thd_full`
 (5 to 6 minutes), one more model run and the logic bench around the model (2.6 minutes). The run
-of 13:05 (commit c243344) took 53.7 minutes. CI was not run again on the two commits after 0aaaf33,
-which change only the README, the design notes and the reason text of one pending row.
+of 13:05 (commit c243344) took 53.7 minutes. CI was not run again on the commits after 0aaaf33. They change
+the README, the design notes and the reason text of one pending row, and move the test scripts'
+shared report into `tests/report.tcl` (after which `make test` passed with the same counts and the
+datasheet plots came out byte-identical).
 
 ## Real-number model
 
