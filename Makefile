@@ -7,12 +7,13 @@ CELLS := ota_trim comparator carrier_core reference_divider loop_network gate_dr
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 CONFIG := signoff/driver.toml
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all cells logic model layout extracted layout-png datasheet-plots test test-benches test-parameters test-model thd signoff crossings model-sweeps model-calibration clean
+.PHONY: all cells logic model layout extracted layout-png datasheet-plots test test-benches test-parameters test-model thd signoff crossings startup-4ns offsets model-sweeps model-calibration clean
 
-all: cells logic model layout
+all: cells logic model layout extracted
 
 cells: $(NETLISTS)
 
@@ -46,7 +47,7 @@ build/layout/%.gds: layout/%.tcl build/cells/%.spice
 build/layout/comparator.gds build/layout/loop_network.gds: layout/rows.tcl layout/rows_place.tcl
 $(patsubst %,build/layout/%.gds,$(RPPD_LAYOUTS)): scripts/add_extblock.py
 
-# Extract the drawn core and merge its parallel fingers, for timing the driver on it
+# Extract the drawn core and merge its parallel fingers; the driver benches simulate it
 extracted: build/extracted/ota_trim.merged.spice
 
 build/extracted/ota_trim.merged.spice: build/layout/ota_trim.gds build/cells/ota_trim.spice scripts/merge_fingers.tcl
@@ -122,6 +123,19 @@ crossings: all
 	    echo "  signoff sim exit $$?"; \
 	done
 	tclsh scripts/crossings.tcl build/crossings doc/crossings.md "$(CROSSINGS)" "$(CROSSING_BENCHES)"
+
+# Every start-up sample at every corner at a 4 ns maximum step, outside CI; these runs
+# stand in for the samples whose 5 ns run stops
+STAND_IN_CORNERS := tt,slow_cold,slow_hot,fast_hot
+
+startup-4ns: all
+	signoff sim benches/stand_in.toml startup_4ns --corner $(STAND_IN_CORNERS) -j $(JOBS) \
+	    --out build/startup_4ns
+
+# Untrimmed offsets with every mismatch sample at every corner, outside CI
+offsets: all
+	signoff sim $(CONFIG) offset --corner $(STAND_IN_CORNERS) --samples 8 -j $(JOBS) \
+	    --out build/offsets
 
 # Sweeps and a calibration record of the real-number model, outside CI
 model-sweeps: cells

@@ -22,7 +22,9 @@ lrec receiver outn 1m
 .control
 set num_threads=1
 save xdut.tri xdut.vmid xdut.xchan_p.vg xdut.xchan_n.vg
-tran 2n 110u 0 5n uic
+* Ten carrier periods from 55 us end by 110 us at the slowest carrier that the
+* frequency row allows (200 kHz)
+tran 2n 115u 0 5n uic
 
 * virtual ground against vmid over ten whole carrier periods
 meas tran start when v(xdut.tri)=0.3 rise=1 from=55u

@@ -24,6 +24,10 @@ xdut inp inn outp outn vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car cal rst
 rload outp receiver 100
 lrec receiver outn 1m
 
+* The offsets take ten carrier periods from 112 us, which end by 167 us at the
+* slowest carrier that the frequency row allows (200 kHz)
+.csparam max_step={max_step}
+
 .control
 set num_threads=1
 save xdut.tri xdut.vmid xdut.xchan_p.vg xdut.xchan_n.vg outp outn lrec#branch en ready cal vdd
@@ -31,7 +35,7 @@ save xdut.tri xdut.vmid xdut.xchan_p.vg xdut.xchan_n.vg outp outn lrec#branch en
 * Keep the default truncation tolerance. Any XSPICE device makes ngspice cut trtol to 1
 * for the whole circuit, which stops runs on the PWM comparators' regeneration.
 set xtrtol=7
-tran 2n 160u 0 5n uic
+tran 2n 170u 0 $&max_step uic
 
 * enable to ready
 let half = v(vdd)[length(v(vdd)) - 1] / 2

@@ -7,5 +7,6 @@ Tayreceiverdriver THD, efficiency and gain
 * 70% modulation depth at 2 kHz, the specification's operating point, measured over
 * one period after 0.25 ms
 .param mod_depth=0.7 signal_hz=2k window_start=0.25m
+.param max_step=5n
 .include benches/thd_run.spice
 .end

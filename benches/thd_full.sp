@@ -9,5 +9,6 @@ Tayreceiverdriver THD near full modulation depth
 * 50 us, where the loop has settled, one measured period ends at 0.175 ms, so the run is
 * short enough for CI.
 .param mod_depth=0.95 signal_hz=8k window_start=50u
+.param max_step=5n
 .include benches/thd_run.spice
 .end

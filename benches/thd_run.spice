@@ -1,6 +1,7 @@
 * THD, efficiency and gain run of the driver, shared by the thd decks
 * The including deck sets mod_depth, the differential peak input over vdd, signal_hz,
-* the tone's frequency, and window_start, where the one measured period begins.
+* the tone's frequency, window_start, where the one measured period begins, and
+* max_step, the transient's maximum step.
 
 * supply, bias and the audio tone at depth mod_depth and signal_hz
 xsupply vdd 0 bench_supply
@@ -21,12 +22,13 @@ lrec receiver outn 1m
 * the run's timing, for the control section
 .csparam signal_hz={signal_hz}
 .csparam window_start={window_start}
+.csparam max_step={max_step}
 
 .control
 set num_threads=1
 save lrec#branch v.xsupply.vsource#branch v.xbias.vreference#branch vdd depth
 let window_stop = window_start + 1 / signal_hz
-tran 2n $&window_stop 0 5n uic
+tran 2n $&window_stop 0 $&max_step uic
 
 * power over the measured period
 let load_square = lrec#branch * lrec#branch

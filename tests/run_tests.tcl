@@ -240,4 +240,61 @@ if {[file exists [file join $root tests logic run.sh]]} {
     report calibration_logic 0 "tests/logic/run.sh is missing"
 }
 
+# Measure the bias-line coupling of known netlists
+proc bias_case {name substitutions} {
+    global root work
+    set handle [open [file join $root tests cases bias_coupling.spice]]
+    set text [string map $substitutions [read $handle]]
+    close $handle
+    set input [file join $work $name.spice]
+    set handle [open $input w]
+    puts -nonewline $handle $text
+    close $handle
+    return $input
+}
+proc bias_coupling {input} {
+    global root
+    set status [catch {exec tclsh [file join $root scripts bias_coupling.tcl] $input 2> [file rootname $input].err} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return [list $status $figures]
+}
+proc exactly {value expected} {
+    expr {[string is double -strict $value] && abs($value - $expected) < 1e-6}
+}
+puts "running the bias coupling on a known netlist"
+lassign [bias_coupling [bias_case bias_known {}]] status figures
+foreach {net expected} {na 4.25 nb 0.75 o1 1.2 o2 0.3125 out 2.625} {
+    set value [figure $figures ibias_${net}_ff]
+    report bias_known_$net [expr {$status == 0 && [exactly $value $expected]}] "ibias_${net}_ff=$value ($expected)"
+}
+set na [figure $figures ibias_na_ff]
+set out [figure $figures ibias_out_ff]
+report bias_split_pairs [expr {[exactly $na 4.25] && [exactly $out 2.625]}] "na=$na (2.5 + 1.75) out=$out (1.5 + 1.125), both orders"
+set value [figure $figures ibias_coupling_max_ff]
+report bias_max_na [exactly $value 4.25] "ibias_coupling_max_ff=$value (4.25)"
+lassign [bias_coupling [bias_case bias_out_largest {"Cw7 out ibias 1.125fF" "Cw7 out ibias 3.5fF"}]] status figures
+set value [figure $figures ibias_coupling_max_ff]
+set na [figure $figures ibias_na_ff]
+report bias_max_out [expr {$status == 0 && [exactly $value 5.0] && [exactly $na 4.25]}] "ibias_coupling_max_ff=$value (5) na=$na"
+lassign [bias_coupling [bias_case bias_zero_net {"CW5 o2 ibias 0.3125F" "CW5 o2 vss 0.3125F"}]] status figures
+set value [figure $figures ibias_o2_ff]
+report bias_zero_net [expr {$status == 0 && [exactly $value 0]}] "ibias_o2_ff=$value (0)"
+
+puts "running the bias coupling on bad input"
+lassign [bias_coupling [file join $work no_such.spice]] status figures
+report bias_missing_file [expr {$status != 0 && ![dict size $figures]}] "must fail and print no figure"
+foreach {name substitutions} {
+    bias_no_comparator {".subckt comparator inp" ".subckt latch inp"}
+    bias_no_port {"comparator inp inn out ibias vdd vss" "comparator inp inn out bias vdd vss"}
+    bias_renamed_net {" o2 " " o2b "}
+    bias_garbled_value {"Cw3 nb ibias 0.75f" "Cw3 nb ibias 0.7.5f"}
+    bias_short_line {"Cw4 ibias o1 1.2e-3p" "Cw4 ibias o1"}
+} {
+    lassign [bias_coupling [bias_case $name $substitutions]] status figures
+    report $name [expr {$status != 0 && ![dict size $figures]}] "must fail and print no figure"
+}
+
 finish
