@@ -29,12 +29,18 @@ C {lab_pin.sym} 1060 -800 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 1100 -770 0 1 {name=l11 lab=pbias}
 C {lab_pin.sym} 1100 -800 0 1 {name=l12 lab=vdd}
 T {PMOS reference, 1/3 uA} 1160 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -800 0 0 {name=MT l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -800 0 0 {name=MT l=2u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -830 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 1600 -800 0 0 {name=l14 lab=pbias}
 C {lab_pin.sym} 1640 -770 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 1640 -800 0 1 {name=l16 lab=vdd}
-T {four fingers of MB2, 1.33 uA} 1700 -810 0 0 0.2 0.2 {}
+T {five fingers of MB2, 1.67 uA: four gave 91 ns of delay at slow_hot once drawn} 1700 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 -800 0 0 {name=CB model=cap_cmim w=29.6u l=11.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -830 0 1 {name=l73 lab=ibias}
+C {lab_pin.sym} 2200 -770 0 1 {name=l74 lab=vss}
+T {0.5 pF on ibias, 20 times the rest of the node (26 fF), so a kick
+from a decision is 20 times smaller; the size that fits over the bias
+and input devices of the PMOS row} 2260 -830 0 0 0.2 0.2 {}
 T {PMOS input pair} 0 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l17 lab=tail}

@@ -21,6 +21,7 @@ set G(segspace)  0.45   ;# least space between two tracks on one level
 set G(x0)        2.0    ;# left end of the devices
 set G(sdc)       0.19   ;# gate edge to source/drain contact centre (generator)
 set G(width)     0.0    ;# least width of the rows
+set G(apartgap)  2      ;# levels between the two sides of the apart nets
 # ---------------------------------------------------------------- helpers
 
 proc snap {v} {
@@ -162,12 +163,13 @@ close $f
 
 # ---------------------------------------------------------------- floorplan helpers
 
-# A row is {name groups}; a group is {well islands}, where well is vdd, the
-# net of a separate n-well, or empty for NMOS; an island is {fingers strips}:
-# its fingers from left to right and the nets of the strips between and
-# around them (one more than fingers). A device's fingers share its width
-# equally. DUM is a dummy finger with its gate and both strips on one net,
-# which LVS drops.
+# A row is {name groups}; a group is {well islands ?x?}, where well is vdd,
+# the net of a separate n-well, or empty for NMOS, and x, if given, puts the
+# group's left end there, to line it up with a group of another row; an
+# island is {fingers strips}: its fingers from left to right and the nets of
+# the strips between and around them (one more than fingers). A device's
+# fingers share its width equally. DUM is a dummy finger with its gate and
+# both strips on one net, which LVS drops.
 
 # A chain of finger pairs that share their drain, sources on net s, with a
 # dummy at the ends that ask for one: pairs is a list of {device drain}.
@@ -199,8 +201,38 @@ set rows {}
 # the x range for its column: {net xlo xhi}
 set tops {}
 
-# Nets that move against each other: their tracks and columns keep apart
+# Pairs of nets that move against each other. The nets fall on two sides,
+# the two of every pair on different sides: in every channel, one side's
+# tracks take the first levels and the other side's the last, G(apartgap)
+# levels away, and columns of different sides keep 2 um apart.
 set apart {}
+
+# Port columns from left to right along the bottom edge, if not in the
+# schematic's order
+set portorder {}
+
+# ---------------------------------------------------------------- MIM capacitors
+
+# Draw the netlist's MIM capacitor dev with the lower left corner of its
+# Metal5 at (x, y) and TopMetal1 over its top plate. Returns the boxes
+# {x0 y0 x1 y1} of the Metal5 and of the top plate, in um.
+proc place_mim {dev x y} {
+    global devices cellname
+    set d [dict get $devices $dev]
+    if {[dict get $d type] ne "c"} {error "$dev is not a MIM capacitor"}
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w [dict get $d w] l [dict get $d l] \
+        nx 1 ny 1 doports 0]
+    lassign [measure $cell m5] b0 b1 b2 b3
+    lassign [measure $cell mimcc] t0 t1 t2 t3
+    load ${cellname}_h
+    set ox [snap [expr {$x - $b0}]]
+    set oy [snap [expr {$y - $b1}]]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${ox}um ${oy}um
+    set top [list [expr {$ox + $t0}] [expr {$oy + $t1}] [expr {$ox + $t2}] [expr {$oy + $t3}]]
+    rect m6 {*}$top
+    return [list [list [expr {$ox + $b0}] [expr {$oy + $b1}] [expr {$ox + $b2}] [expr {$oy + $b3}]] $top]
+}
 
 # ---------------------------------------------------------------- output
 

@@ -98,7 +98,7 @@ foreach row $rows {
     set x $G(x0)
     set first 1
     foreach group $rowgroups {
-        lassign $group well groupislands
+        lassign $group well groupislands xstart
         set type [expr {$well eq "" ? "n" : "p"}]
         set sdzone [expr {$type eq "p" ? "up" : "dn"}]
         set gzone [expr {$type eq "p" ? "dn" : "up"}]
@@ -107,6 +107,10 @@ foreach row $rows {
         if {!$first} {
             # Wells of different nets keep 1.8 um apart (NW.b1)
             set x [expr {$x + $prevmargin + $margin + ($prevwell eq $well ? 0.7 : 1.8)}]
+        }
+        if {$xstart ne ""} {
+            if {$x > $xstart + 1e-6} {error "$name: a group asks for x = $xstart, but the devices before it reach $x"}
+            set x [snap $xstart]
         }
         set gx0 $x
         foreach island $groupislands {
@@ -181,9 +185,42 @@ set xmax [snap [expr {max($xmax + 2.5, $G(width))}]]
 # A Metal3 column joins the channels of one net. Columns at less than a pitch
 # from each other must not share a row.
 set columns {}
+
+# Put the nets of the apart pairs on two sides, the two nets of every pair
+# on different sides
+array set SIDE {}
+set pending $apart
+while {[llength $pending]} {
+    set left {}
+    foreach pair $pending {
+        lassign $pair a b
+        if {[info exists SIDE($a)]} {
+            set net $b
+            set want [expr {1 - $SIDE($a)}]
+        } elseif {[info exists SIDE($b)]} {
+            set net $a
+            set want [expr {1 - $SIDE($b)}]
+        } else {
+            lappend left $pair
+            continue
+        }
+        if {[info exists SIDE($net)] && $SIDE($net) != $want} {error "the apart pairs put $net on both sides"}
+        set SIDE($net) $want
+    }
+    if {[llength $left] == [llength $pending]} {
+        # No pair meets a net with a side yet: the first one starts
+        set SIDE([lindex $left 0 0]) 0
+    }
+    set pending $left
+}
+proc side_of {net} {
+    global SIDE
+    return [expr {[info exists SIDE($net)] ? $SIDE($net) : ""}]
+}
 proc apart {a b} {
-    global apart
-    return [expr {[lsearch -exact $apart [list $a $b]] >= 0 || [lsearch -exact $apart [list $b $a]] >= 0}]
+    set sa [side_of $a]
+    set sb [side_of $b]
+    return [expr {$sa ne "" && $sb ne "" && $sa != $sb}]
 }
 proc col_free {net x rlo rhi} {
     global columns G
@@ -212,7 +249,8 @@ proc add_column {net x rlo rhi landings {port 0}} {
 }
 
 # The supply spines at the right edge land on every rail; with them there,
-# the ports lie along the bottom edge in the schematic's order
+# the ports lie along the bottom edge in the schematic's order, or in
+# portorder
 set vddx [expr {$xmax - 2.0}]
 set vssx [expr {$xmax - 1.0}]
 set vddl {}
@@ -290,13 +328,15 @@ foreach net [lsort [array names CONN]] {
     lappend wanted [list $net $pref $lo $hi $rlo $rhi [dict keys $zones] $isport]
 }
 
-# Columns held to one x first, then the ports in the schematic's order from
-# left to right, then the longest
+# Columns held to one x first, then the ports from left to right, then the
+# longest
 foreach want $wanted {
     lassign $want net pref lo hi rlo rhi keys isport
     if {$lo == $hi && !$isport} {add_column $net [col_place $net $pref $lo $hi $rlo $rhi] $rlo $rhi $keys}
 }
-foreach port $ports {
+if {![llength $portorder]} {set portorder $ports}
+if {[lsort $portorder] ne [lsort $ports]} {error "portorder {$portorder} differs from the ports {$ports}"}
+foreach port $portorder {
     foreach want $wanted {
         lassign $want net pref lo hi rlo rhi keys isport
         if {$net ne $port} continue
@@ -365,42 +405,38 @@ for {set r 0} {$r < $nrows} {incr r} {
             }
             lappend segs [list $net [snap $x0] [snap $x1] $vias $col]
         }
-        set ends {}
+        # Pack the tracks onto levels from the left: one side of the apart
+        # nets first, then the other nets, then the other side
         set placed {}
-        foreach seg [lsort -real -index 1 $segs] {
-            set level -1
-            for {set k 0} {$k < [llength $ends]} {incr k} {
-                if {[lindex $ends $k] + $G(segspace) <= [lindex $seg 1]} {
-                    set level $k
-                    break
+        set nlev 0
+        set counts {}
+        foreach side {0 "" 1} {
+            set mine [lmap seg [lsort -real -index 1 $segs] {
+                expr {[side_of [lindex $seg 0]] eq $side ? $seg : [continue]}
+            }]
+            if {$side eq "1" && [llength $mine] && [lindex $counts 0]} {
+                # Empty levels between the sides where the other nets leave
+                # too few
+                incr nlev [expr {max(0, $G(apartgap) - [lindex $counts 1])}]
+            }
+            set ends {}
+            foreach seg $mine {
+                set level -1
+                for {set k 0} {$k < [llength $ends]} {incr k} {
+                    if {[lindex $ends $k] + $G(segspace) <= [lindex $seg 1]} {
+                        set level $k
+                        break
+                    }
                 }
+                if {$level < 0} {
+                    set level [llength $ends]
+                    lappend ends 0
+                }
+                lset ends $level [lindex $seg 2]
+                lappend placed [linsert $seg 3 [expr {$nlev + $level}]]
             }
-            if {$level < 0} {
-                set level [llength $ends]
-                lappend ends 0
-            }
-            lset ends $level [lindex $seg 2]
-            lappend placed [linsert $seg 3 $level]
-        }
-        set nlev [llength $ends]
-        # Nets kept apart take the outer levels, with at least one level
-        # between them
-        foreach pair $apart {
-            lassign $pair a b
-            set la [lsearch -inline -index 0 $placed $a]
-            set lb [lsearch -inline -index 0 $placed $b]
-            if {$la eq "" || $lb eq ""} continue
-            set la [lindex $la 3]
-            set lb [lindex $lb 3]
-            if {$la == $lb} continue
-            if {$nlev < 3} {set nlev 3}
-            set order [list $la]
-            for {set k 0} {$k < [llength $ends]} {incr k} {
-                if {$k != $la && $k != $lb} {lappend order $k}
-            }
-            while {[llength $order] < $nlev - 1} {lappend order -1}
-            lappend order $lb
-            set placed [lmap seg $placed {lset seg 3 [lsearch -exact $order [lindex $seg 3]]}]
+            lappend counts [llength $ends]
+            incr nlev [llength $ends]
         }
         set SEG($r,$zone) $placed
         set NLEV($r,$zone) $nlev
