@@ -93,6 +93,15 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - The first full-depth check (`thd_full` at 2 kHz over one period from 0.25 ms, 25 minutes) made the sign-off run of 15:49 take 67.6 minutes for its spec rows. Cause: sign-off starts the runs in the order of the rows, the project's own rows come after the locked ones, so the run started at 42 minutes, when the other runs were nearly done. Fix: the check runs at 8 kHz over one period from 50 us (5 minutes), and the model takes the start of its measured period as a setting (`start_s`) so that both read the same period. The model's 2 kHz and 8 kHz ratios to the transistors were 1.02 and 1.04.
 - The clean-clone CI run of 17:51 took 62.0 minutes, past the 60-minute bound. Cause: about 9 CPU minutes more than the run of 13:05 (`thd_full`, a model run at full depth and the logic bench around the model), and the machine ran the same decks 5 to 20% slower than at 15:49 (`thd` at tt 32.5 against 27 minutes). No fix was made yet, and the extracted core, which would add 11%, stays out of CI.
 
+## Drawn cells in the driver
+
+- On its extraction the comparator missed its own delay row at the slow corners: 87.2 to 105.3 ns over the four corners against 64 to 73 ns on the schematic (`signoff sim` of 23:22 with the three cells' `layout` keys). Cause: wiring capacitance on the regenerative pair and the output stage. Removing each net's wiring in turn on the extraction put the cost at about 1.5 ns per fF on `o1` and 1.3 to 2 ns per fF between `na` and `nb`, which swing against each other, against 0.3 ns per fF from `na` or `nb` to ground. With no wiring at all the delay is the schematic's 72.7 ns. Fix: the redrawn floorplan below, with `na`, `pm` and `o2` on one side of each channel and `nb`, `o1` and `out` on the other, two track levels apart, and the output stage's two groups stacked at one x so their tracks are short. Layout alone reached 90.8 ns at slow_hot, so the tail MT went from four to five fingers of MB2 (1.33 to 1.67 uA, about 1.8 uW more for three comparators at tt). The delay is now 69.8 to 85.0 ns and the hysteresis 21.2 to 25.2 mV. About 3.5 fF remains between `na` and `nb` in the NMOS row, where one net's Metal1 stubs cross under the other's Metal2 track.
+- The extracted comparator coupled its bias line to `na` by 9.9 fF, to `nb` by 2.1 fF, to `out` by 1.8 fF and to `o1` and `pm` by 1.2 fF. `ibias_cmp` feeds all three comparators, so each decision kicked the tail current of the other two. Cause: the row placer brought the port columns down in the schematic's port order (inp, inn, out, ibias), so the `ibias` column landed right of `out` at the far right, while the bias pair sat at the far left of the NMOS row, and its Metal2 tracks ran the whole row on the level next to `na`. Fix: the placer takes a port order of the cell's own (`portorder`), which brings `ibias` down at the left edge beside the bias pair, and a 0.5 pF cap_cmim (CB) over the PMOS row decouples `ibias` inside the cell with its vss bottom plate between the bias plate and the wiring. The largest coupling from `ibias` to a switching node is now 0.094 fF (`na`), held by the row `comparator_bias_coupling`. The first try moved `ibias` alone, and `na`, `nb` and `o1` then became neighbours (`na` to `nb` 3.8 fF, delay 105.4 ns). A second pair of nets kept apart made it worse (7.75 fF between `na` and `nb`), because the placer reordered levels one pair at a time and the second pair pushed the first onto neighbouring levels. The placer now puts every net kept apart on one of two sides.
+- The carrier reproducer (`carrier` at slow_hot over 20 supplies from 1.080 to 1.118 V, 15 s each) stopped in 2 of 20 runs on the NaN iterate with the first comparator drawing (1.080 and 1.086 V) and in 0 of 20 with the redrawn one. Twenty runs are too few to judge a cure by; the count on `startup` at fast_hot is below.
+- On the first comparator drawing, the `thd` bench at tt with all three cells extracted stopped at 15.9 us on the NaN iterate, and the `model` bench's carrier deck stopped at tt (26.2 us) and its comparator deck at fast_hot (20.1 us), where the schematic cells had run through.
+- The planted R_f/2 fault patched the loop network's schematic, which no driver bench reads once the loop network is simulated from its layout. Fix: the model-moving fault is now in the reference divider, which stays a schematic. `tests/faults/vmid_tap_high.patch` draws the resistor between `vmid` and `vlo` at twice its length, which lifts `vmid` to 0.342 V and the pins' mean to about 0.77 V. With it the model read 10.0% THD at slow_cold, 10.1% at slow_hot and 0.59% at tt (`signoff sim` of 23:24 on a patched copy, first comparator drawing), so `model_thd_max` catches it.
+- With the cells extracted, the start-up bench's offsets no longer fitted in its run at the slow corners: ten carrier periods from 112 us end past 160 us at 222 kHz. Fix: the run is 170 us, which holds ten periods at 200 kHz, the slowest carrier that the frequency row allows. The `offset` bench went from 110 to 115 us for the same reason.
+
 ## Calibration logic
 
 - Symptom: in the d_cosim smoke run, cal and the codes read zero in the operating point and only reached the en-low state (cal high, mid-scale) at the first rising clock edge. Cause: d_cosim starts every output at zero, and the Icarus shim sets en low before any process waits on it, so the asynchronous clear never fires at time zero. Fix: the wrapper holds cal, trim_p5 and trim_n5 high through an XSPICE flop (ic=1) and OR gates until the controller first raises cal, so the operating point already has cal high and mid-scale codes.
