@@ -47,12 +47,22 @@ build/layout/%.gds: layout/%.tcl build/cells/%.spice
 build/layout/comparator.gds build/layout/loop_network.gds: layout/rows.tcl layout/rows_place.tcl
 $(patsubst %,build/layout/%.gds,$(RPPD_LAYOUTS)): scripts/add_extblock.py
 
-# Extract the drawn core and merge its parallel fingers; the driver benches simulate it
-extracted: build/extracted/ota_trim.merged.spice
+# Extract the drawn cells, which the driver benches simulate: the core with its parallel
+# fingers merged, the comparator and the loop network also with their rppd segments merged.
+# Each loop-network unit keeps its own resistor of 25 segments, as the schematic draws it,
+# because one resistor per chain put half its wiring capacitance on vg and read the OTA's
+# unity gain 24% low, against 12% with a resistor a unit.
+SERIES_MERGED := build/extracted/loop_network.merged.spice build/extracted/comparator.merged.spice
 
-build/extracted/ota_trim.merged.spice: build/layout/ota_trim.gds build/cells/ota_trim.spice scripts/merge_fingers.tcl
+extracted: build/extracted/ota_trim.merged.spice $(SERIES_MERGED)
+
+build/extracted/ota_trim.merged.spice: build/layout/ota_trim.gds build/cells/ota_trim.spice scripts/merge_fingers.tcl scripts/netlist.tcl
 	signoff extract signoff/ota_trim.toml ota_trim
 	tclsh scripts/merge_fingers.tcl build/extracted/ota_trim.spice $@
+
+$(SERIES_MERGED): build/extracted/%.merged.spice: build/layout/%.gds build/cells/%.spice scripts/merge_series.tcl scripts/netlist.tcl
+	signoff extract signoff/ota_trim.toml $*
+	tclsh scripts/merge_series.tcl build/extracted/$*.spice $@ 25
 
 # The datasheet's plots from the runs of a sign-off (or signoff sim runs named here) and the
 # model sweeps in doc/; gnuplot comes from Debian's gnuplot-nox

@@ -131,17 +131,17 @@ set figures [log_figures [spice offset_window.sp ripple_missing [list @VGP@ xdut
 report ripple_missing_branch [expr {![dict exists $figures ripple_ua]}] "must print no ripple_ua"
 
 # Merge parallel fingers of a known netlist
-proc merge_fingers {input name} {
+proc merge {script input name args} {
     global root work
     set output [file join $work $name.spice]
-    set status [catch {exec tclsh [file join $root scripts merge_fingers.tcl] $input $output 2>@1} message]
+    set status [catch {exec tclsh [file join $root scripts $script.tcl] $input $output {*}$args 2>@1} message]
     set lines {}
     if {$status == 0} {
         set handle [open $output]
         set lines [split [read $handle] \n]
         close $handle
     }
-    return [list $status $lines $message]
+    return [list $status $lines $message [file exists $output]]
 }
 proc device {lines name} {
     set line [lsearch -inline -regexp $lines "^$name "]
@@ -151,9 +151,24 @@ proc device {lines name} {
     }
     return $fields
 }
+
+# Run a merge on a copy of a case with one text replaced; it must fail and write nothing
+proc merge_refused {script case name from to} {
+    global root work
+    set handle [open [file join $root tests cases $case]]
+    set text [read $handle]
+    close $handle
+    set input [file join $work $name.in]
+    set handle [open $input w]
+    puts -nonewline $handle [string map [list $from $to] $text]
+    close $handle
+    lassign [merge $script $input $name] status lines message written
+    report $name [expr {$status != 0 && !$written}] "must fail and write nothing"
+}
+
 puts "running the finger merge on a known netlist"
 set cases [file join $root tests cases]
-lassign [merge_fingers [file join $cases fingers.spice] fingers] status lines message
+lassign [merge merge_fingers [file join $cases fingers.spice] fingers] status lines message
 set merged [device $lines X0]
 report merge_three_fingers [expr {$status == 0 && [dict get $merged ng] == 3 && abs([dict get $merged w] - 1.5e-6) < 1e-12}] "ng=[expr {[dict exists $merged ng] ? [dict get $merged ng] : {none}}] w=[expr {[dict exists $merged w] ? [dict get $merged w] : {none}}]"
 report merge_drain_area [expr {$status == 0 && abs([dict get $merged ad] - 285e-15) < 1e-18 && abs([dict get $merged as] - 160e-15) < 1e-18}] "ad=[dict get $merged ad] as=[dict get $merged as] (285f and 160f)"
@@ -164,22 +179,87 @@ report merge_drops_tied_dummy [expr {![llength [lsearch -all -regexp $lines {^X4
 report merge_device_count [expr {[llength [lsearch -all -regexp $lines {sg13_lv_pmos}]] == 2}] "two MOS devices"
 
 puts "running the finger merge on bad input"
-lassign [merge_fingers [file join $work no_such.spice] merge_missing] status
-report merge_missing_file [expr {$status != 0}] "must fail"
-set handle [open [file join $cases fingers.spice]]
-set text [read $handle]
-close $handle
+lassign [merge merge_fingers [file join $work no_such.spice] merge_missing] status lines message written
+report merge_missing_file [expr {$status != 0 && !$written}] "must fail and write nothing"
 foreach {name from to} {
     merge_no_width " w=1u l=2u" " l=2u"
     merge_bad_number "ad=95f pd=0.88u as=60f ps=0.6u w=1u" "ad=95x pd=0.88u as=60f ps=0.6u w=1u"
     merge_no_ends ".ends pair" ""
 } {
-    set handle [open [file join $work $name.in] w]
-    puts -nonewline $handle [string map [list $from $to] $text]
-    close $handle
-    lassign [merge_fingers [file join $work $name.in] $name] status
-    report $name [expr {$status != 0}] "must fail"
+    merge_refused merge_fingers fingers.spice $name $from $to
 }
+
+# Merge series segments of a known netlist
+proc lengths {lines one two} {
+    set found {}
+    foreach line [lsearch -all -inline -regexp $lines { rppd }] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lsort [lrange $fields 1 2]] eq [lsort [list $one $two]] && [regexp { l=(\S+)} $line -> length]} {
+            lappend found $length
+        }
+    }
+    return $found
+}
+proc femtofarads {lines one two} {
+    set found {}
+    foreach line [lsearch -all -inline -regexp $lines {^C}] {
+        lassign [regexp -all -inline {\S+} $line] name first second value
+        if {[lsort [list $first $second]] eq [lsort [list $one $two]]} { lappend found [expr {$value * 1e15}] }
+    }
+    return $found
+}
+proc exact_capacitors {lines expected} {
+    set ok 1
+    set detail {}
+    foreach {one two value} $expected {
+        set found [femtofarads $lines $one $two]
+        if {[llength $found] != 1 || abs([lindex $found 0] - $value) > 1e-6} { set ok 0 }
+        lappend detail "$one-$two=[join $found +] ($value)"
+    }
+    return [list $ok [join $detail {, }]]
+}
+puts "running the series merge on a known netlist"
+lassign [merge merge_series [file join $cases series.spice] series] status lines message
+set found [lengths $lines a b]
+report series_three_segments [expr {$status == 0 && $found eq {30u}}] "a-b l=$found (30u)"
+report series_end_capacitors {*}[exact_capacitors $lines {a vss 4 b vss 3 a x 1 b x 2.5}]
+report series_own_coupling {*}[exact_capacitors $lines {a b 6}]
+set found [lengths $lines c d]
+report series_coupled_length [expr {$found eq {20u}}] "c-d l=$found (20u)"
+report series_coupled_chains {*}[exact_capacitors $lines {a c 3 a d 1 b c 6 b d 2 c vss 1 d vss 3}]
+report series_either_order {*}[exact_capacitors $lines {p vss 1.5 b x 2.5}]
+set found [concat [lengths $lines e t] [lengths $lines t f]]
+report series_stops_at_gate [expr {$found eq {8u 8u} && [lindex [exact_capacitors $lines {t vss 2}] 0]}] "e-t and t-f l=$found (8u 8u), t-vss kept"
+set found [concat [lengths $lines q p] [lengths $lines p r]]
+report series_stops_at_port [expr {$found eq {6u 6u}}] "q-p and p-r l=$found (6u 6u)"
+set inside [lsearch -all -inline -regexp $lines {\m(n1|n2|m1|m2|m3)\M}]
+set count [llength [lsearch -all -regexp $lines { rppd }]]
+report series_counts [expr {![llength $inside] && $count == 6 && [llength [lsearch -all -regexp $lines {^C}]] == 13}] "$count resistors (6), 13 capacitors, no internal node left"
+report series_summary [string match {*12 segments in 6 resistor sections, 1 shorted segments dropped, 12 capacitors of 42 fF in 13 of 36 fF (6 fF shorted)*} $message] $message
+set merged [device $lines X9]
+report series_merges_fingers [expr {[dict exists $merged ng] && [dict get $merged ng] == 2 && abs([dict get $merged w] - 2e-6) < 1e-12}] "X9 ng=2 w=2u"
+
+puts "running the series merge on a chain longer than one section"
+lassign [merge merge_series [file join $cases series_sections.spice] series_sections 5] status lines message
+set found [concat [lengths $lines g k5] [lengths $lines k5 h]]
+report series_sections [expr {$status == 0 && $found eq {50u 20u}}] "g-k5 and k5-h l=$found (50u 20u)"
+report series_section_capacitors {*}[exact_capacitors $lines {g vss 3 k5 vss 4 h vss 2}]
+
+puts "running the series merge on bad input"
+lassign [merge merge_series [file join $work no_such.spice] series_missing] status lines message written
+report series_missing_file [expr {$status != 0 && !$written}] "must fail and write nothing"
+foreach {name from to} {
+    series_garbled_value "Cw7 n2 m1 12f" "Cw7 n2 m1 1.2.f"
+    series_short_capacitor "Cw9 t vss 2f" "Cw9 t vss"
+    series_unequal_width "X1 n2 n1 vss rppd l=10u w=0.5u" "X1 n2 n1 vss rppd l=10u w=1u"
+    series_unequal_body "X5 m2 m3 vss" "X5 m2 m3 vdd"
+    series_ring "X13 vss vss vss rppd l=10u w=0.5u" "X13 k1 k2 vss rppd l=10u w=0.5u\nX14 k2 k1 vss rppd l=10u w=0.5u"
+    series_no_ends ".ends ladder" ""
+} {
+    merge_refused merge_series series.spice $name $from $to
+}
+lassign [merge merge_series [file join $cases series_sections.spice] series_bad_section 0] status lines message written
+report series_bad_section [expr {$status != 0 && !$written}] "a section of 0 segments must fail and write nothing"
 
 # Run the calibration logic in d_cosim against fixed null codes
 puts "running the calibration logic in ngspice d_cosim"
