@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working failing cases through it by hand. The table
+The plan was reviewed before design work by working failing cases through it step by step. The table
 keeps each finding, how serious it is, what was done about it and which test or run covers it.
 Benches named here are listed in the sign-off configuration, and a row that is still open is listed
 in the pending file with its reason.
@@ -94,9 +94,8 @@ in the pending file with its reason.
        ``ota_loop`` bench on the extracted netlist, and the driver benches then include that
        netlist. Until the core is drawn, the rows that the specification holds on the extracted
        core stay in the pending list.
-     - ``signoff/ota_trim.toml`` (DRC, LVS and phase margin on the extracted core). The driver
-       benches still simulate the schematic, because ``thd`` on the extraction ran past its time
-       limit, and this is listed in the pending file
+     - ``signoff/ota_trim.toml`` (DRC, LVS and phase margin on the extracted core), and every
+       driver bench on the reduced extraction of the three drawn cells (R23)
 
 Review of the first build
 -------------------------
@@ -137,8 +136,8 @@ plan for the drawn core and the model was reviewed before that work started.
        the CPU time of the ``thd`` bench.
      - high
      - Ratioed groups are drawn at the schematic's finger width, so the extraction holds 257
-       devices. ``thd`` was timed on it finger by finger and with its parallel fingers merged, and
-       ran past its limit both ways, so the driver keeps the schematic core for now.
+       devices. ``thd`` was timed on it finger by finger and with its parallel fingers merged.
+       The driver benches now simulate the merged netlist (R23, R24).
      - ``thd`` timing runs recorded in the design notes, pending file
    * - R16
      - The OTA's cascode bias has a zero-current state, and every bench ramped the supply in
@@ -173,8 +172,9 @@ plan for the drawn core and the model was reviewed before that work started.
        ``rhalf_double_length`` (R_f/2 at twice its length) must trip it. Goals of the project's
        own hold the model's efficiency to 1 point and its gain to 0.05 dB of the ``thd`` bench at
        tt, and its THD to a factor of 1.5 of one transistor run at 95% depth and 1.08 V, where
-       THD is about 4%, far above the measurement's floor.
-     - ``model_thd_max``, the fault, the goals ``model_efficiency_agreement_pt``,
+       THD is about 1.4%, far above the measurement's floor. Once the loop network was simulated
+       from its layout the fault moved to the reference divider (R23).
+     - ``model_thd_max``, the fault ``vmid_tap_high``, the goals ``model_efficiency_agreement_pt``,
        ``model_gain_agreement_db`` and ``model_full_depth_ratio`` and the ``thd_full`` bench in
        ``signoff/driver.toml``
    * - R21
@@ -187,3 +187,85 @@ plan for the drawn core and the model was reviewed before that work started.
      - low
      - The CPU times were measured again, and the smoke deck runs from ``make test``.
      - README, test cases ``cosim_*``
+
+Review of the second build
+--------------------------
+
+The second build was reviewed from its configurations, netlists, benches and documents, with one
+clean-clone CI run and further ``thd`` runs on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The driver simulated the three drawn cells from schematics that had lost their wire
+       estimates, so the comparators' internal nets carried only device capacitance.
+     - high
+     - ``comparator``, ``loop_network`` and ``ota_trim`` take their ``layout`` keys and are
+       simulated from reduced extractions that the default build writes (``make extracted``).
+       The model-moving fault moved from R_f/2 in the loop network to the reference divider,
+       which stays a schematic.
+     - Every driver bench in ``signoff/driver.toml``, and the fault ``vmid_tap_high`` caught by
+       ``model_thd_max``
+   * - R24
+     - The THD row, which the specification holds on the extracted core, was judged on the
+       schematic core for a CI time measured on a shared machine.
+     - high
+     - The ``thd`` rows run on the extraction. The bench was timed alone on it, and the
+       comparator and the loop network were reduced as the core was (merged fingers, one rppd
+       resistor a unit) because the extraction cost more than the sign-off's time aim allowed.
+     - ``thd`` and ``thd_4ns`` rows at four corners, the timing in the README
+   * - R25
+     - Long whole-driver runs stop on a NaN Newton iterate that ngspice 45 retries at every
+       shorter step with the PDK's OSDI devices.
+     - high
+     - Circuit-side attempts are judged on ``startup`` at fast_hot with its eight samples and
+       recorded in the design notes. The ``thd`` deck at a fixed 4 ns maximum step stands in
+       for a stopped 5 ns run at every corner, with rows that hold the specification's limits
+       and twins of the agreement goals, and ``make startup-4ns`` runs every start-up sample at
+       4 ns outside CI.
+     - ``thd_4ns``, ``efficiency_4ns``, ``gain_4ns`` and the 4 ns goals, the stop counts in the
+       design notes, the 'tool:' rows of the pending file
+   * - R26
+     - The crossings page predated the drawn comparator and loop network and CCOMP.
+     - medium
+     - ``make crossings`` was run again on the extracted cells.
+     - ``doc/crossings.md``
+   * - R27
+     - Offsets before trim at three corners came from an older circuit and one or two samples.
+     - low
+     - ``make offsets`` runs all eight samples at every corner on the extracted cells.
+     - The before-trim table in the README
+   * - R28
+     - At 1.08 V the linear range ends near 75% depth, because the PWM comparators' hysteresis
+       skips pulses as the pin nears full duty.
+     - medium
+     - None in this build. The datasheet plots THD against depth at 1.08 V from the model, and
+       a PWM comparator of the same topology with lower hysteresis is a change for a later
+       build.
+     - The model's depth sweep at 1.08 V (``doc/model_sweep_depth_1v08.csv``)
+   * - R29
+     - The trim DAC's step and range follow 1/gm, and were not given against the
+       specification's 0.5 mV and about +-16 mV.
+     - low
+     - The README and datasheet give both at every corner beside the specification's figures,
+       with the cause. Five sigma of the untrimmed spread stands beside them as a figure of its
+       own.
+     - ``trim_step`` at four corners
+   * - R36
+     - The drawn comparator's bias line ran beside its regenerative and output nodes (9.9 fF to
+       ``na``), and ``ibias_cmp`` feeds all three comparators, so each decision kicked the
+       other two. Its extraction alone multiplied the stops.
+     - high
+     - The comparator was redrawn with the bias column at the left edge beside the bias pair,
+       a 0.5 pF cap_cmim decouples ``ibias`` inside the cell, and the tail rose to 1.67 uA to
+       keep the delay row on the extraction. The largest coupling from ``ibias`` to a switching
+       node is 0.094 fF.
+     - ``comparator_bias_coupling`` (at most 1 fF) with its test cases, ``comparator_hysteresis``
+       and ``comparator_delay``, the stop counts in the design notes
