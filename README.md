@@ -255,11 +255,14 @@ schematic's order. The cell measures 152.9 x 111.9 um (17,109 um2).
 ![ota_trim layout](doc/ota_trim_layout.png)
 
 `layout/comparator.tcl` and `layout/loop_network.tcl` draw the other two cells of the `ota_loop`
-bench with the same row placer (`layout/rows.tcl`). The comparator (46.0 x 22.6 um) has its input
-pair and diode loads common-centroid and its cross-coupled loads interdigitated. The loop network
-(213.1 x 106.5 um) draws each 1970 um rppd unit as 25 straight segments, interleaved so that R_in
-and R_f share one centroid, and C_int as two MIM units, because one 77.5 um square breaks the kit's
-MIM area rule. `scripts/add_extblock.py` adds the resistor marker that Magic leaves out.
+bench with the same row placer (`layout/rows.tcl`). The comparator (48.0 x 22.6 um) has its input
+pair and diode loads common-centroid and its cross-coupled loads interdigitated. Its bias pair sits
+at the left edge under the `ibias` port, so the bias line meets no switching net (0.094 fF at the
+most, to `na`), and a 0.5 pF cap_cmim over the PMOS row decouples `ibias` with its vss plate
+between the bias plate and the wiring. The loop network (213.1 x 106.5 um) draws each 1970 um rppd
+unit as 25 straight segments, interleaved so that R_in and R_f share one centroid, and C_int as two
+MIM units, because one 77.5 um square breaks the kit's MIM area rule. `scripts/add_extblock.py`
+adds the resistor marker that Magic leaves out.
 
 `signoff run signoff/ota_trim.toml` runs the kit's DRC, LVS against the schematic, and the
 `ota_loop` bench on Magic's extraction of all three cells at the four corners (phase margin 66.2
@@ -267,16 +270,25 @@ to 69.8 degrees). The planted layout fault
 (`tests/faults/tail_ring_on_vdd.patch`) straps the tail well's tap ring to the vdd rail, which LVS
 must catch.
 
-The extraction keeps every finger as a device, 257 in all (236 fingers, 20 tied dummies and the
-capacitor) against the schematic's 65, because the ratioed groups are drawn at the schematic's
-finger width. With that netlist in both integrators, the `thd` bench did not finish within 30
-minutes. `make extracted` writes the extraction with its parallel fingers merged by
-`scripts/merge_fingers.tcl`: fingers that share all four nets and their size become one device
-with `ng` set to their count and their junctions summed, dummies that sit wholly on one net are
-dropped, and every parasitic capacitor is kept. On the `ota_loop` bench it reads the same DC gain
-and supply current as Magic's netlist, with a unity gain 2.5% higher and a phase margin 1 degree
-higher at each corner. The `thd` bench did not finish within 40 minutes on it either, so the driver
-benches still simulate the `ota_trim` schematic, and the extracted core is an open item.
+Every driver bench simulates the three drawn cells from their extraction, reduced by `make
+extracted` (part of the default build) so that the long whole-driver runs fit the sign-off:
+
+| cell | Magic's extraction | simulated netlist | reduction |
+|---|---|---|---|
+| `ota_trim` | 257 devices (236 fingers, 20 tied dummies, CB), 484 capacitors | 64 devices, 484 capacitors | parallel fingers merged (`scripts/merge_fingers.tcl`) |
+| `comparator` | 30 fingers and CB, 57 capacitors | 18 devices, 57 capacitors | parallel fingers merged |
+| `loop_network` | 127 rppd segments, 13 MOS, 3 MIM, 1345 capacitors | 5 rppd, 13 MOS, 3 MIM, 812 capacitors | rppd segments merged into one resistor a unit (`scripts/merge_series.tcl`) |
+
+Parallel fingers that share all four nets and their size become one device with `ng` set to their
+count and their junctions summed, and dummies that sit wholly on one net are dropped. A chain of
+rppd segments joined through nodes that nothing else touches becomes one resistor, and the
+capacitors on its inner nodes move onto its two ends in proportion to their position along it, so
+every capacitance between two nets is kept (99.6% of the loop network's, the rest lying between a
+unit's own ends). signoff checks that each netlist matches the schematic and holds at least half
+of Magic's capacitance. Against Magic's netlists at tt and slow_cold the reduced ones read the
+same plate-switch resistance, hysteresis within 0.6%, comparator delay within 2.3%, and the OTA's
+unity gain 12% and its phase margin 2.4 degrees low, because a whole unit's wiring capacitance
+then sits at its two ends. The design notes give the cost of each choice.
 
 ## Benches
 
