@@ -117,17 +117,15 @@ C {lab_pin.sym} -20 600 0 0 {name=l62 lab=o1}
 C {lab_pin.sym} 20 630 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l64 lab=vss}
 T {small, light load on o1} 80 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 400 0 0 {name=M13 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 400 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 370 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 520 400 0 0 {name=l66 lab=o2}
 C {lab_pin.sym} 560 430 0 1 {name=l67 lab=out}
 C {lab_pin.sym} 560 400 0 1 {name=l68 lab=vdd}
-T {same drive as 1u/0.13u at L 0.5u, so o2 carries about 45 fF of gate:
-o2 is the buffer's highest-gain node, and with 3 fF its edge stopped
-the driver runs on a NaN Newton iterate} 620 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 600 0 0 {name=M14 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives about 15 fF} 620 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 600 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 570 0 1 {name=l69 lab=out}
 C {lab_pin.sym} 520 600 0 0 {name=l70 lab=o2}
 C {lab_pin.sym} 560 630 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 560 600 0 1 {name=l72 lab=vss}
-T {as M13} 620 590 0 0 0.2 0.2 {}
+T {drives about 15 fF} 620 590 0 0 0.2 0.2 {}
