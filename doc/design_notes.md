@@ -105,6 +105,8 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - With all three cells simulated from Magic's netlists, the driver benches ran about three times slower per simulated microsecond than on the schematics (the `thd` bench at tt reached 15.9 us in 75 s before it stopped, and `offset` at tt took 654 s a run beside other runs). Cause, from `rusage` on 30 us of the `offset` deck at tt: the comparator's fingers were simulated one by one (load time up 45% on the `carrier` bench), the loop network's 127 rppd segments are r3_cmc devices, each as costly to evaluate as a PSP transistor, and its 1345 capacitors and their nodes tripled the matrix factor time. Fix: `make extracted` also reduces the comparator and the loop network (`scripts/merge_series.tcl`). Parallel fingers are merged as in the core, and each chain of rppd segments joined through nodes that nothing else touches becomes one resistor, its capacitors moved onto the chain's ends by their position along it. One resistor for each whole chain read the OTA's unity gain 24% low (4.74 against 6.26 MHz at tt) because half the wiring capacitance of a 2 MOhm line then sits on vg, while five sections a unit read it within 0.5% but took 27% more time than one resistor a chain. The loop network therefore keeps one resistor a unit (five, as the schematic draws them), which reads the unity gain 12% low and the phase margin 2.4 degrees low against Magic's netlist; the phase-margin row itself is signed off on Magic's netlist in the drawn cells' own configuration. Over 30 us of `offset` at tt the fully merged netlist took 85.6 s against 56.5 s for the schematics, with 28% more Newton iterations (the parasitics' own effect) and 3.5 times the factor time.
 - Start-up runs that stop, first attempt (the comparator redrawn with its bias line away from its switching nodes and decoupled inside the cell, above): `startup` at fast_hot with its 8 samples stopped in 2 (sample 2 at 91.8 us, 'cause unrecorded', and sample 6 at 106.2 us, node `ibias_ota_p`), against 5 of 8 on the first drawing and 1 of 8 on the schematics (`signoff sim` of 00:01, loop network and comparator from Magic's netlists). The 6 that finished met every start-up row. Two stops in eight is above the one that chance alone allows, so the stops are not cured.
 
+- Start-up runs that stop, second attempt. The thd run at tt on the redrawn comparator stopped at 31.5 us (5 ns step) and 24.8 us (4 ns). Waveforms saved up to the stop put it on the positive PWM comparator's output edge: `o1` rising through mid-rail while `o2`, the output of the first minimum-length inverter and the buffer's highest-gain node with about 3 fF on it, began to fall, with the step cut to 0.3 to 1.25 ns. Capacitance added to the extracted netlist on `o2` (30 fF) let both thd runs pass 150 us, on `o1` (20 fF) it moved the stops to 37.9 and 127.6 us, and on both to 75.4 us and past 150 us. The output inverter M13/M14 was then drawn at L 0.5 um with the same drive (4u and 2u), which puts about 45 fF of gate on `o2`. On `startup` at fast_hot the first 5 of 8 samples all stopped (at 79.7, 92.9, 97.5, 125.6 and 148.8 us, `signoff sim` of 00:58), against 2 of 8 with the first attempt, so the other three were not run to the end and the inverter went back to 1u/0.13u and 0.5u/0.13u. The stops follow the step sequence, which any change of the netlist moves, and no change tried here lowers their rate in a way that eight samples can show. The runs that stop keep 'tool:' rows with their stand-ins.
+
 ## Calibration logic
 
 - Symptom: in the d_cosim smoke run, cal and the codes read zero in the operating point and only reached the en-low state (cal high, mid-scale) at the first rising clock edge. Cause: d_cosim starts every output at zero, and the Icarus shim sets en low before any process waits on it, so the asynchronous clear never fires at time zero. Fix: the wrapper holds cal, trim_p5 and trim_n5 high through an XSPICE flop (ic=1) and OR gates until the controller first raises cal, so the operating point already has cal high and mid-scale codes.
