@@ -7,16 +7,23 @@ file delete -force $work
 file mkdir $work
 source [file join $root tests report.tcl]
 
-# Run one ngspice deck from tests/cases with substitutions
-proc spice {case name substitutions} {
+# Copy a case from tests/cases into the work folder with substitutions
+proc case_copy {case name extension substitutions} {
     global root work
     set handle [open [file join $root tests cases $case]]
     set text [string map $substitutions [read $handle]]
     close $handle
-    set deck [file join $work $name.sp]
-    set handle [open $deck w]
+    set copy [file join $work $name$extension]
+    set handle [open $copy w]
     puts -nonewline $handle $text
     close $handle
+    return $copy
+}
+
+# Run one ngspice deck from tests/cases with substitutions
+proc spice {case name substitutions} {
+    global work
+    set deck [case_copy $case $name .sp $substitutions]
     set log [file join $work $name.log]
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         puts "ngspice on $name: $message"
@@ -154,14 +161,7 @@ proc device {lines name} {
 
 # Run a merge on a copy of a case with one text replaced; it must fail and write nothing
 proc merge_refused {script case name from to} {
-    global root work
-    set handle [open [file join $root tests cases $case]]
-    set text [read $handle]
-    close $handle
-    set input [file join $work $name.in]
-    set handle [open $input w]
-    puts -nonewline $handle [string map [list $from $to] $text]
-    close $handle
+    set input [case_copy $case $name .in [list $from $to]]
     lassign [merge $script $input $name] status lines message written
     report $name [expr {$status != 0 && !$written}] "must fail and write nothing"
 }
@@ -178,15 +178,21 @@ report merge_keeps_other_width [expr {[dict exists $wide ng] && [dict get $wide 
 report merge_drops_tied_dummy [expr {![llength [lsearch -all -regexp $lines {^X4 }]] && [llength [lsearch -all -regexp $lines {^X5 tail vss cap_cmim}]] && [llength [lsearch -all -regexp $lines {^Cw0 }]]}] "dummy dropped, capacitors kept"
 report merge_device_count [expr {[llength [lsearch -all -regexp $lines {sg13_lv_pmos}]] == 2}] "two MOS devices"
 
+# Run a merge on a missing file and on garbled copies of a case; each must fail
+proc merge_refusals {script case missing garbled} {
+    global work
+    lassign [merge $script [file join $work no_such.spice] $missing] status lines message written
+    report $missing [expr {$status != 0 && !$written}] "must fail and write nothing"
+    foreach {name from to} $garbled {
+        merge_refused $script $case $name $from $to
+    }
+}
+
 puts "running the finger merge on bad input"
-lassign [merge merge_fingers [file join $work no_such.spice] merge_missing] status lines message written
-report merge_missing_file [expr {$status != 0 && !$written}] "must fail and write nothing"
-foreach {name from to} {
+merge_refusals merge_fingers fingers.spice merge_missing_file {
     merge_no_width " w=1u l=2u" " l=2u"
     merge_bad_number "ad=95f pd=0.88u as=60f ps=0.6u w=1u" "ad=95x pd=0.88u as=60f ps=0.6u w=1u"
     merge_no_ends ".ends pair" ""
-} {
-    merge_refused merge_fingers fingers.spice $name $from $to
 }
 
 # Merge series segments of a known netlist
@@ -246,17 +252,13 @@ report series_sections [expr {$status == 0 && $found eq {50u 20u}}] "g-k5 and k5
 report series_section_capacitors {*}[exact_capacitors $lines {g vss 3 k5 vss 4 h vss 2}]
 
 puts "running the series merge on bad input"
-lassign [merge merge_series [file join $work no_such.spice] series_missing] status lines message written
-report series_missing_file [expr {$status != 0 && !$written}] "must fail and write nothing"
-foreach {name from to} {
+merge_refusals merge_series series.spice series_missing_file {
     series_garbled_value "Cw7 n2 m1 12f" "Cw7 n2 m1 1.2.f"
     series_short_capacitor "Cw9 t vss 2f" "Cw9 t vss"
     series_unequal_width "X1 n2 n1 vss rppd l=10u w=0.5u" "X1 n2 n1 vss rppd l=10u w=1u"
     series_unequal_body "X5 m2 m3 vss" "X5 m2 m3 vdd"
     series_ring "X13 vss vss vss rppd l=10u w=0.5u" "X13 k1 k2 vss rppd l=10u w=0.5u\nX14 k2 k1 vss rppd l=10u w=0.5u"
     series_no_ends ".ends ladder" ""
-} {
-    merge_refused merge_series series.spice $name $from $to
 }
 lassign [merge merge_series [file join $cases series_sections.spice] series_bad_section 0] status lines message written
 report series_bad_section [expr {$status != 0 && !$written}] "a section of 0 segments must fail and write nothing"
@@ -322,15 +324,7 @@ if {[file exists [file join $root tests logic run.sh]]} {
 
 # Measure the bias-line coupling of known netlists
 proc bias_case {name substitutions} {
-    global root work
-    set handle [open [file join $root tests cases bias_coupling.spice]]
-    set text [string map $substitutions [read $handle]]
-    close $handle
-    set input [file join $work $name.spice]
-    set handle [open $input w]
-    puts -nonewline $handle $text
-    close $handle
-    return $input
+    return [case_copy bias_coupling.spice $name .spice $substitutions]
 }
 proc bias_coupling {input} {
     global root

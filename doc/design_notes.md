@@ -107,6 +107,8 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 
 - Start-up runs that stop, second attempt. The thd run at tt on the redrawn comparator stopped at 31.5 us (5 ns step) and 24.8 us (4 ns). Waveforms saved up to the stop put it on the positive PWM comparator's output edge: `o1` rising through mid-rail while `o2`, the output of the first minimum-length inverter and the buffer's highest-gain node with about 3 fF on it, began to fall, with the step cut to 0.3 to 1.25 ns. Capacitance added to the extracted netlist on `o2` (30 fF) let both thd runs pass 150 us, on `o1` (20 fF) it moved the stops to 37.9 and 127.6 us, and on both to 75.4 us and past 150 us. The output inverter M13/M14 was then drawn at L 0.5 um with the same drive (4u and 2u), which puts about 45 fF of gate on `o2`. On `startup` at fast_hot the first 5 of 8 samples all stopped (at 79.7, 92.9, 97.5, 125.6 and 148.8 us, `signoff sim` of 00:58), against 2 of 8 with the first attempt, so the other three were not run to the end and the inverter went back to 1u/0.13u and 0.5u/0.13u. The stops follow the step sequence, which any change of the netlist moves, and no change tried here lowers their rate in a way that eight samples can show. The runs that stop keep 'tool:' rows with their stand-ins.
 
+- On the extracted cells nearly every long whole-driver run stops on the NaN iterate. In the `signoff sim` runs of 01:11 on the final netlists: `idle` at tt at 49.5 us, `thd_full` at 125.5 us (node `ibias_cmp`), `startup_tone` at 118.0 us, `loop` at slow_cold at 204.0 us, and `offset` at slow_cold in samples 3, 4 and 5 (36.7, 84.8 and 90.6 us) of the five that ended, while the `startup_4ns` runs at tt samples 1 to 3 ran through. The same decks ran through on the schematics in most runs. What the extraction adds that roughly doubled THD at the slow corners in the review's runs (0.045 and 0.071% against 0.025% on the schematic) was not found: no `thd` run at a slow corner finished on the final netlists before the sign-off, and the model, which takes the comparator's hysteresis and delay and the OTA's gm, output capacitance and output resistance from the extraction, reads 0.0176% at slow_cold on the first comparator drawing against 0.0145% on the schematics, so none of those parameters accounts for it.
+
 ## Calibration logic
 
 - Symptom: in the d_cosim smoke run, cal and the codes read zero in the operating point and only reached the en-low state (cal high, mid-scale) at the first rising clock edge. Cause: d_cosim starts every output at zero, and the Icarus shim sets en low before any process waits on it, so the asynchronous clear never fires at time zero. Fix: the wrapper holds cal, trim_p5 and trim_n5 high through an XSPICE flop (ic=1) and OR gates until the controller first raises cal, so the operating point already has cal high and mid-scale codes.
