@@ -7,8 +7,9 @@ filter. Two integrating loops make unipolar three-level PWM against one triangle
 zero input both bridge pins switch together and no carrier current flows in the receiver. At
 enable, a successive-approximation search in SystemVerilog trims the offset of each integrator.
 The integrator core (`ota_trim`, the OTA with its 6-bit trim DAC), the comparator and the loop
-network are drawn in Magic and signed off on their extraction. The driver benches still simulate
-the schematics (see Open items). The datasheet is `doc/datasheet.md`.
+network are drawn in Magic, and every driver bench simulates them from their extraction. On that
+netlist most long whole-driver runs end in a simulator fault (see Open items). The datasheet is
+`doc/datasheet.md`.
 
 ## Block diagram
 
@@ -36,126 +37,129 @@ follows `inp - inn` with a gain of 1.
 
 ## Results
 
-The figures below come from `signoff run signoff/driver.toml --release`, started on 2026-12-23 at
-15:49 UTC on 8 cores (the sign-off run of 15:49), unless a row says otherwise. It judged every row
-of the whole driver and ended SIGNOFF FAIL, because under `--release` nothing may be open and the
-rows listed in `signoff/pending` were still open: 21 of 29 spec items, all 4 goals and all 3 faults
-passed, and the 8 spec items that failed are the pending 'tool:' rows (one `thd` run and four
-start-up runs that stop, see below). The driver benches simulate the schematic of every block:
-xschem netlists with estimated wiring on the carrier core and gate driver, and the drawn cells'
-schematics without wire loads (see Drawn core). The phase margin on the extracted cells comes from
-`signoff run signoff/ota_trim.toml` (12:37 UTC). Model figures are marked as such.
+The figures below come from the clean-clone CI run started on 2026-12-24 at 01:35 UTC on commit
+9854a67 (the CI run of 01:35), which ran `signoff run signoff/driver.toml` on 8 cores, unless a row
+says otherwise. Every driver bench simulates the three drawn cells from their reduced extraction
+(see Drawn core) and the other blocks from their schematics (xschem netlists with estimated
+wiring). Model figures are marked as such.
+
+Most long whole-driver runs on the extracted cells end in a NaN Newton iterate, from which ngspice
+45 cannot recover with the kit's OSDI devices (see Open items). A row that holds such runs is
+listed in `signoff/pending` with a reason that begins 'tool:', and the table gives the runs that
+finished. Where a run at the fixed 5 ns maximum step stops, the same deck at a fixed 4 ns step
+stands in for it.
 
 THD is read by the `thd` bench's own measurement, whose floor is 0.009% (ideal three-level current
 at a 205 kHz carrier) to 0.013% (297 kHz), from the test cases `ideal_three_level_205k` and
 `ideal_three_level_297k`.
 
-| figure | specification | typical (tt) | over the four corners | netlist | bench |
-|---|---|---|---|---|---|
-| THD of the load current, 2 kHz, 70% depth (floor 0.009 to 0.013%) | at most 1% | 0.011% | 0.011 to 0.025% in 3 of 4 runs; slow_hot stops | schematic | `thd` |
-| efficiency, bias included | at least 85% | 95.5% | 94.5 to 95.8% in 3 of 4 runs | schematic | `thd` |
-| gain | within 0.5 dB | -0.013 dB | -0.021 to -0.009 dB in 3 of 4 runs | schematic | `thd` |
-| THD at 8 kHz, 95% depth, 1.08 V (floor as above) | none (own stretch row) | 1.41% | | schematic | `thd_full`, signoff sim of 17:14 |
-| quiescent power, bridge switching | at most 120 uW | 41.1 uW | | schematic | `idle` |
-| ripple current at zero input (rms) | at most 50 uA | under 0.001 uA | | schematic | `idle` |
-| ripple current after calibration (rms), each sample | at most 50 uA | 1.6 to 12.1 uA | 1.6 to 12.9 uA in 28 of 32 runs | schematic | `startup` |
-| carrier frequency | 200 to 320 kHz | 255.6 kHz | 229.9 to 288.9 kHz | schematic | `carrier` |
-| OTA phase margin in its integrator | at least 60 degrees | | 64.8 to 67.7 degrees | schematic | `ota_loop` |
-| OTA phase margin, extracted cells | at least 60 degrees | | 66.2 to 69.8 degrees | extracted | `ota_loop` in `ota_trim.toml` |
-| OTA tail current after a supply ramp of 1 us or 1 ms | at least 2 uA | 4.02 uA | 3.90 to 4.19 uA | schematic | `bias_startup` |
-| overshoot of the regulated cascode loop | at most 20% | | 0.026 to 0.033% | schematic | `regulation_loop` |
-| loop unity-gain frequency | at least 20 kHz | | 29.2 to 52.4 kHz | schematic | `loop` |
-| loop unity gain times pi over the carrier | at most 1 | | 0.40 to 0.57 | schematic | `loop` |
-| enable to ready | at most 500 us | 96.5 us | 96.5 us in every run that finished | schematic | `startup` |
-| offset after calibration, each integrator | within 1 mV | -0.18 to +0.23 mV | -0.30 to +0.32 mV in 28 of 32 runs | schematic | `startup` |
-| bridge offset after calibration | within 8 mV | -1.11 to +0.83 mV | -1.59 to +1.31 mV in 28 of 32 runs | schematic | `startup` |
-| offset after calibration under a full-scale tone | within 1 mV | -0.12 and -0.10 mV | | schematic | `startup_tone` |
-| plate switch resistance, 0.15 to 0.45 V | at most 10 kOhm | | 0.42 to 3.37 kOhm | schematic | `plate_switch` |
-| comparator hysteresis | 15 to 30 mV | | 19.0 to 22.7 mV | schematic | `comparator` |
-| comparator delay at the carrier slope | at most 100 ns | | 64 to 73 ns | schematic | `comparator` |
-| model THD, 2 kHz, 70% depth | at most 1% (own row) | 0.0090% | 0.0042 to 0.0145% | model on the schematic's parameters | `model` |
-| model against `thd` at tt: THD, efficiency, gain | 0.15 points, 1 point, 0.05 dB | 0.0019 points, 0.0024 points, 0.0010 dB | | model and schematic | goals |
-| model over `thd_full`: THD ratio | at most 1.5 | 1.04 (1.46% against 1.41%) | | model and schematic | goal, signoff sim of 17:14 and 17:20 |
-| calibration logic: bench failures around the model, unknown outputs after reset | 0 | 0 and 0 | | RTL and model | `logic_bench`, `logic_reset` |
-| routed logic: violations, worst setup and hold slack | 0, at least 0 ns | 0, 8.76 and 0.41 ns (slow), 9.51 and 0.14 ns (fast) | | routed | `flow` |
+| figure | specification | typical (tt) | over the four corners | bench |
+|---|---|---|---|---|
+| THD of the load current, 2 kHz, 70% depth (floor 0.009 to 0.013%) | at most 1% | stops at 31.5 us; 4 ns stand-in stops at 24.8 us | @THD_CORNERS@ | `thd`, `thd_4ns` |
+| efficiency, bias included | at least 85% | as THD | @EFF_CORNERS@ | `thd`, `thd_4ns` |
+| gain | within 0.5 dB | as THD | @GAIN_CORNERS@ | `thd`, `thd_4ns` |
+| THD at 8 kHz, 95% depth, 1.08 V | none (own stretch row) | stops at 125.5 us | | `thd_full` |
+| quiescent power, bridge switching | at most 120 uW | 42.6 uW (4 ns stand-in; the 5 ns run stops at 49.5 us) | | `idle_4ns`, `idle` |
+| ripple current at zero input (rms) | at most 50 uA | under 0.001 uA (4 ns stand-in) | | `idle_4ns` |
+| offset after calibration, each integrator | within 1 mV | -0.23 to +0.27 mV (6 of 8 samples) | -0.25 to +0.36 mV in the 20 of 32 runs that finished | `startup` |
+| bridge offset after calibration | within 8 mV | -1.19 to +3.11 mV | -1.64 to +3.11 mV in the same 20 runs | `startup` |
+| enable to ready | at most 500 us | 96.5 us | 96.5 us in every run that reached it | `startup` |
+| ripple current after calibration (rms), each sample | at most 50 uA | 1.6 to 8.6 uA | 1.4 to 9.0 uA in the same 20 runs | `startup` |
+| offset after calibration under a full-scale tone | within 1 mV | stops at 118.0 us | | `startup_tone` |
+| carrier frequency | 200 to 320 kHz | 251.8 kHz | 225.4 to 283.6 kHz | `carrier` |
+| OTA phase margin in its integrator | at least 60 degrees | 65.5 deg | 64.9 to 68.0 deg | `ota_loop` |
+| OTA phase margin, Magic's extraction of the three cells | at least 60 degrees | | 66.2 to 69.8 deg | `ota_loop` in `ota_trim.toml` |
+| OTA tail current after a supply ramp of 1 us or 1 ms | at least 2 uA | 4.02 uA | 3.90 to 4.19 uA | `bias_startup` |
+| overshoot of the regulated cascode loop | at most 20% | | 0.028 to 0.053% | `regulation_loop` |
+| loop unity-gain frequency | at least 20 kHz | 38.0 kHz | tt only; slow_cold, slow_hot and fast_hot stop at 204.0, 35.4 and 236.4 us | `loop` |
+| loop unity gain times pi over the carrier | at most 1 | 0.47 | as above | `loop` |
+| plate switch resistance, 0.15 to 0.45 V | at most 10 kOhm | | 0.42 to 3.37 kOhm | `plate_switch` |
+| comparator hysteresis | 15 to 30 mV | | 21.2 to 25.0 mV | `comparator` |
+| comparator delay at the carrier slope | at most 100 ns | | 70.3 to 83.5 ns | `comparator` |
+| largest extracted coupling from the comparator's bias line to a switching node | at most 1 fF (own row) | 0.094 fF | | `bias_coupling` |
+| model THD, 2 kHz, 70% depth | at most 1% (own row) | 0.0089% | 0.0044 to 0.0149% | `model` on the extracted cells' block parameters |
+| calibration logic: bench failures around the model, unknown outputs after reset | 0 | 0 and 0 | | `logic_bench`, `logic_reset` |
+| routed logic: violations, worst setup and hold slack | 0, at least 0 ns | 0, 8.76 and 0.41 ns (slow), 9.51 and 0.14 ns (fast) | | `flow` |
 
-The sign-off run of 15:49 ran the full-depth check at 2 kHz over one period from 0.25 ms: 3.87%
-on the transistors against 3.94% from the model (ratio 1.02), efficiency 95.37% against 95.38%.
-That run took 25 minutes and started last, so the check now runs at 8 kHz over one period from
-50 us (5 minutes), with the rows above from `signoff sim` at 17:14 (transistors) and 17:20
-(model).
-
-The rows still open stop in ngspice. In the sign-off run of 15:49, as in the clean-clone CI run of
-13:05, the `thd` run at slow_hot stopped at 177.4 us, and 4 of the 32 start-up runs (fast_hot
-sample 4, slow_hot samples 2, 4 and 7) stopped before they were measured. The runs that stop end
-in a NaN solution on a switching edge. ngspice names the first node after the supply
-(`ibias_ota_p`) or a node left from an earlier iteration, not the place where it starts. The kit's
-PSP and r3_cmc devices, loaded through OSDI, have no voltage limiting, and after a failed step
-ngspice 45 retries from the last Newton iterate, which those devices read as it stands, so every
-shorter step fails too (design notes, Driver level). These rows are open with reasons that begin
-'tool:'. Run alone, the `thd` bench at tt on the merged extraction of `ota_trim` finished
-(standalone run of 10:01 UTC, 23.4 minutes): THD 0.0154%, efficiency 95.5%, gain -0.013 dB.
-
-The last clean-clone CI run (17:51 UTC, commit 0aaaf33) confirmed these figures and exited 0, but
-took 62.0 minutes, past its 60-minute bound (see Continuous integration).
+The model agreement goals cannot be judged, because the `thd` and `thd_4ns` runs at tt and the
+`thd_full` run stop; the model alone reads 0.0089% THD, 95.44% efficiency and -0.013 dB at tt and
+1.26% THD at 8 kHz, 95% depth and 1.08 V.
 
 ## Offset before and after trim
 
 Before trim is the `offset` bench (codes at mid-scale, closed loop, zero input) and after trim is
-the `startup` bench, both with the same eight mismatch samples at each corner. The before-trim
-columns come from the sign-off run of 15:49 at tt and from the results run of 06:38 UTC (before
-the comparator and loop network were drawn) at the other corners, where the `offset` runs at slow_hot and fast_hot
-were cut short to free the machine, so those corners hold only the samples named; the locked row
-reads `offset` at tt only. The after-trim columns come from the sign-off run of 15:49, with the
-runs that stopped left out.
+the `startup` bench, both with the same eight mismatch samples at each corner. The locked row reads
+`offset` at tt only; `make offsets` runs all eight samples at the other three corners outside CI.
+On the extracted cells most of these runs stop on the NaN iterate described under Open items, so
+the table below gives only the samples that finished and names the run that made each column.
 
 | corner | before trim, positive side | before trim, negative side | after trim, both sides | bridge after trim |
 |---|---|---|---|---|
-| tt | -3.25 to +1.51 mV (8 samples, run of 15:49) | -2.69 to +2.81 mV (8, run of 15:49) | -0.18 to +0.23 mV (8 of 8) | -1.11 to +0.83 mV |
-| slow_cold | -0.71 to +1.43 mV (7 of 8) | -0.77 to +2.61 mV (7 of 8) | -0.26 to +0.22 mV (8 of 8) | -1.40 to +0.72 mV |
-| slow_hot | +1.39 mV (sample 1 only) | -0.67 mV (sample 1 only) | -0.27 to +0.26 mV (5 of 8) | -1.38 to +0.45 mV |
-| fast_hot | +0.45 to +1.38 mV (samples 1 and 2) | -0.59 to +0.32 mV (samples 1 and 2) | -0.30 to +0.32 mV (7 of 8) | -1.59 to +1.31 mV |
+| tt | -1.22 to +3.55 mV (6 of 8, CI run of 01:35) | -1.16 to +2.76 mV (6 of 8, CI run of 01:35) | -0.23 to +0.27 mV (6 of 8) | -1.19 to +3.11 mV |
+| slow_cold | +3.48 mV (sample 2 only, `signoff sim` of 01:11) | +2.41 mV (sample 2 only) | -0.17 to +0.18 mV (6 of 8) | -1.64 to +0.71 mV |
+| slow_hot | not run | not run | -0.22 to +0.27 mV (5 of 8) | -1.47 to +0.76 mV |
+| fast_hot | not run | not run | -0.25 to +0.36 mV (3 of 8) | -1.05 to +0.52 mV |
 
-At slow_cold the trim range is +13.3 and -13.3 mV (`trim_step`, code step 0.42 mV). The 14
-untrimmed offsets there have a mean of +0.76 mV and a standard deviation of 1.16 mV, so five sigma
-about the mean reaches 6.6 mV, within the range. The sample count is small, so this is an estimate.
+The after-trim columns come from the CI run of 01:35. The before-trim runs at slow_cold were made
+by `signoff sim` at 01:11 and stopped after five samples to free the machine for CI: samples 3, 4
+and 5 stopped on the NaN iterate, and sample 1 stopped at 102.2 us, after its window, so signoff
+voids it (it printed +0.71 and +1.09 mV). The runs at slow_hot and fast_hot were not made.
+
+## Trim DAC
+
+The trim DAC's unit current is a fixed fraction of `ibias`, while the OTA's gm follows temperature
+and process, so the input-referred code step and range follow 1/gm across the corners. The
+specification asks for a 0.5 mV step and a range of about +-16 mV. The figures below come from the
+`trim_step` bench (OTA with its trim DAC swept through the codes, on the merged extraction of
+`ota_trim`, `signoff sim` of 23:28).
+
+| corner | code step | MSB step | range | specification |
+|---|---|---|---|---|
+| tt | 0.484 mV | 0.468 mV | -15.24 to +15.26 mV | 0.5 mV, about +-16 mV |
+| slow_cold | 0.423 mV | 0.407 mV | -13.33 to +13.35 mV | 0.5 mV, about +-16 mV |
+| slow_hot | 0.548 mV | 0.528 mV | -17.26 to +17.29 mV | 0.5 mV, about +-16 mV |
+| fast_hot | 0.570 mV | 0.553 mV | -17.94 to +17.97 mV | 0.5 mV, about +-16 mV |
+
+At slow_cold the step is 15% finer and the range 17% narrower than the specification's figures,
+and at fast_hot the step is 14% coarser. The residual after calibration is held by the offset rows
+(within 1 mV at every corner and sample), which the half-step centring keeps within half a step.
+Five sigma of the untrimmed spread is a separate figure: the 12 untrimmed offsets at tt (both
+sides, 6 samples, CI run of 01:35) have a mean of +0.70 mV and a standard deviation of 1.63 mV, so
+five sigma about the mean spans -7.4 to +8.8 mV, inside the narrowest range (+-13.3 mV at
+slow_cold). Twelve values give only an estimate.
 
 ## Open items
 
-`signoff/pending` lists what is not met, each with its reason, and CI prints it:
+`signoff/pending` lists what is not met, each with its reason, and CI prints it.
 
-- THD, efficiency and gain, whose `thd` run at slow_hot stops on a NaN solution (tool)
-- the start-up rows and the calibrated ripple, where 4 of 32 runs stop the same way (tool)
-- the driver benches on the extracted core, which is drawn and signed off on its own, because CI
-  has no room for the 11% more CPU time under its 60-minute bound
+Whole-driver runs on the extracted cells stop on a NaN Newton iterate. One Newton iteration on a
+switching edge diverges, the kit's PSP and r3_cmc devices (compiled Verilog-A, loaded through
+OSDI) have no voltage limiting, and after the failed step ngspice 45 cuts the step and starts again
+from the last iterate, which the OSDI devices read as it stands, so every shorter step fails too.
+The saved waveforms of the `thd` run at tt put its stop on a PWM comparator's output edge. Two
+circuit-side attempts are recorded in the design notes, judged on `startup` at fast_hot with its
+8 samples: the comparator redrawn with its bias line away from its switching nodes (2 of 8 stopped
+on the first comparator extraction, against 5 of 8 before), and a larger load on the comparator's
+highest-gain buffer node (5 of the first 5 stopped, taken back). In the CI run of 01:35:
 
-`signoff run signoff/ota_trim.toml` passes (SIGNOFF PASS at 12:37 UTC): DRC and LVS of the three
-drawn cells, and the phase margin on their extraction at the four corners. `signoff run
-signoff/driver.toml --release` was tried once (15:49 UTC) and ended SIGNOFF FAIL on the open rows
-above; every goal and fault passed in it.
+| bench | runs | stopped |
+|---|---|---|
+| `thd` (5 ns) | 4 | all 4: tt 31.5 us, slow_cold 100.1 us, slow_hot 135.2 us, fast_hot 295.4 us (fast_hot after 17.5 min) |
+| `thd_4ns` | 4 | @THD4_STOPS@ |
+| `startup` | 32 | 12: tt samples 4 and 7, slow_cold 1 and 5, slow_hot 3, 4 and 8, fast_hot 1, 2, 3, 6 and 7 |
+| `offset` | 8 (tt) | 2: samples 5 and 8 |
+| `idle` / `idle_4ns` | 1 / 1 | the 5 ns run at 49.5 us; the 4 ns run finished |
+| `loop` | 4 | 3: slow_cold 204.0 us, slow_hot 35.4 us, fast_hot 236.4 us |
+| `startup_tone` | 1 | 1, at 118.0 us |
+| `thd_full` | 1 | 1, at 125.5 us |
 
-## Continuous integration
+The stand-in for a stopped start-up sample is the same sample at a 4 ns step (`make
+startup-4ns`); only tt samples 1 to 3 of that target were run this far, and all three finished.
+The goals that hold the model to the transistors read runs that stop and cannot be judged. The
+offsets before trim at slow_hot and fast_hot have not been run on the extracted cells.
 
-`.ci/run` runs `scripts/setup.sh`, `make test`, prints `signoff/pending` and runs `signoff run` on
-both configurations. The last clean-clone run (2026-12-23 17:51 UTC, commit 0aaaf33, empty HOME,
-`CI=true`) exited 0 after 3717 s (62.0 minutes), past the 60-minute bound that CI must keep:
-
-- `make test`: 53, 35 and 31 cases passed, none failed; two model cases of the early measured
-  period are listed misses (`tests/model_tests.tcl`)
-- `signoff run signoff/driver.toml`: SIGNOFF OPEN. 21 of 29 spec items passed in 3405 s; the 8 that
-  did not are the 'tool:' rows of `signoff/pending` (the `thd` run at slow_hot and 4 of 32 start-up
-  runs stop on the NaN iterate, the same runs as at 13:05 and 15:49). Goals 4 of 4 passed
-  (`model_agreement_pp` 0.0019, `model_efficiency_agreement_pt` 0.0024,
-  `model_gain_agreement_db` 0.0010, `model_full_depth_ratio` 1.039) and faults 3 of 3 were caught.
-- `signoff run signoff/ota_trim.toml`: SIGNOFF PASS
-
-The same runs took longer than in the sign-off run of 15:49 on the same machine (`thd` at tt 32.5
-against 27 minutes, start-up tt sample 1 6.8 against 6.5), and the run now also holds `thd_full`
-(5 to 6 minutes), one more model run and the logic bench around the model (2.6 minutes). The run
-of 13:05 (commit c243344) took 53.7 minutes. CI was not run again on the commits after 0aaaf33. They change
-the README, the design notes and the reason text of one pending row, and move the test scripts'
-shared report into `tests/report.tcl` (after which `make test` passed with the same counts and the
-datasheet plots came out byte-identical).
+`signoff run signoff/ota_trim.toml` passes: DRC and LVS of the three drawn cells, and the phase
+margin on Magic's extraction at the four corners.
 
 ## Real-number model
 
@@ -164,26 +168,27 @@ integrator with its OTA, PWM comparator, gate driver and bridge leg, receiver, s
 step with interpolated crossings. `model/run_model.sh PARAMS [depth=] [frequency_hz=] [start_s=]`
 builds it with Verilator and prints THD, gain and efficiency, taken as the `thd` bench takes them:
 harmonics 1 to 10 over one signal period from 0.25 ms unless `start_s` moves it. One audio run
-takes about 1 s, against 27 minutes for the `thd` bench on transistors. The `model` bench
-(`benches/model.sh`) takes the 31 parameters from short block decks at each corner
-(`doc/model_parameters.md`) and then runs the model. In the sign-off run of 15:49, on the
-schematics:
+takes about 1 s, against 40 minutes or more for the `thd` bench on the extracted cells. The `model`
+bench (`benches/model.sh`) takes the 31 parameters from short block decks at each corner
+(`doc/model_parameters.md`) and then runs the model. In the CI run of 01:35, on the block
+parameters of the extracted cells:
 
-| corner | model THD | model gain | model efficiency | `thd` bench THD |
-|---|---|---|---|---|
-| tt | 0.0090% | -0.012 dB | 95.48% | 0.0110%, -0.013 dB, 95.47% |
-| slow_cold | 0.0145% | -0.021 dB | 94.5% | 0.0249% |
-| slow_hot | 0.0135% | -0.023 dB | 94.1% | stops at 177.4 us |
-| fast_hot | 0.0042% | -0.008 dB | 95.8% | 0.0172% |
+| corner | model THD | `thd` bench |
+|---|---|---|
+| tt | 0.0089% (gain -0.013 dB, efficiency 95.44%) | stops at 31.5 us, and at 24.8 us at 4 ns |
+| slow_cold | 0.0142% | stops at 100.1 us |
+| slow_hot | 0.0149% | stops at 135.2 us |
+| fast_hot | 0.0044% | stops at 295.4 us, and at 431.3 us at 4 ns |
 
 Goals of the project's own hold the model to the transistors: at tt, efficiency within 1 point
-and gain within 0.05 dB of the `thd` bench (0.0024 points and 0.0010 dB), and one transistor run
-near full depth, where THD stands two decades above the measurement's floor: `thd_full`, 95% depth
-at 8 kHz and 1.08 V over one period from 50 us, read 1.41% on the transistors and 1.46% from the
-model (ratio 1.04, limit 1.5; signoff sim of 17:14 and 17:20). The model row of the project's own
-asks at most 1% at every corner. The planted fault `tests/faults/rhalf_double_length.patch` draws
-R_f/2 at twice its length, which moves both pins' mean from 0.6 to 0.32 V, so they clip; the model
-reads 8.6 to 9.4% at the four corners with it, and sign-off counts it caught.
+and gain within 0.05 dB of the `thd` bench and of its 4 ns stand-in, and within a factor of 1.5
+of one transistor run near full depth (`thd_full`, 95% depth at 8 kHz and 1.08 V over one period
+from 50 us). On the schematics these read 0.0024 points, 0.0010 dB and a ratio of 1.04 (sign-off
+run of 2026-12-23 15:49); on the extracted cells the transistor runs stop and the goals are open.
+The model row of the project's own asks at most 1% at every corner. The planted fault
+`tests/faults/vmid_tap_high.patch` draws the divider resistor between `vmid` and `vlo` at twice
+its length, which lifts `vmid` to 0.342 V and the pins' mean to about 0.77 V, so they clip at 1.08
+V; the model then read about 10% at slow_cold and slow_hot in a `signoff sim` of 23:24 on a patched copy, and sign-off counts the fault caught.
 
 `make model-sweeps` writes `doc/model_sweep_depth.csv` (1.2 V), `doc/model_sweep_depth_1v08.csv`,
 `doc/model_sweep_frequency.csv` and `doc/model_sweep_supply.csv`, and `make model-calibration` a
@@ -293,36 +298,43 @@ then sits at its two ends. The design notes give the cost of each choice.
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`, run by `signoff` with the corner's models. The
-short benches were timed alone at tt with `time signoff sim` (user time). The driver benches are
-timed as the wall time of each run at tt in the sign-off run of 15:49 on 8 cores, and `thd_full`
-by its `signoff sim` of 17:14.
+times are the wall time of each run at tt in the CI run of 01:35 on 8 cores, with the drawn cells
+extracted; a run that stopped on the NaN iterate is marked and took less than a whole run would.
 
 | bench | what it runs | rows | time at tt |
 |---|---|---|---|
-| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms, `fourier` on the receiver current over the last period (`benches/thd_run.spice`, shared with `thd_full`) | THD, efficiency, gain | 27 min |
-| `thd_full` | as `thd`, 8 kHz at 95% depth, one period from 50 us, at 1.08 V | full-depth THD for the model goal | 5 min |
-| `idle` | whole driver at zero input, 20 carrier periods after 100 us | quiescent power, ripple | 6 min |
-| `startup` | whole driver with the calibration logic in d_cosim, enable at 10 us, offsets and load ripple over ten carrier periods after `ready` | offsets, bridge offset, enable to ready, calibrated ripple | 6.5 min |
-| `startup_tone` | as `startup`, with a full-scale tone through calibration | offsets under a tone | 6 min |
-| `offset` | whole driver, codes at mid-scale, zero input, 110 us | untrimmed offsets (reported) | 4.7 min |
-| `loop` | driver core with five tones in series with Rf | loop unity gain and its ratio | 9 min |
-| `carrier` | reference divider, carrier and both PWM comparators as load | carrier frequency | 30 s |
-| `comparator` | one comparator on a slow ramp | hysteresis, delay | 5 s |
-| `ota_loop` | OTA in its integrator, AC loop break | phase margin | 7 s |
-| `plate_switch` | loop network, plate switch from 0.15 to 0.45 V | plate switch resistance | 2.5 s |
-| `trim_step` | OTA with its trim DAC swept through the codes | code step and range (reported) | 57 s |
-| `bias_startup` | OTA in its integrator, supply ramps of 1 us and 1 ms from zero | settled tail current | 43 s |
-| `regulation_loop` | OTA in its integrator, 2 nA step into the gate of the regulated cascode | overshoot of foldb against folda | 22 s |
-| `logic_bench` | self-checking Icarus bench of the calibration logic around the driver model in calibration mode | failures | 2.6 min |
+| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms, `fourier` on the receiver current over the last period (`benches/thd_run.spice`, shared with `thd_4ns` and `thd_full`) | THD, efficiency, gain | stops after 1.6 min (31.5 us) |
+| `thd_4ns` | as `thd` at a 4 ns maximum step | stand-in THD, efficiency, gain | stops after 1.7 min (24.8 us) |
+| `thd_full` | as `thd`, 8 kHz at 95% depth, one period from 50 us, at 1.08 V | full-depth THD for the model goal | stops after 6.9 min |
+| `idle` | whole driver at zero input, 20 carrier periods after 100 us (`benches/idle_run.spice`) | quiescent power, ripple | stops after 2.6 min |
+| `idle_4ns` | as `idle` at a 4 ns maximum step | stand-in quiescent power, ripple | 11.2 min |
+| `startup` | whole driver with the calibration logic in d_cosim, enable at 10 us, offsets and load ripple over ten carrier periods after `ready`, 170 us | offsets, bridge offset, enable to ready, calibrated ripple | 10.2 to 11.3 min |
+| `startup_tone` | as `startup`, with a full-scale tone through calibration | offsets under a tone | stops after 4.9 min |
+| `offset` | whole driver, codes at mid-scale, zero input, 115 us | untrimmed offsets (reported) | 8.1 to 9.2 min |
+| `loop` | driver core with five tones in series with Rf | loop unity gain and its ratio | 13.2 min |
+| `carrier` | reference divider, carrier and both PWM comparators as load | carrier frequency | 19 s |
+| `comparator` | one comparator on a slow ramp | hysteresis, delay | 2 s |
+| `ota_loop` | OTA in its integrator, AC loop break | phase margin | 3 s |
+| `plate_switch` | loop network, plate switch from 0.15 to 0.45 V | plate switch resistance | 1 s |
+| `trim_step` | OTA with its trim DAC swept through the codes (no row, `signoff sim` only) | code step and range (reported) | about 1 min |
+| `bias_startup` | OTA in its integrator, supply ramps of 1 us and 1 ms from zero | settled tail current | 36 s |
+| `regulation_loop` | OTA in its integrator, 2 nA step into the gate of the regulated cascode | overshoot of foldb against folda | 12 s |
+| `bias_coupling` | the comparator's extracted capacitors (`scripts/bias_coupling.tcl`) | largest coupling from `ibias` to a switching node | under 1 s |
+| `logic_bench` | self-checking Icarus bench of the calibration logic around the driver model in calibration mode | failures | 2.5 min |
 | `model` | short block decks for the 31 model parameters, then the model in Verilator | model THD, gain, efficiency | 1.3 min |
-| `logic_reset` | reset test of the calibration logic in Icarus | unknown outputs | 1 s |
-| `flow` | OpenROAD flow of the calibration logic on ihp-sg13g2, kit DRC, slack at slow and fast | violations, slack | 9 min |
+| `logic_reset` | reset test of the calibration logic in Icarus | unknown outputs | under 1 s |
+| `flow` | OpenROAD flow of the calibration logic on ihp-sg13g2, kit DRC, slack at slow and fast | violations, slack | 5.4 min |
 
-The driver benches run with a 5 ns maximum step. The start-up decks keep ngspice's default
-truncation tolerance with `set xtrtol=7`, because the XSPICE devices of the logic would otherwise
-cut it to 1 for the whole circuit. The kit's global density rules are left out of the flow's
-violations, because a 150 um logic block without fill cannot meet them and density is judged on
-the whole die.
+Run alone on an otherwise idle machine (`signoff sim` of 00:40, the two runs side by side), `thd`
+at tt took 94 s of CPU to reach 31.5 us at a 5 ns step and `thd_4ns` 87 s to reach 24.8 us, about
+3.0 and 3.5 s per simulated microsecond, which puts a whole 0.75 ms run at about 37 and 44
+minutes. The driver benches with the extracted cells cost about 1.5 times the schematics' CPU per
+simulated microsecond (30 us of `offset` at tt under `rusage`: 85.6 s against 56.5 s).
+
+The start-up decks keep ngspice's default truncation tolerance with `set xtrtol=7`, because the
+XSPICE devices of the logic would otherwise cut it to 1 for the whole circuit. The kit's global
+density rules are left out of the flow's violations, because a 150 um logic block without fill
+cannot meet them and density is judged on the whole die.
 
 ## Crossings
 

@@ -59,36 +59,42 @@ kit buffers (`sg13g2_buf_1`), and are not pins of the IP.
 Conditions: 100 Ohm and 1 mH load, input common mode 0.6 V. The corners are tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, 0 C, worst-case passives), slow_hot (ss, 1.08 V, 70 C) and fast_hot (ff,
 1.32 V, 70 C, best-case passives). Rows with samples ran eight fixed-seed mismatch samples at each
-corner. Unless a row says otherwise, the figures come from `signoff run signoff/driver.toml
---release` of 2026-12-23 15:49 UTC (the sign-off run of 15:49), on the schematic of every block
-(the drawn cells' schematics have no wire loads).
+corner. Unless a row says otherwise, the figures come from the clean-clone CI run of 2026-12-24
+01:35 UTC (`signoff run signoff/driver.toml`), with the integrator core, the comparator and the
+loop network simulated from their reduced extraction and the other blocks from their schematics.
+
+On the extracted cells most long whole-driver runs end in a simulator fault (a NaN Newton iterate
+of ngspice 45 with the kit's OSDI devices), so several rows give only the runs that finished, or
+no figure. The README lists each stopped run.
 
 The THD measurement has its own floor: an ideal three-level current reads 0.009% (205 kHz carrier)
-to 0.013% (297 kHz) through it. Every THD figure below stands beside that floor.
+to 0.013% (297 kHz) through it.
 
 | parameter | min | typ | max | limit | source |
 |---|---|---|---|---|---|
-| THD, 2 kHz, 70% depth (floor 0.009 to 0.013%) | 0.011% (tt) | 0.011% | 0.025% (slow_cold) | at most 1% | `thd`, 3 of 4 corners (slow_hot stops); the merged extraction of `ota_trim` read 0.0154% at tt (standalone run of 10:01) |
-| efficiency, 2 kHz, 70% depth, bias included | 94.5% (slow_cold) | 95.5% | 95.8% (fast_hot) | at least 85% | as THD |
-| gain | -0.021 dB (slow_cold) | -0.013 dB | -0.009 dB (fast_hot) | within 0.5 dB | as THD |
-| THD, 8 kHz, 95% depth, 1.08 V, tt (floor as above) | | 1.41% | | none | `thd_full`, signoff sim of 17:14 |
-| load power, 2 kHz, 70% depth | 2.80 mW (slow_cold) | 3.46 mW | 4.19 mW (fast_hot) | | as THD |
-| quiescent power, zero input, bridge switching | | 41.1 uW | | at most 120 uW | `idle`, tt |
-| ripple current at zero input, rms | | under 0.001 uA | | at most 50 uA | `idle`, tt |
-| ripple current after calibration, rms | 1.6 uA | 3.0 uA (tt sample 1) | 12.9 uA | at most 50 uA | `startup`, 28 of 32 runs |
-| carrier frequency | 229.9 kHz | 255.6 kHz | 288.9 kHz | 200 to 320 kHz | `carrier` |
-| loop unity-gain frequency | 29.2 kHz | | 52.4 kHz | at least 20 kHz | `loop` |
-| OTA phase margin in the integrator | 66.2 deg | 66.9 deg | 69.8 deg | at least 60 deg | `ota_loop` on the extracted `ota_trim`, `comparator` and `loop_network`, `signoff run signoff/ota_trim.toml` of 12:37 |
-| offset before calibration, each integrator | -3.25 mV | | +2.81 mV | none | `offset`, tt, 8 samples |
-| offset after calibration, each integrator | -0.30 mV | | +0.32 mV | within 1 mV | `startup`, 28 of 32 runs |
-| differential offset across the bridge after calibration | -1.59 mV | | +1.31 mV | within 8 mV | `startup`, 28 of 32 runs |
+| THD, 2 kHz, 70% depth | | | | at most 1% | @DS_THD@ |
+| efficiency, 2 kHz, 70% depth, bias included | | | | at least 85% | @DS_EFF@ |
+| quiescent power, zero input, bridge switching | | 42.6 uW | | at most 120 uW | `idle_4ns`, tt (the 5 ns `idle` run stops) |
+| ripple current at zero input, rms | | under 0.001 uA | | at most 50 uA | `idle_4ns`, tt |
+| ripple current after calibration, rms | 1.4 uA | | 9.0 uA | at most 50 uA | `startup`, 20 of 32 runs |
+| carrier frequency | 225.4 kHz | 251.8 kHz | 283.6 kHz | 200 to 320 kHz | `carrier` |
+| loop unity-gain frequency | | 38.0 kHz | | at least 20 kHz | `loop`, tt only (the other corners stop) |
+| OTA phase margin in the integrator | 64.9 deg | 65.5 deg | 68.0 deg | at least 60 deg | `ota_loop` on the reduced extraction; 66.2 to 69.8 deg on Magic's extraction (`signoff/ota_trim.toml`) |
+| offset before calibration, each integrator | -1.22 mV | | +3.55 mV | none | `offset`, tt, 6 of 8 samples |
+| offset after calibration, each integrator | -0.25 mV | | +0.36 mV | within 1 mV | `startup`, 20 of 32 runs |
+| differential offset across the bridge after calibration | -1.64 mV | | +3.11 mV | within 8 mV | `startup`, 20 of 32 runs |
 | enable to ready | | 96.5 us | | at most 500 us | `startup` |
-| trim range, each integrator | | +-13.3 mV (slow_cold) | | 5 sigma of the untrimmed offset | `trim_step` |
-| comparator hysteresis | 19.0 mV | | 22.7 mV | 15 to 30 mV | `comparator` |
-| comparator delay at the carrier slope | 64 ns | | 73 ns | at most 100 ns | `comparator` |
-| model THD, 2 kHz, 70% depth | 0.0042% (fast_hot) | 0.0090% | 0.0145% (slow_cold) | at most 1% (own row) | `model`, real-number model on the schematics' block parameters |
-| model THD, 8 kHz, 95% depth, 1.08 V | | 1.46% | | within 1.5 times the transistors | `model`, signoff sim of 17:20 |
+| trim code step, each integrator | 0.423 mV (slow_cold) | 0.484 mV | 0.570 mV (fast_hot) | 0.5 mV | `trim_step`, `signoff sim` of 23:28 |
+| trim range, each integrator | +-13.3 mV (slow_cold) | +-15.2 mV | +-17.9 mV (fast_hot) | about +-16 mV | `trim_step`, as above |
+| comparator hysteresis | 21.2 mV | | 25.0 mV | 15 to 30 mV | `comparator` |
+| comparator delay at the carrier slope | 70.3 ns | | 83.5 ns | at most 100 ns | `comparator` |
+| model THD, 2 kHz, 70% depth | 0.0044% (fast_hot) | 0.0089% | 0.0149% (slow_hot) | at most 1% (own row) | `model`, real-number model on the extracted cells' block parameters |
+| model THD, 8 kHz, 95% depth, 1.08 V | | 1.26% | | none | `model` |
 | OTA tail current after a 1 us or 1 ms supply ramp | 3.90 uA | 4.02 uA | 4.19 uA | at least 2 uA | `bias_startup` |
+
+The trim step and range follow 1/gm, because the DAC's unit current is a fixed fraction of the
+bias current while gm falls with temperature. Five sigma of the untrimmed offset at tt spans -7.4
+to +8.8 mV (12 values, an estimate), inside the narrowest range.
 
 ## Load current
 
@@ -140,7 +146,7 @@ The plot is tt sample 1 of the `startup` bench in the sign-off run of 15:49: `en
 | cell | size | area | extraction |
 |---|---|---|---|
 | `ota_trim` (OTA and 6-bit trim DAC) | 152.6 x 112.1 um | 17,109 um2 | 65 devices, 1.14 pF of wiring |
-| `comparator` | 46.0 x 22.6 um | 1,041 um2 | 18 devices in 29 fingers, 92 fF |
+| `comparator` | 48.0 x 22.6 um | 1,084 um2 | 19 devices in 30 fingers and a 0.5 pF MIM, 78 fF |
 | `loop_network` | 213.1 x 106.5 um | 22,704 um2 | 21 devices, 1.47 pF |
 
 ![ota_trim](ota_trim_layout.png)
@@ -161,13 +167,14 @@ one centroid. The bridge legs, gate drivers, carrier core and divider are not dr
 - Route `outp` and `outn` as a pair with low resistance. Each pin carries up to about 10 mA peak,
   and 1 Ohm of wiring costs about 1% of efficiency.
 - Supply the four bias currents from a clean reference. The OTA bias line is decoupled inside
-  `ota_trim` by 1.9 pF.
+  `ota_trim` by 1.9 pF and the comparators' inside each comparator by 0.5 pF.
 
 ## Open rows
 
-- THD, efficiency and gain at slow_hot, and 4 of 32 start-up runs, stop in ngspice with a NaN
-  solution on a switching edge, a limit of the simulator with the kit's OSDI devices (design
-  notes, Driver level). The runs that finish meet every row.
-- The driver benches simulate the `ota_trim` schematic; only the phase margin and the standalone
-  typical THD run above come from the extraction.
+- Most long whole-driver runs on the extracted cells stop in ngspice with a NaN solution on a
+  switching edge, a limit of the simulator with the kit's OSDI devices (design notes, Drawn cells
+  in the driver). THD, efficiency and gain have no transistor figure at tt on the extraction, and
+  the model agreement goals cannot be judged there.
+- The offsets before trim at slow_hot and fast_hot, and the 4 ns stand-ins of most start-up
+  samples, have not been run on the extracted cells.
 - The bridge legs, gate drivers, carrier core and divider are not drawn yet.
