@@ -55,9 +55,9 @@ at a 205 kHz carrier) to 0.013% (297 kHz), from the test cases `ideal_three_leve
 
 | figure | specification | typical (tt) | over the four corners | bench |
 |---|---|---|---|---|
-| THD of the load current, 2 kHz, 70% depth (floor 0.009 to 0.013%) | at most 1% | stops at 31.5 us; 4 ns stand-in stops at 24.8 us | @THD_CORNERS@ | `thd`, `thd_4ns` |
-| efficiency, bias included | at least 85% | as THD | @EFF_CORNERS@ | `thd`, `thd_4ns` |
-| gain | within 0.5 dB | as THD | @GAIN_CORNERS@ | `thd`, `thd_4ns` |
+| THD of the load current, 2 kHz, 70% depth (floor 0.009 to 0.013%) | at most 1% | stops at 31.5 us; 4 ns stand-in stops at 24.8 us | 0.0331% at slow_cold from the 4 ns stand-in; every 5 ns run and the 4 ns runs at slow_hot and fast_hot stop | `thd`, `thd_4ns` |
+| efficiency, bias included | at least 85% | as THD | 94.45% at slow_cold (4 ns stand-in) | `thd`, `thd_4ns` |
+| gain | within 0.5 dB | as THD | -0.022 dB at slow_cold (4 ns stand-in) | `thd`, `thd_4ns` |
 | THD at 8 kHz, 95% depth, 1.08 V | none (own stretch row) | stops at 125.5 us | | `thd_full` |
 | quiescent power, bridge switching | at most 120 uW | 42.6 uW (4 ns stand-in; the 5 ns run stops at 49.5 us) | | `idle_4ns`, `idle` |
 | ripple current at zero input (rms) | at most 50 uA | under 0.001 uA (4 ns stand-in) | | `idle_4ns` |
@@ -145,7 +145,7 @@ highest-gain buffer node (5 of the first 5 stopped, taken back). In the CI run o
 | bench | runs | stopped |
 |---|---|---|
 | `thd` (5 ns) | 4 | all 4: tt 31.5 us, slow_cold 100.1 us, slow_hot 135.2 us, fast_hot 295.4 us (fast_hot after 17.5 min) |
-| `thd_4ns` | 4 | @THD4_STOPS@ |
+| `thd_4ns` | 4 | 3: tt 24.8 us, slow_hot 647.6 us, fast_hot 431.3 us; slow_cold ran through in about 51 minutes |
 | `startup` | 32 | 12: tt samples 4 and 7, slow_cold 1 and 5, slow_hot 3, 4 and 8, fast_hot 1, 2, 3, 6 and 7 |
 | `offset` | 8 (tt) | 2: samples 5 and 8 |
 | `idle` / `idle_4ns` | 1 / 1 | the 5 ns run at 49.5 us; the 4 ns run finished |
@@ -160,6 +160,26 @@ offsets before trim at slow_hot and fast_hot have not been run on the extracted 
 
 `signoff run signoff/ota_trim.toml` passes: DRC and LVS of the three drawn cells, and the phase
 margin on Magic's extraction at the four corners.
+
+## Continuous integration
+
+`.ci/run` runs `scripts/setup.sh`, `make test`, prints `signoff/pending` and runs `signoff run` on
+both configurations. The clean-clone run of 2026-12-24 01:35 UTC (commit 9854a67, empty HOME,
+`CI=true`, nothing else running) exited 0 after 6416 s (107 minutes):
+
+- `make test`: 35, 4107, 12, 89 and 31 cases passed in its scripts, none failed; two model cases
+  of the early measured period are listed misses (`tests/model_tests.tcl`)
+- `signoff run signoff/driver.toml`: SIGNOFF OPEN. 18 of 35 spec items passed, and the 17 that did
+  not are the 'tool:' rows of `signoff/pending`; the 7 goals are open for the same reason, and the
+  3 faults were caught. Its runs took about 595 minutes in all (the sum of each run's wall time on 8
+  cores), 285 of them in the 32 start-up runs and about 130 in the four 4 ns `thd` runs.
+- `signoff run signoff/ota_trim.toml`: SIGNOFF PASS
+
+That is past the 60-minute aim, and CI has a hard bound of two hours. Sign-off starts the 4 ns
+`thd` runs only after every locked row's runs, about 52 minutes in, and a whole one takes about
+51 minutes, so `thd_4ns` is now cut at 45 minutes, which keeps CI near 100 minutes. The commits
+after 9854a67 change the documents, the pending list, that time-out, and the test script's shared
+procedures (`tclsh tests/run_tests.tcl` passed 89 cases afterwards); CI was not run on them.
 
 ## Real-number model
 

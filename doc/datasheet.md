@@ -72,8 +72,8 @@ to 0.013% (297 kHz) through it.
 
 | parameter | min | typ | max | limit | source |
 |---|---|---|---|---|---|
-| THD, 2 kHz, 70% depth | | | | at most 1% | @DS_THD@ |
-| efficiency, 2 kHz, 70% depth, bias included | | | | at least 85% | @DS_EFF@ |
+| THD, 2 kHz, 70% depth | | | | at most 1% | 0.0331% at slow_cold from `thd_4ns`; every other `thd` and `thd_4ns` run stops, so no other corner has a figure |
+| efficiency, 2 kHz, 70% depth, bias included | | | | at least 85% | 94.45% at slow_cold from `thd_4ns`, as THD |
 | quiescent power, zero input, bridge switching | | 42.6 uW | | at most 120 uW | `idle_4ns`, tt (the 5 ns `idle` run stops) |
 | ripple current at zero input, rms | | under 0.001 uA | | at most 50 uA | `idle_4ns`, tt |
 | ripple current after calibration, rms | 1.4 uA | | 9.0 uA | at most 50 uA | `startup`, 20 of 32 runs |

@@ -109,6 +109,8 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 
 - On the extracted cells nearly every long whole-driver run stops on the NaN iterate. In the `signoff sim` runs of 01:11 on the final netlists: `idle` at tt at 49.5 us, `thd_full` at 125.5 us (node `ibias_cmp`), `startup_tone` at 118.0 us, `loop` at slow_cold at 204.0 us, and `offset` at slow_cold in samples 3, 4 and 5 (36.7, 84.8 and 90.6 us) of the five that ended, while the `startup_4ns` runs at tt samples 1 to 3 ran through. The same decks ran through on the schematics in most runs. What the extraction adds that roughly doubled THD at the slow corners in the review's runs (0.045 and 0.071% against 0.025% on the schematic) was not found: no `thd` run at a slow corner finished on the final netlists before the sign-off, and the model, which takes the comparator's hysteresis and delay and the OTA's gm, output capacitance and output resistance from the extraction, reads 0.0176% at slow_cold on the first comparator drawing against 0.0145% on the schematics, so none of those parameters accounts for it.
 
+- The clean-clone CI run of 01:35 took 6416 s (107 minutes), past the 60-minute aim and close to CI's two-hour bound. Cause: the extracted cells cost about 1.5 times the schematics' CPU per simulated microsecond, the 4 ns `thd` stand-ins add four runs of up to 51 minutes, and sign-off starts them only after every locked row's runs, about 52 minutes in. In that run 12 of 32 start-up runs, every 5 ns `thd` run, three of the four 4 ns `thd` runs, three of the four `loop` runs, 2 of 8 `offset` runs and the `idle`, `startup_tone` and `thd_full` runs stopped on the NaN iterate; the 4 ns `thd` run at slow_cold ran through (THD 0.0331%, efficiency 94.45%, gain -0.022 dB, about twice the schematic's 0.025%, as the review found), and so did `idle_4ns` (42.6 uW). Fix so far: `thd_4ns` is cut at 45 minutes, which keeps CI near 100 minutes but also cuts the slow_cold run that gave the only THD figure on the extraction. No cure for the stops is known.
+
 ## Calibration logic
 
 - Symptom: in the d_cosim smoke run, cal and the codes read zero in the operating point and only reached the en-low state (cal high, mid-scale) at the first rising clock edge. Cause: d_cosim starts every output at zero, and the Icarus shim sets en low before any process waits on it, so the asynchronous clear never fires at time zero. Fix: the wrapper holds cal, trim_p5 and trim_n5 high through an XSPICE flop (ic=1) and OR gates until the controller first raises cal, so the operating point already has cal high and mid-scale codes.
