@@ -14,10 +14,10 @@ pads. It needs a 0.6 V reference, four 1 uA bias currents, a 1 MHz clock and an 
 
 - Filterless three-level PWM at about 256 kHz, closed loop with a loop gain of 13 to 30 at 2 kHz
 - Differential gain of 1 (0 dB) from `inp - inn` to the receiver voltage
-- THD of the load current under 0.03% at 2 kHz and 70% depth on every corner whose run finished
-- A real-number model, fed from block simulations at each corner, within 1.5 times the transistors' THD near full depth
+- THD of the load current 0.033% at 2 kHz and 70% depth at slow_cold on the extracted cells (0.011 to 0.025% on the schematics); the other extracted runs stop in the simulator
+- A real-number model, fed from block simulations at each corner, within 1.5 times the transistors' THD near full depth on the schematics
 - Efficiency about 95% at 3.5 mW into the receiver
-- Quiescent power about 41 uW with the bridge switching
+- Quiescent power about 43 uW with the bridge switching
 - Automatic offset calibration at enable, 6 bits per channel, ready 97 us after enable
 - Integrator core, comparator and loop network drawn in Magic, DRC clean and LVS matched
 
