@@ -3,19 +3,14 @@
 
 set switching {na nb o1 o2 out}
 
-proc fail {message} {
-    puts stderr "bias_coupling: $message"
-    exit 1
-}
+source [file join [file dirname [info script]] netlist.tcl]
 
-# Read a capacitor value in farads, with its scale suffix and an optional unit
+# Read a capacitor value in farads; an F unit may follow the scale suffix (1.125fF)
 proc farads {text line} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp {^\+?((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|t|g|k|m|u|n|p|f|a)?f?$} $text -> mantissa suffix]} {
-        fail "cannot read the value '$text' in '$line'"
-    }
-    if {$suffix eq ""} { return [expr {double($mantissa)}] }
-    return [expr {$mantissa * [dict get $scales $suffix]}]
+    regsub {^(.*(?:meg|[tgkmunpfa]))f$} $text {\1} text
+    set value [number $text]
+    if {$value < 0} { fail "cannot read the negative value '$text' in '$line'" }
+    return $value
 }
 
 # Find the netlist
