@@ -142,10 +142,13 @@ startup-4ns: all
 	signoff sim benches/stand_in.toml startup_4ns --corner $(STAND_IN_CORNERS) -j $(JOBS) \
 	    --out build/startup_4ns
 
-# Untrimmed offsets with every mismatch sample at every corner, outside CI
+# Untrimmed offsets with every mismatch sample at every corner, at the 5 ns step and at the
+# 4 ns step that stands in where a 5 ns run stops, outside CI
 offsets: all
 	signoff sim $(CONFIG) offset --corner $(STAND_IN_CORNERS) --samples 8 -j $(JOBS) \
 	    --out build/offsets
+	signoff sim benches/stand_in.toml offset_4ns --corner $(STAND_IN_CORNERS) --samples 8 \
+	    -j $(JOBS) --out build/offsets_4ns
 
 # Sweeps and a calibration record of the real-number model, outside CI
 model-sweeps: cells

@@ -109,7 +109,9 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 
 - On the extracted cells nearly every long whole-driver run stops on the NaN iterate. In the `signoff sim` runs of 01:11 on the final netlists: `idle` at tt at 49.5 us, `thd_full` at 125.5 us (node `ibias_cmp`), `startup_tone` at 118.0 us, `loop` at slow_cold at 204.0 us, and `offset` at slow_cold in samples 3, 4 and 5 (36.7, 84.8 and 90.6 us) of the five that ended, while the `startup_4ns` runs at tt samples 1 to 3 ran through. The same decks ran through on the schematics in most runs. What the extraction adds that roughly doubled THD at the slow corners in the review's runs (0.045 and 0.071% against 0.025% on the schematic) was not found: no `thd` run at a slow corner finished on the final netlists before the sign-off, and the model, which takes the comparator's hysteresis and delay and the OTA's gm, output capacitance and output resistance from the extraction, reads 0.0176% at slow_cold on the first comparator drawing against 0.0145% on the schematics, so none of those parameters accounts for it.
 
-- The clean-clone CI run of 01:35 took 6416 s (107 minutes), past the 60-minute aim and close to CI's two-hour bound. Cause: the extracted cells cost about 1.5 times the schematics' CPU per simulated microsecond, the 4 ns `thd` stand-ins add four runs of up to 51 minutes, and sign-off starts them only after every locked row's runs, about 52 minutes in. In that run 12 of 32 start-up runs, every 5 ns `thd` run, three of the four 4 ns `thd` runs, three of the four `loop` runs, 2 of 8 `offset` runs and the `idle`, `startup_tone` and `thd_full` runs stopped on the NaN iterate; the 4 ns `thd` run at slow_cold ran through (THD 0.0331%, efficiency 94.45%, gain -0.022 dB, about twice the schematic's 0.025%, as the review found), and so did `idle_4ns` (42.6 uW). Fix so far: `thd_4ns` is cut at 45 minutes, which keeps CI near 100 minutes but also cuts the slow_cold run that gave the only THD figure on the extraction. No cure for the stops is known.
+- The clean-clone CI run of 01:35 took 6416 s (107 minutes), past the 60-minute aim and close to CI's two-hour bound. Cause: the extracted cells cost about 1.5 times the schematics' CPU per simulated microsecond, the 4 ns `thd` stand-ins add four runs of up to 51 minutes, and sign-off starts them only after every locked row's runs, about 52 minutes in. In that run 12 of 32 start-up runs, every 5 ns `thd` run, three of the four 4 ns `thd` runs, three of the four `loop` runs, 2 of 8 `offset` runs and the `idle`, `startup_tone` and `thd_full` runs stopped on the NaN iterate; the 4 ns `thd` run at slow_cold ran through (THD 0.0331%, efficiency 94.45%, gain -0.022 dB, about twice the schematic's 0.025%, as the review found), and so did `idle_4ns` (42.6 uW). A 45-minute cut of `thd_4ns` was tried to keep CI near 100 minutes, but it would also have cut the slow_cold run that gave the only THD figure on the extraction, so it was taken back: `thd_4ns` has the same 60-minute bound as `thd`, and CI's time is left past its aim rather than a run cut. No cure for the stops is known.
+
+- Start-up runs that stop, third attempt: the KLU sparse solver in place of ngspice's default (Sparse 1.3), set once for every driver bench in `signoff/driver.toml`. Six runs that had stopped on the NaN iterate in the CI run of 01:35 were rerun from their folders with only that option changed: `offset` tt sample 5, `startup` slow_hot sample 4 and fast_hot sample 7 ran through, `thd` and `thd_4ns` at tt passed their stop points (31.5 and 24.8 us) and ran past 60 us, and `idle` at tt stopped later (144.4 against 49.5 us). Judged by `startup` at fast_hot with its 8 samples (`signoff sim` of 05:19), 2 stopped: sample 6 at 125.9 us and sample 8 at 123.7 us, both 'cause unrecorded', against 5 of 8 with Sparse; sample 8 had run through with Sparse. The `offset` runs of `make offsets` (05:47) stopped in 3 of 8 at tt (samples 4, 7 and 8, at 29.6, 27.4 and 51.6 us) against 2 of 8 with Sparse. Over the runs compared, KLU stopped 6 of 22 and Sparse 10 of 21, which eight or twenty samples cannot tell from chance, and two stops in eight at fast_hot is above the one that a cure may leave, so the stops are not cured. Side by side on 30 us of `offset` at tt sample 1 the two solvers took the same CPU time (119.6 and 119.0 s). KLU is kept, since it costs nothing and stopped no more often; the runs that stop keep their 'tool:' rows. ngspice's `.noise` does not work under KLU, so a noise bench has to select Sparse in its own deck.
 
 ## Calibration logic
 
