@@ -143,12 +143,15 @@ startup-4ns: all
 	    --out build/startup_4ns
 
 # Untrimmed offsets with every mismatch sample at every corner, at the 5 ns step and at the
-# 4 ns step that stands in where a 5 ns run stops, outside CI
+# 4 ns step that stands in where a 5 ns run stops, outside CI; both run, and the target fails
+# if either has a run that gave no figure
 offsets: all
+	status=0; \
 	signoff sim $(CONFIG) offset --corner $(STAND_IN_CORNERS) --samples 8 -j $(JOBS) \
-	    --out build/offsets
+	    --out build/offsets || status=1; \
 	signoff sim benches/stand_in.toml offset_4ns --corner $(STAND_IN_CORNERS) --samples 8 \
-	    -j $(JOBS) --out build/offsets_4ns
+	    -j $(JOBS) --out build/offsets_4ns || status=1; \
+	exit $$status
 
 # Sweeps and a calibration record of the real-number model, outside CI
 model-sweeps: cells

@@ -228,8 +228,10 @@ clean-clone CI run and further ``thd`` runs on the extracted cells.
      - Circuit-side attempts are judged on ``startup`` at fast_hot with its eight samples and
        recorded in the design notes. The ``thd`` deck at a fixed 4 ns maximum step stands in
        for a stopped 5 ns run at every corner, with rows that hold the specification's limits
-       and twins of the agreement goals, and ``make startup-4ns`` runs every start-up sample at
-       4 ns outside CI.
+       and twins of the agreement goals, ``make startup-4ns`` runs every start-up sample at
+       4 ns outside CI, and ``make offsets`` runs every offset sample at both steps. The third
+       attempt, the KLU solver for every driver bench, stopped 2 of 8 at fast_hot against 5 of 8
+       and is kept at no CPU cost; it is no cure.
      - ``thd_4ns``, ``efficiency_4ns``, ``gain_4ns`` and the 4 ns goals, the stop counts in the
        design notes, the 'tool:' rows of the pending file
    * - R26
@@ -240,8 +242,9 @@ clean-clone CI run and further ``thd`` runs on the extracted cells.
    * - R27
      - Offsets before trim at three corners came from an older circuit and one or two samples.
      - low
-     - ``make offsets`` runs all eight samples at every corner on the extracted cells.
-     - The before-trim table in the README
+     - ``make offsets`` runs all eight samples at every corner on the extracted cells, at the
+       5 ns step and at the 4 ns step that stands in where a 5 ns run stops.
+     - The before-trim table in the README, from ``make offsets``
    * - R28
      - At 1.08 V the linear range ends near 75% depth, because the PWM comparators' hysteresis
        skips pulses as the pin nears full duty.

@@ -107,7 +107,7 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 
 - Start-up runs that stop, second attempt. The thd run at tt on the redrawn comparator stopped at 31.5 us (5 ns step) and 24.8 us (4 ns). Waveforms saved up to the stop put it on the positive PWM comparator's output edge: `o1` rising through mid-rail while `o2`, the output of the first minimum-length inverter and the buffer's highest-gain node with about 3 fF on it, began to fall, with the step cut to 0.3 to 1.25 ns. Capacitance added to the extracted netlist on `o2` (30 fF) let both thd runs pass 150 us, on `o1` (20 fF) it moved the stops to 37.9 and 127.6 us, and on both to 75.4 us and past 150 us. The output inverter M13/M14 was then drawn at L 0.5 um with the same drive (4u and 2u), which puts about 45 fF of gate on `o2`. On `startup` at fast_hot the first 5 of 8 samples all stopped (at 79.7, 92.9, 97.5, 125.6 and 148.8 us, `signoff sim` of 00:58), against 2 of 8 with the first attempt, so the other three were not run to the end and the inverter went back to 1u/0.13u and 0.5u/0.13u. The stops follow the step sequence, which any change of the netlist moves, and no change tried here lowers their rate in a way that eight samples can show. The runs that stop keep 'tool:' rows with their stand-ins.
 
-- On the extracted cells nearly every long whole-driver run stops on the NaN iterate. In the `signoff sim` runs of 01:11 on the final netlists: `idle` at tt at 49.5 us, `thd_full` at 125.5 us (node `ibias_cmp`), `startup_tone` at 118.0 us, `loop` at slow_cold at 204.0 us, and `offset` at slow_cold in samples 3, 4 and 5 (36.7, 84.8 and 90.6 us) of the five that ended, while the `startup_4ns` runs at tt samples 1 to 3 ran through. The same decks ran through on the schematics in most runs. What the extraction adds that roughly doubled THD at the slow corners in the review's runs (0.045 and 0.071% against 0.025% on the schematic) was not found: no `thd` run at a slow corner finished on the final netlists before the sign-off, and the model, which takes the comparator's hysteresis and delay and the OTA's gm, output capacitance and output resistance from the extraction, reads 0.0176% at slow_cold on the first comparator drawing against 0.0145% on the schematics, so none of those parameters accounts for it.
+- On the extracted cells nearly every long whole-driver run stops on the NaN iterate. In the `signoff sim` runs of 01:11 on the final netlists: `idle` at tt at 49.5 us, `thd_full` at 125.5 us (node `ibias_cmp`), `startup_tone` at 118.0 us, `loop` at slow_cold at 204.0 us, and `offset` at slow_cold in samples 3, 4 and 5 (36.7, 84.8 and 90.6 us) of the five that ended, while the `startup_4ns` runs at tt samples 1 to 3 ran through. The same decks ran through on the schematics in most runs. The model, which takes the comparator's hysteresis and delay and the OTA's gm, output capacitance and output resistance from the extraction, reads 0.0176% at slow_cold on the first comparator drawing against 0.0145% on the schematics, so those parameters alone do not account for the rise that the review measured (0.045 and 0.071% at the slow corners against 0.025% on the schematic).
 
 - The clean-clone CI run of 01:35 took 6416 s (107 minutes), past the 60-minute aim and close to CI's two-hour bound. Cause: the extracted cells cost about 1.5 times the schematics' CPU per simulated microsecond, the 4 ns `thd` stand-ins add four runs of up to 51 minutes, and sign-off starts them only after every locked row's runs, about 52 minutes in. In that run 12 of 32 start-up runs, every 5 ns `thd` run, three of the four 4 ns `thd` runs, three of the four `loop` runs, 2 of 8 `offset` runs and the `idle`, `startup_tone` and `thd_full` runs stopped on the NaN iterate; the 4 ns `thd` run at slow_cold ran through (THD 0.0331%, efficiency 94.45%, gain -0.022 dB, about twice the schematic's 0.025%, as the review found), and so did `idle_4ns` (42.6 uW). A 45-minute cut of `thd_4ns` was tried to keep CI near 100 minutes, but it would also have cut the slow_cold run that gave the only THD figure on the extraction, so it was taken back: `thd_4ns` has the same 60-minute bound as `thd`, and CI's time is left past its aim rather than a run cut. No cure for the stops is known.
 
@@ -149,3 +149,5 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - The first bias start-up bench read MT's own channel current by device name, which an extracted core renames. Fix: a one-finger copy of MT, 1/32 of its width, senses the tail at MT's gate and drain voltages. It reads 4.024 uA at tt, as MT itself did.
 - The `thd` bench with the drawn core, every finger simulated as its own device (257 devices in each OTA against 65 in the schematic), had not finished after 30 minutes at tt or slow_cold, with 24 CPU minutes each. Cause: the DAC units, the NMOS mirror group and the PMOS bias group are drawn at the schematic's finger width, so the extraction keeps 236 fingers and 20 dummies. Fix: the driver benches take the extraction with its parallel fingers merged (`scripts/merge_fingers.tcl`), one device per group of fingers that share all four nets and their size, with ng set to the finger count, the junctions summed, and the dummies that sit wholly on one net dropped. Every parasitic capacitor stays. On the `ota_loop` bench the merged netlist reads the same DC gain and supply current as the finger-by-finger one, a unity gain 2.5% higher and a phase margin 1 degree higher at every corner. The drawn core's own sign-off keeps Magic's netlist finger by finger.
 - The merged netlist did not save the `thd` bench either. In a full sign-off run it had not finished after 40 minutes at any of the four corners, with 35 CPU minutes each, where the schematic finished in under 30. The driver benches therefore simulate the `ota_trim` schematic for now, and the extracted core is listed as open. Cause not found yet: the device count is the schematic's, so the extra time comes from the 484 parasitic capacitors or from the steps they force.
+
+- THD on the extraction at slow_cold, cause. Part of the review's doubling is the step: on the extracted cells the 5 ns run gave 0.045% (the review's run) and the 4 ns run 0.0331% (CI run of 01:35), so at this level the figure still moves with the maximum step. At the fixed 4 ns step, the `thd_4ns` run at slow_cold was repeated by hand from the CI run's folder with one drawn cell at a time put back to its schematic (runs of 05:29 to 07:23, same deck, sample and corner): all three schematics 0.0233% (KLU), the comparator's schematic with the core and loop network extracted 0.0258% (Sparse), the core's schematic with the other two extracted 0.0337% (KLU), against 0.0331% with all three extracted. The loop network alone could not be judged: that run stopped at 116.1 us, and so did a KLU rerun of all three extracted (494.3 us). So the comparator's extraction adds most of the rise, and it is the third harmonic that grows (H3 2.65e-4 of the fundamental against 1.62e-4 on the schematics and 1.76e-4 with the comparator's schematic; H5 and H7 change little). Likely cause, reasoned and not measured here: the extracted comparator is slower (70 to 84 ns against 64 to 73 ns, see above), and its delay depends on the overdrive, which is the integrator output's slope at the crossing; that slope follows the duty cycle and so the signal, and a delay that varies with the signal is an odd-order error on the PWM edges. The model holds one delay at the carrier's slope and does not see it. No fix was made: the figure is a thirtieth of the 1% limit, and a faster comparator costs current in all three comparators.
