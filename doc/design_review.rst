@@ -230,8 +230,9 @@ clean-clone CI run and further ``thd`` runs on the extracted cells.
        for a stopped 5 ns run at every corner, with rows that hold the specification's limits
        and twins of the agreement goals, ``make startup-4ns`` runs every start-up sample at
        4 ns outside CI, and ``make offsets`` runs every offset sample at both steps. The third
-       attempt, the KLU solver for every driver bench, stopped 2 of 8 at fast_hot against 5 of 8
-       and is kept at no CPU cost; it is no cure.
+       attempt, the KLU solver for every driver bench, stopped 2 of 8 at fast_hot against 5 of 8,
+       no cure, and was taken back after it gave the model bench's OTA deck a false operating
+       point in CI.
      - ``thd_4ns``, ``efficiency_4ns``, ``gain_4ns`` and the 4 ns goals, the stop counts in the
        design notes, the 'tool:' rows of the pending file
    * - R26

@@ -88,22 +88,27 @@ The model agreement goals cannot be judged, because the `thd` and `thd_4ns` runs
 ## Offset before and after trim
 
 Before trim is the `offset` bench (codes at mid-scale, closed loop, zero input) and after trim is
-the `startup` bench, both with the same eight mismatch samples at each corner. The locked row reads
-`offset` at tt only; `make offsets` runs all eight samples at the other three corners outside CI.
-On the extracted cells most of these runs stop on the NaN iterate described under Open items, so
-the table below gives only the samples that finished and names the run that made each column.
+the `startup` bench, both with the same eight mismatch samples at each corner. The locked rows read
+`offset` at tt only; `make offsets` runs all eight samples at every corner, at the 5 ns maximum
+step and at the 4 ns step that stands in where a 5 ns run stops. On the extracted cells many of
+these runs stop on the NaN iterate described under Open items, so each cell gives the samples that
+finished and the column names its run.
 
-| corner | before trim, positive side | before trim, negative side | after trim, both sides | bridge after trim |
-|---|---|---|---|---|
-| tt | -1.22 to +3.55 mV (6 of 8, CI run of 01:35) | -1.16 to +2.76 mV (6 of 8, CI run of 01:35) | -0.23 to +0.27 mV (6 of 8) | -1.19 to +3.11 mV |
-| slow_cold | +3.48 mV (sample 2 only, `signoff sim` of 01:11) | +2.41 mV (sample 2 only) | -0.17 to +0.18 mV (6 of 8) | -1.64 to +0.71 mV |
-| slow_hot | not run | not run | -0.22 to +0.27 mV (5 of 8) | -1.47 to +0.76 mV |
-| fast_hot | not run | not run | -0.25 to +0.36 mV (3 of 8) | -1.05 to +0.52 mV |
+| corner | before trim, positive side | before trim, negative side | stopped (5 ns) | after trim, both sides | bridge after trim |
+|---|---|---|---|---|---|
+| tt | -1.22 to +3.55 mV (5 of 8) | -1.16 to +2.76 mV (5 of 8) | samples 4, 7, 8 | -0.23 to +0.27 mV (6 of 8) | -1.19 to +3.11 mV |
+| slow_cold | -1.30 to +3.49 mV (6 of 8) | -0.16 to +2.74 mV (6 of 8) | samples 1, 3 | -0.17 to +0.18 mV (6 of 8) | -1.64 to +0.71 mV |
+| slow_hot | -1.12 to +3.77 mV (6 of 8) | -1.04 to +3.03 mV (6 of 8) | samples 1, 5 | -0.22 to +0.27 mV (5 of 8) | -1.47 to +0.76 mV |
+| fast_hot | -1.02 to +3.77 mV (4 of 8) | +0.08 to +2.95 mV (4 of 8) | samples 1, 3, 7, 8 | -0.25 to +0.36 mV (3 of 8) | -1.05 to +0.52 mV |
 
-The after-trim columns come from the CI run of 01:35. The before-trim runs at slow_cold were made
-by `signoff sim` at 01:11 and stopped after five samples to free the machine for CI: samples 3, 4
-and 5 stopped on the NaN iterate, and sample 1 stopped at 102.2 us, after its window, so signoff
-voids it (it printed +0.71 and +1.09 mV). The runs at slow_hot and fast_hot were not made.
+The before-trim columns come from the 5 ns runs of `make offsets` started at 05:47 on 2026-12-24
+(the configuration of commit 99c87c1, extracted cells, with the KLU solver that was later taken
+back, see Open items): 21 of the 32 runs finished, and the 11 others stopped between 27.4 and
+112.9 us. At tt the same ranges came from the six samples that finished in the CI run of 01:35 (Sparse),
+and slow_cold sample 2 read the same +3.48 and +2.41 mV in a Sparse `signoff sim` run of 01:11.
+The 4 ns half of the target was not run in full in this session; as a check of it, `signoff sim` of 07:06 ran its tt samples 1 and 2: sample 1 stopped at
+39.5 us, and sample 2 read +3.549 and +2.490 mV against +3.549 and +2.491 mV at 5 ns. The
+after-trim columns come from the CI run of 01:35.
 
 ## Trim DAC
 
@@ -140,7 +145,9 @@ The saved waveforms of the `thd` run at tt put its stop on a PWM comparator's ou
 circuit-side attempts are recorded in the design notes, judged on `startup` at fast_hot with its
 8 samples: the comparator redrawn with its bias line away from its switching nodes (2 of 8 stopped
 on the first comparator extraction, against 5 of 8 before), and a larger load on the comparator's
-highest-gain buffer node (5 of the first 5 stopped, taken back). In the CI run of 01:35:
+highest-gain buffer node (5 of the first 5 stopped, taken back). A third attempt, the KLU solver,
+stopped 2 of 8 and was taken back after it gave a false operating point in the `model` bench. In
+the CI run of 01:35:
 
 | bench | runs | stopped |
 |---|---|---|
@@ -154,9 +161,10 @@ highest-gain buffer node (5 of the first 5 stopped, taken back). In the CI run o
 | `thd_full` | 1 | 1, at 125.5 us |
 
 The stand-in for a stopped start-up sample is the same sample at a 4 ns step (`make
-startup-4ns`); only tt samples 1 to 3 of that target were run this far, and all three finished.
+startup-4ns`). All 32 of those runs were made at 06:31 on 2026-12-24 (with KLU): 23 finished and
+met every start-up row, and 9 stopped (design notes).
 The goals that hold the model to the transistors read runs that stop and cannot be judged. The
-offsets before trim at slow_hot and fast_hot have not been run on the extracted cells.
+offsets before trim have been run at every corner (see Offset before and after trim).
 
 `signoff run signoff/ota_trim.toml` passes: DRC and LVS of the three drawn cells, and the phase
 margin on Magic's extraction at the four corners.
@@ -177,9 +185,19 @@ both configurations. The clean-clone run of 2026-12-24 01:35 UTC (commit 9854a67
 
 That is past the 60-minute aim, and CI has a hard bound of two hours. Sign-off starts the 4 ns
 `thd` runs only after every locked row's runs, about 52 minutes in, and a whole one takes about
-51 minutes, so `thd_4ns` is now cut at 45 minutes, which keeps CI near 100 minutes. The commits
-after 9854a67 change the documents, the pending list, that time-out, and the test script's shared
-procedures (`tclsh tests/run_tests.tcl` passed 89 cases afterwards); CI was not run on them.
+51 minutes; they keep their 60-minute bound rather than being cut.
+
+A second clean-clone run, at 07:29 on commit 2e2584b, tried the KLU solver for every driver bench
+(design notes, third attempt on the stops). It exited 1 after 5875 s (98 minutes): make test
+passed, `ota_trim` signed off, and the driver ended SIGNOFF FAIL, because the `model` bench's OTA
+deck found a false operating point under KLU at three corners (so `model_thd_max` and with it the
+`vmid_tap_high` fault had no figure), and sign-off read `idle_4ns`'s near-zero ripple (8.4e-5 uA)
+as perhaps not in uA. The commits after it take KLU back (the `model` bench at tt then reads
+0.0089%, `signoff sim` of 09:12) and declare the idle ripple as printed. With that the
+configuration CI runs is again the one of 9854a67, apart from that declaration and the offset deck,
+which now shares its run with a 4 ns twin without a change to the circuit or the analysis. CI was
+NOT run again on the last commit: a run takes over 90 minutes, and there was no room before the
+session ended.
 
 ## Real-number model
 

@@ -80,7 +80,7 @@ to 0.013% (297 kHz) through it.
 | carrier frequency | 225.4 kHz | 251.8 kHz | 283.6 kHz | 200 to 320 kHz | `carrier` |
 | loop unity-gain frequency | | 38.0 kHz | | at least 20 kHz | `loop`, tt only (the other corners stop) |
 | OTA phase margin in the integrator | 64.9 deg | 65.5 deg | 68.0 deg | at least 60 deg | `ota_loop` on the reduced extraction; 66.2 to 69.8 deg on Magic's extraction (`signoff/ota_trim.toml`) |
-| offset before calibration, each integrator | -1.22 mV | | +3.55 mV | none | `offset`, tt, 6 of 8 samples |
+| offset before calibration, each integrator | -1.30 mV | | +3.77 mV | none | `make offsets` of 05:47, all four corners, 21 of 32 runs (tt alone: -1.22 to +3.55 mV, 6 of 8, CI run of 01:35) |
 | offset after calibration, each integrator | -0.25 mV | | +0.36 mV | within 1 mV | `startup`, 20 of 32 runs |
 | differential offset across the bridge after calibration | -1.64 mV | | +3.11 mV | within 8 mV | `startup`, 20 of 32 runs |
 | enable to ready | | 96.5 us | | at most 500 us | `startup` |
@@ -175,6 +175,7 @@ one centroid. The bridge legs, gate drivers, carrier core and divider are not dr
   switching edge, a limit of the simulator with the kit's OSDI devices (design notes, Drawn cells
   in the driver). THD, efficiency and gain have no transistor figure at tt on the extraction, and
   the model agreement goals cannot be judged there.
-- The offsets before trim at slow_hot and fast_hot, and the 4 ns stand-ins of most start-up
-  samples, have not been run on the extracted cells.
+- Offsets before trim and the 4 ns stand-in start-up runs have been run for every sample at every
+  corner, but many of those runs stop too (21 of 32 and 23 of 32 finished; README and design
+  notes).
 - The bridge legs, gate drivers, carrier core and divider are not drawn yet.

@@ -111,7 +111,7 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 
 - The clean-clone CI run of 01:35 took 6416 s (107 minutes), past the 60-minute aim and close to CI's two-hour bound. Cause: the extracted cells cost about 1.5 times the schematics' CPU per simulated microsecond, the 4 ns `thd` stand-ins add four runs of up to 51 minutes, and sign-off starts them only after every locked row's runs, about 52 minutes in. In that run 12 of 32 start-up runs, every 5 ns `thd` run, three of the four 4 ns `thd` runs, three of the four `loop` runs, 2 of 8 `offset` runs and the `idle`, `startup_tone` and `thd_full` runs stopped on the NaN iterate; the 4 ns `thd` run at slow_cold ran through (THD 0.0331%, efficiency 94.45%, gain -0.022 dB, about twice the schematic's 0.025%, as the review found), and so did `idle_4ns` (42.6 uW). A 45-minute cut of `thd_4ns` was tried to keep CI near 100 minutes, but it would also have cut the slow_cold run that gave the only THD figure on the extraction, so it was taken back: `thd_4ns` has the same 60-minute bound as `thd`, and CI's time is left past its aim rather than a run cut. No cure for the stops is known.
 
-- Start-up runs that stop, third attempt: the KLU sparse solver in place of ngspice's default (Sparse 1.3), set once for every driver bench in `signoff/driver.toml`. Six runs that had stopped on the NaN iterate in the CI run of 01:35 were rerun from their folders with only that option changed: `offset` tt sample 5, `startup` slow_hot sample 4 and fast_hot sample 7 ran through, `thd` and `thd_4ns` at tt passed their stop points (31.5 and 24.8 us) and ran past 60 us, and `idle` at tt stopped later (144.4 against 49.5 us). Judged by `startup` at fast_hot with its 8 samples (`signoff sim` of 05:19), 2 stopped: sample 6 at 125.9 us and sample 8 at 123.7 us, both 'cause unrecorded', against 5 of 8 with Sparse; sample 8 had run through with Sparse. The `offset` runs of `make offsets` (05:47) stopped in 3 of 8 at tt (samples 4, 7 and 8, at 29.6, 27.4 and 51.6 us) against 2 of 8 with Sparse. Over the runs compared, KLU stopped 6 of 22 and Sparse 10 of 21, which eight or twenty samples cannot tell from chance, and two stops in eight at fast_hot is above the one that a cure may leave, so the stops are not cured. Side by side on 30 us of `offset` at tt sample 1 the two solvers took the same CPU time (119.6 and 119.0 s). KLU is kept, since it costs nothing and stopped no more often; the runs that stop keep their 'tool:' rows. ngspice's `.noise` does not work under KLU, so a noise bench has to select Sparse in its own deck.
+- Start-up runs that stop, third attempt: the KLU sparse solver in place of ngspice's default (Sparse 1.3), set once for every driver bench in `signoff/driver.toml`. Six runs that had stopped on the NaN iterate in the CI run of 01:35 were rerun from their folders with only that option changed: `offset` tt sample 5, `startup` slow_hot sample 4 and fast_hot sample 7 ran through, `thd` and `thd_4ns` at tt passed their stop points (31.5 and 24.8 us) and ran past 60 us, and `idle` at tt stopped later (144.4 against 49.5 us). Judged by `startup` at fast_hot with its 8 samples (`signoff sim` of 05:19), 2 stopped: sample 6 at 125.9 us and sample 8 at 123.7 us, both 'cause unrecorded', against 5 of 8 with Sparse; sample 8 had run through with Sparse. The `offset` runs of `make offsets` (05:47) stopped in 3 of 8 at tt (samples 4, 7 and 8, at 29.6, 27.4 and 51.6 us) against 2 of 8 with Sparse. Over the runs compared, KLU stopped 6 of 22 and Sparse 10 of 21, which eight or twenty samples cannot tell from chance, and two stops in eight at fast_hot is above the one that a cure may leave, so the stops are not cured. Side by side on 30 us of `offset` at tt sample 1 the two solvers took the same CPU time (119.6 and 119.0 s). KLU was first kept, since it cost nothing and stopped no more often, and then taken back: in the clean-clone CI run of 07:29 on 2e2584b (the only CI run with KLU, which exited 1 after 5875 s) the `model` bench's OTA deck found a false operating point at tt, slow_hot and fast_hot (input offsets of -286.6, -286.9 and -135.7 mV, and at tt a trim step of 0.024 mV against about 0.5 mV), so `model_thd_max` had no figure and the planted `vmid_tap_high` fault could not be judged; with Sparse the same deck gives a sound parameter set. In that run the stops moved but did not thin out: 10 of 32 start-up runs, every 5 ns and 4 ns `thd` run, `idle`, `startup_tone`, `thd_full` and `loop` at tt and slow_cold stopped. The same run also flagged `idle_4ns`'s ripple (8.4e-5 uA) as perhaps not printed in uA; it is in uA and near zero by design, so both idle benches now declare it `as_printed`. The driver benches are back on Sparse, and the runs that stop keep their 'tool:' rows.
 
 ## Calibration logic
 
@@ -152,4 +152,4 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 
 - THD on the extraction at slow_cold, cause. Part of the review's doubling is the step: on the extracted cells the 5 ns run gave 0.045% (the review's run) and the 4 ns run 0.0331% (CI run of 01:35), so at this level the figure still moves with the maximum step. At the fixed 4 ns step, the `thd_4ns` run at slow_cold was repeated by hand from the CI run's folder with one drawn cell at a time put back to its schematic (runs of 05:29 to 07:23, same deck, sample and corner): all three schematics 0.0233% (KLU), the comparator's schematic with the core and loop network extracted 0.0258% (Sparse), the core's schematic with the other two extracted 0.0337% (KLU), against 0.0331% with all three extracted. The loop network alone could not be judged: that run stopped at 116.1 us, and so did a KLU rerun of all three extracted (494.3 us). So the comparator's extraction adds most of the rise, and it is the third harmonic that grows (H3 2.65e-4 of the fundamental against 1.62e-4 on the schematics and 1.76e-4 with the comparator's schematic; H5 and H7 change little). Likely cause, reasoned and not measured here: the extracted comparator is slower (70 to 84 ns against 64 to 73 ns, see above), and its delay depends on the overdrive, which is the integrator output's slope at the crossing; that slope follows the duty cycle and so the signal, and a delay that varies with the signal is an odd-order error on the PWM edges. The model holds one delay at the carrier's slope and does not see it. No fix was made: the figure is a thirtieth of the 1% limit, and a faster comparator costs current in all three comparators.
 
-- The 4 ns stand-in start-up runs (`make startup-4ns`, started at 06:31 on 2026-12-24 with the configuration of 99c87c1, KLU, every sample at every corner): 23 of 32 ran through, and every one of them met every start-up row (offsets -0.26 to +0.36 mV, bridge -1.63 to +3.03 mV, ready at 96.5 us, ripple 1.0 to 9.0 uA). 9 stopped on the NaN iterate, like the 5 ns runs: tt samples 3 and 4 (118.5 and 159.1 us), slow_cold 1, 3 and 5 (79.9, 105.5 and 136.7 us), slow_hot 2, 4 and 6 (132.7, 139.3 and 157.2 us) and fast_hot 3 (162.4 us). The 4 ns step stops about as often as the 5 ns one, so it stands in for a stopped sample only where its own run finishes. The 4 ns `offset` deck was run at tt samples 1 and 2 only, as a check of the target (`signoff sim` of 07:06): sample 1 stopped at 39.5 us, where its 5 ns run had finished, and sample 2 ran through.
+- The 4 ns stand-in start-up runs (`make startup-4ns`, started at 06:31 on 2026-12-24 with the configuration of 99c87c1, which used KLU, every sample at every corner): 23 of 32 ran through, and every one of them met every start-up row (offsets -0.26 to +0.36 mV, bridge -1.63 to +3.03 mV, ready at 96.5 us, ripple 1.0 to 9.0 uA). 9 stopped on the NaN iterate, like the 5 ns runs: tt samples 3 and 4 (118.5 and 159.1 us), slow_cold 1, 3 and 5 (79.9, 105.5 and 136.7 us), slow_hot 2, 4 and 6 (132.7, 139.3 and 157.2 us) and fast_hot 3 (162.4 us). The 4 ns step stops about as often as the 5 ns one, so it stands in for a stopped sample only where its own run finishes. The 4 ns `offset` deck was run at tt samples 1 and 2 only, as a check of the target (`signoff sim` of 07:06): sample 1 stopped at 39.5 us, where its 5 ns run had finished, and sample 2 ran through.
