@@ -196,7 +196,7 @@ as perhaps not in uA. The commits after it take KLU back (the `model` bench at t
 0.0089%, `signoff sim` of 09:12) and declare the idle ripple as printed. With that the
 configuration CI runs is again the one of 9854a67, apart from that declaration and the offset deck,
 which now shares its run with a 4 ns twin without a change to the circuit or the analysis (its
-`signoff sim` at tt of 09:20 stopped in samples 5 and 8, as the CI run of 01:35 did). CI was
+`signoff sim` at tt of 09:18 stopped in samples 5 and 8, as the CI run of 01:35 did). CI was
 NOT run again on the last commit: a run takes over 90 minutes, and there was no room before the
 session ended.
 
