@@ -1,0 +1,9 @@
+** the known netlist with its lines in another order and a continuation line
+**.subckt pair a b vdd vss
+R1 a vss 10k m=1
+XM2 b a vdd vdd sg13_lv_pmos
++ w=2u l=0.13u ng=1 m=1
+*.ipin a
+XM1 b a vss   vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+**.ends
+.end
