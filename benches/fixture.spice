@@ -1,5 +1,13 @@
 * bench fixture: supply, bias, reference, audio and pinned logic
 
+* Receiver and reference
+* The receiver is 100 Ohm in series with 1 mH. The input common mode vcm is a corner
+* parameter of the sign-off configuration.
+.param receiver_ohm=100 receiver_henry=1m reference_v=0.6
+.csparam receiver_ohm={receiver_ohm}
+.csparam receiver_henry={receiver_henry}
+.csparam reference_v={reference_v}
+
 * Supply, ramped from zero in 1 us
 * The benches start from this power-up with uic, because the operating point of the
 * whole driver does not converge. A series resistance here stopped the driver runs
@@ -8,7 +16,7 @@
 vsource vdd vss pwl(0 0 1u {vdd})
 .ends bench_supply
 
-* Bias currents from vdd and the 0.6 V reference
+* Bias currents from vdd and the reference
 .subckt bench_bias vdd vss vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car
 iota_p vdd ibias_ota_p 1u
 iota_n vdd ibias_ota_n 1u
@@ -22,7 +30,7 @@ cota_p ibias_ota_p vss 0.2p
 cota_n ibias_ota_n vss 0.2p
 ccmp ibias_cmp vss 0.2p
 ccar ibias_car vss 0.2p
-vreference vref_source vss 0.6
+vreference vref_source vss {reference_v}
 rreference vref_source vref 1k
 .ends bench_bias
 

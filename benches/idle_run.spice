@@ -17,8 +17,8 @@ ccmp_p cmp_p 0 5f
 ccmp_n cmp_n 0 5f
 
 * receiver model
-rload outp receiver 100
-lrec receiver outn 1m
+rload outp receiver {receiver_ohm}
+lrec receiver outn {receiver_henry}
 
 * the maximum step, for the control section
 .csparam max_step={max_step}
@@ -46,7 +46,7 @@ meas tran supply_power avg supply_draw from=$&start to=$&stop
 meas tran reference_current avg v.xbias.vreference#branch from=$&start to=$&stop
 meas tran load_mean avg lrec#branch from=$&start to=$&stop
 meas tran load_square_mean avg load_square from=$&start to=$&stop
-let power_uw = 1e6 * (supply_power - 0.6 * reference_current)
+let power_uw = 1e6 * (supply_power - reference_v * reference_current)
 let ripple_ua = 1e6 * sqrt(load_square_mean - load_mean * load_mean)
 let load_mean_ua = 1e6 * load_mean
 print power_uw ripple_ua load_mean_ua carrier_khz pin_p_khz pin_n_khz

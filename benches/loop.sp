@@ -25,8 +25,8 @@ vtone4 tone3 tone4 sin(0 20m 60k)
 vtone5 tone4 loop_out sin(0 20m 90k)
 
 * receiver model
-rload loop_out receiver 100
-lrec receiver outn 1m
+rload loop_out receiver {receiver_ohm}
+lrec receiver outn {receiver_henry}
 
 .control
 set num_threads=1

@@ -17,8 +17,8 @@ ccmp_p cmp_p 0 5f
 ccmp_n cmp_n 0 5f
 
 * receiver model
-rload outp receiver 100
-lrec receiver outn 1m
+rload outp receiver {receiver_ohm}
+lrec receiver outn {receiver_henry}
 
 * the maximum step, for the control section
 .csparam max_step={max_step}

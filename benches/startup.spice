@@ -21,8 +21,8 @@ xdut inp inn outp outn vref ibias_ota_p ibias_ota_n ibias_cmp ibias_car cal rst
 + tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 cmp_p cmp_n vdd 0 driver
 
 * receiver model
-rload outp receiver 100
-lrec receiver outn 1m
+rload outp receiver {receiver_ohm}
+lrec receiver outn {receiver_henry}
 
 * The offsets take ten carrier periods from 112 us, which end by 167 us at the
 * slowest carrier that the frequency row allows (200 kHz)

@@ -16,8 +16,8 @@ ccmp_p cmp_p 0 5f
 ccmp_n cmp_n 0 5f
 
 * receiver model
-rload outp receiver 100
-lrec receiver outn 1m
+rload outp receiver {receiver_ohm}
+lrec receiver outn {receiver_henry}
 
 * the run's timing, for the control section
 .csparam signal_hz={signal_hz}
@@ -37,19 +37,19 @@ meas tran load_square_mean avg load_square from=$&window_start to=$&window_stop
 meas tran supply_power avg supply_draw from=$&window_start to=$&window_stop
 meas tran reference_current avg v.xbias.vreference#branch from=$&window_start to=$&window_stop
 meas tran input_v find v(depth) at=$&window_start
-let load_power = 100 * load_square_mean
-let input_power = supply_power - 0.6 * reference_current
+let load_power = receiver_ohm * load_square_mean
+let input_power = supply_power - reference_v * reference_current
 let load_power_mw = 1e3 * load_power
 let input_power_mw = 1e3 * input_power
 let efficiency_pct = 100 * load_power / input_power
 print load_power_mw input_power_mw efficiency_pct
 
-* fourier over the last period, fine grid to keep carrier ripple out of the harmonics;
-* the load is 100 Ohm with 1 mH
+* fourier over the last period, fine grid to keep carrier ripple out of the harmonics
 set fourgridsize=20000
 set nfreqs=11
 fourier $&signal_hz lrec#branch
-let load_ohm = sqrt(100 * 100 + (2 * pi * signal_hz * 1m) * (2 * pi * signal_hz * 1m))
+let load_reactance = 2 * pi * signal_hz * receiver_henry
+let load_ohm = sqrt(receiver_ohm * receiver_ohm + load_reactance * load_reactance)
 echo "thd_input_v = $&input_v"
 echo "thd_load_ohm = $&load_ohm"
 
