@@ -84,7 +84,9 @@ set thd [figure $figures thd_pct]
 set gain [figure $figures gain_db]
 set efficiency [figure $figures efficiency_pct]
 report typical_runs [expr {$status == 0}] "exit $status, run_seconds [figure $figures run_seconds]"
-report typical_thd [within $thd 0 1] "thd $thd %, limit 1 %"
+# Hold the typical THD to the figure that the model gave on these parameters (0.0183% on
+# 2026-12-24), within 10%, so that a factor of 2 in the distortion fails
+report typical_thd [within $thd 0.0165 0.0202] "thd $thd %, 0.0183 % within 10 %"
 report typical_gain [within $gain -0.5 0.5] "gain $gain dB, limit +-0.5 dB"
 report typical_efficiency [within $efficiency 80 100] "efficiency $efficiency %"
 report typical_pin_mean [within [figure $figures outp_mean] 0.58 0.62] \
