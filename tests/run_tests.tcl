@@ -371,4 +371,29 @@ foreach {name substitutions} {
     report $name [expr {$status != 0 && ![dict size $figures]}] "must fail and print no figure"
 }
 
+# Measure the noise bands on a known resistor
+set fragment [file join $root benches noise_bands.ngspice]
+proc noise_case {name ohms points stop} {
+    global fragment
+    set log [spice noise_resistor.sp $name [list @OHMS@ $ohms @POINTS@ $points @STOP@ $stop @FRAGMENT@ $fragment]]
+    return [log_figures $log {input_uv input_a_uv}]
+}
+foreach {ohms unweighted weighted} {1meg 1.8199e-5 1.4376e-5 4meg 0.90993e-5 0.71880e-5} {
+    puts "running the noise bands on $ohms at 27 C"
+    set figures [noise_case noise_$ohms $ohms 50 20k]
+    set value [figure $figures input_uv]
+    report noise_known_$ohms [within $value [expr {0.995 * $unweighted}] [expr {1.005 * $unweighted}]] \
+        "input_uv=$value ($unweighted, sqrt(4kT/R) over 19980 Hz)"
+    set value [figure $figures input_a_uv]
+    report noise_known_a_$ohms [within $value [expr {0.995 * $weighted}] [expr {1.005 * $weighted}]] \
+        "input_a_uv=$value ($weighted, A-weighted bandwidth 12468 Hz)"
+}
+puts "running the noise bands on bad input"
+foreach {name points stop} {noise_coarse_grid 10 20k noise_short_band 50 10k} {
+    set figures [noise_case $name 1meg $points $stop]
+    report $name [expr {![dict size $figures]}] "must fail and print no figure"
+}
+set log [spice noise_resistor.sp noise_no_analysis [list @OHMS@ 1meg @POINTS@ 50 @STOP@ 20k @FRAGMENT@ $fragment "noise v(a) inoise" "op ;"]]
+report noise_no_analysis [expr {![dict size [log_figures $log {input_uv input_a_uv}]]}] "must fail and print no figure"
+
 finish
