@@ -181,6 +181,12 @@ done
 sweep model_sweep_depth_1v08 "Model THD against modulation depth at 2 kHz and 1.08 V, parameters at tt and 1.08 V" "${points[@]}"
 
 points=()
+for depth in $depths; do
+    points+=("$depth 2000 1.32")
+done
+sweep model_sweep_depth_1v32 "Model THD against modulation depth at 2 kHz and 1.32 V, parameters at tt and 1.32 V" "${points[@]}"
+
+points=()
 for frequency in $frequencies; do
     points+=("0.7 $frequency 1.2")
 done
