@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all cells logic model layout extracted layout-png datasheet-plots test test-benches test-parameters test-model thd signoff crossings startup-4ns offsets model-sweeps model-calibration clean
+.PHONY: all cells logic model layout extracted layout-png datasheet-plots test test-benches test-parameters test-model thd signoff crossings startup-4ns offsets clean-depth model-sweeps model-calibration clean
 
 all: cells logic model layout extracted
 
@@ -152,6 +152,11 @@ offsets: all
 	signoff sim benches/stand_in.toml offset_4ns --corner $(STAND_IN_CORNERS) --samples 8 \
 	    -j $(JOBS) --out build/offsets_4ns || status=1; \
 	exit $$status
+
+# THD at 80% depth and 1.08 V on the extracted cells, at both maximum steps, outside CI
+clean-depth: all
+	signoff sim benches/range.toml thd_depth80 thd_depth80_4ns --corner tt --at vdd=1.08 -j 2 \
+	    --out build/clean_depth
 
 # Sweeps and a calibration record of the real-number model, outside CI
 model-sweeps: cells

@@ -396,4 +396,48 @@ foreach {name points stop} {noise_coarse_grid 10 20k noise_short_band 50 10k} {
 set log [spice noise_resistor.sp noise_no_analysis [list @OHMS@ 1meg @POINTS@ 50 @STOP@ 20k @FRAGMENT@ $fragment "noise v(a) inoise" "op ;"]]
 report noise_no_analysis [expr {![dict size [log_figures $log {input_uv input_a_uv}]]}] "must fail and print no figure"
 
+# Measure the clean depth of a known sweep
+proc clean_depth {path} {
+    global root
+    set status [catch {exec tclsh [file join $root scripts clean_depth.tcl] $path 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return [list $status $figures]
+}
+proc depth_case {name edit args} {
+    global root work
+    set handle [open [file join $root tests cases clean_depth.csv]]
+    set lines [split [string trimright [read $handle]] \n]
+    close $handle
+    set path [file join $work $name.csv]
+    set handle [open $path w]
+    puts $handle [join [apply $edit $lines {*}$args] \n]
+    close $handle
+    return $path
+}
+puts "running the clean depth on a known sweep"
+set known [file join $root tests cases clean_depth.csv]
+lassign [clean_depth $known] status figures
+set under_tenth [figure $figures clean_depth_under_0p1_pct]
+set under_one [figure $figures clean_depth_under_1_pct]
+report clean_depth_known [expr {$status == 0 && $under_tenth == 0.6 && $under_one == 0.8}] \
+    "under 0.1%: $under_tenth (0.6), under 1%: $under_one (0.8)"
+lassign [clean_depth [depth_case depth_reversed {{lines} {concat [lrange $lines 0 2] [lreverse [lrange $lines 3 end]]}}]] status figures
+report clean_depth_reversed [expr {$status == 0 && [figure $figures clean_depth_under_0p1_pct] == 0.6 && [figure $figures clean_depth_under_1_pct] == 0.8}] \
+    "rows in reverse order: [figure $figures clean_depth_under_0p1_pct] and [figure $figures clean_depth_under_1_pct]"
+puts "running the clean depth on bad input"
+lassign [clean_depth [file join $work no_such.csv]] status figures
+report clean_depth_missing [expr {$status != 0 && ![dict size $figures]}] "must fail and print no figure"
+foreach {name old new} {
+    depth_failed_point {0.8,2000,1.08,0.99,0,ok,""} {0.8,2000,1.08,,,failed,"no thd_pct"}
+    depth_garbled {0.6,2000,1.08,0.09,} {0.6,2000,1.08,0.0.9,}
+    depth_no_column {depth,frequency_hz,vdd_v,thd_pct} {depth,frequency_hz,vdd_v,thd}
+} {
+    set path [depth_case $name {{lines old new} {lmap line $lines {string map [list $old $new] $line}}} $old $new]
+    lassign [clean_depth $path] status figures
+    report clean_$name [expr {$status != 0 && ![dict size $figures]}] "must fail and print no figure"
+}
+
 finish
