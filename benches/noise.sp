@@ -1,4 +1,4 @@
-Tayreceiverdriver idle noise estimate
+Tayreceiverdriver idle noise estimate and input resistance
 .include benches/fixture.spice
 
 * supply, bias and the tap
@@ -36,6 +36,11 @@ op
 let temperature_k = v(kelvin)
 let check_ohm = v(check) / 10n
 print temperature_k check_ohm
+
+* input resistance at 1 kHz, the input source's 1 V over its current
+ac lin 1 1k 1k
+let input_resistance_mohm = 1e-6 / abs(i(vin))
+print input_resistance_mohm
 
 * one channel, referred to its input
 noise v(out) vin dec 50 20 20k
