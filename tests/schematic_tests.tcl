@@ -9,7 +9,7 @@ source [file join $root tests report.tcl]
 
 set cells {ota_trim comparator carrier_core reference_divider loop_network gate_driver bridge_leg}
 set lines_script [file join $root scripts netlist_lines.tcl]
-set xschemrc [file join $::env(PDK_ROOT) $::env(PDK) libs.tech xschem xschemrc]
+set xschemrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
 
 # Compare a netlist with a canonical form; returns {exit_status output}
 proc compare {netlist reference} {
