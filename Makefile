@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all cells logic model layout extracted layout-png datasheet-plots test test-benches test-parameters test-model thd signoff crossings startup-4ns offsets clean-depth model-sweeps model-calibration clean
+.PHONY: all cells logic model layout extracted layout-png datasheet-plots test test-benches test-parameters test-model test-schematics thd signoff crossings startup-4ns offsets clean-depth model-sweeps model-calibration clean
 
 all: cells logic model layout extracted
 
@@ -43,8 +43,8 @@ build/layout/%.gds: layout/%.tcl build/cells/%.spice
 	@test -s $@ || { grep -i -B2 -A8 error build/layout/$*.log; echo "$@ was not written; see build/layout/$*.log"; exit 1; }
 	$(if $(filter $*,$(RPPD_LAYOUTS)),$(PYTHON_EXE) scripts/add_extblock.py $@)
 
-# The comparator and the loop network share the row placement
-build/layout/comparator.gds build/layout/loop_network.gds: layout/rows.tcl layout/rows_place.tcl
+# The three drawn cells share the row placement
+$(GDS): layout/rows.tcl layout/rows_place.tcl
 $(patsubst %,build/layout/%.gds,$(RPPD_LAYOUTS)): scripts/add_extblock.py
 
 # Extract the drawn cells, which the driver benches simulate: the core with its parallel
@@ -99,10 +99,10 @@ build/model/model_bench: $(MODEL_SOURCES)
 	    >build/model/build.log 2>&1 || { tail -20 build/model/build.log; exit 1; }
 	cp build/model/obj/model_bench $@
 
-# The three test scripts work in folders of their own, so they run side by side,
+# The four test scripts work in folders of their own, so they run side by side,
 # each one's output printed whole when it ends
 test: all
-	$(MAKE) --no-print-directory --output-sync=target -j3 test-benches test-parameters test-model
+	$(MAKE) --no-print-directory --output-sync=target -j4 test-benches test-parameters test-model test-schematics
 
 test-benches: all
 	tclsh tests/run_tests.tcl
@@ -112,6 +112,9 @@ test-parameters: all
 
 test-model: all
 	tclsh tests/model_tests.tcl
+
+test-schematics: all
+	tclsh tests/schematic_tests.tcl
 
 thd: all
 	signoff sim $(CONFIG) thd --corner $(CORNER)

@@ -207,6 +207,11 @@ set tops {}
 # levels away, and columns of different sides keep 2 um apart.
 set apart {}
 
+# With apartmode pairs, only the two nets of a pair keep apart: their columns
+# 2 um, and in a channel their tracks move to the first and last levels after
+# packing, with at least one level between them
+set apartmode sides
+
 # Port columns from left to right along the bottom edge, if not in the
 # schematic's order
 set portorder {}

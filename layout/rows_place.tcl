@@ -189,7 +189,7 @@ set columns {}
 # Put the nets of the apart pairs on two sides, the two nets of every pair
 # on different sides
 array set SIDE {}
-set pending $apart
+set pending [expr {$apartmode eq "sides" ? $apart : {}}]
 while {[llength $pending]} {
     set left {}
     foreach pair $pending {
@@ -218,6 +218,10 @@ proc side_of {net} {
     return [expr {[info exists SIDE($net)] ? $SIDE($net) : ""}]
 }
 proc apart {a b} {
+    global apart apartmode
+    if {$apartmode eq "pairs"} {
+        return [expr {[list $a $b] in $apart || [list $b $a] in $apart}]
+    }
     set sa [side_of $a]
     set sb [side_of $b]
     return [expr {$sa ne "" && $sb ne "" && $sa != $sb}]
@@ -437,6 +441,27 @@ for {set r 0} {$r < $nrows} {incr r} {
             }
             lappend counts [llength $ends]
             incr nlev [llength $ends]
+        }
+        if {$apartmode eq "pairs"} {
+            # Each pair's tracks take the outer levels
+            set packed $nlev
+            foreach pair $apart {
+                lassign $pair a b
+                set la [lsearch -inline -index 0 $placed $a]
+                set lb [lsearch -inline -index 0 $placed $b]
+                if {$la eq "" || $lb eq ""} continue
+                set la [lindex $la 3]
+                set lb [lindex $lb 3]
+                if {$la == $lb} continue
+                set nlev [expr {max($nlev, 3)}]
+                set order [list $la]
+                for {set k 0} {$k < $packed} {incr k} {
+                    if {$k != $la && $k != $lb} {lappend order $k}
+                }
+                while {[llength $order] < $nlev - 1} {lappend order -1}
+                lappend order $lb
+                set placed [lmap seg $placed {lset seg 3 [lsearch -exact $order [lindex $seg 3]]}]
+            }
         }
         set SEG($r,$zone) $placed
         set NLEV($r,$zone) $nlev
