@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -1170 0 0 {name=p1 lab=inp}
-C {ipin.sym} -600 -1140 0 0 {name=p2 lab=inn}
-C {opin.sym} -600 -1110 0 0 {name=p3 lab=out}
-C {ipin.sym} -600 -1080 0 0 {name=p4 lab=ibias}
-C {iopin.sym} -600 -1050 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -600 -1020 0 0 {name=p6 lab=vss}
+C {ipin.sym} -600 -620 0 0 {name=p1 lab=inp}
+C {ipin.sym} -600 -590 0 0 {name=p2 lab=inn}
+C {opin.sym} -600 -560 0 0 {name=p3 lab=out}
+C {ipin.sym} -600 -530 0 0 {name=p4 lab=ibias}
+C {iopin.sym} -600 -500 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -600 -470 0 0 {name=p6 lab=vss}
 T {0.5 pF on ibias, 20 times the rest of the node (26 fF), so a kick
 from a decision is 20 times smaller; the size that fits over the bias
 and input devices of the PMOS row} -700 180 0 0 0.2 0.2 {}

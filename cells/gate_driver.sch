@@ -10,276 +10,425 @@ C {opin.sym} -600 -880 0 0 {name=p3 lab=gp}
 C {opin.sym} -600 -920 0 0 {name=p4 lab=gn}
 C {iopin.sym} -600 -960 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -600 -1000 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MPC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 190 0 1 {name=l2 sig_type=std_logic lab=calb}
-C {lab_pin.sym} -20 160 0 0 {name=l3 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 20 160 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {calibration inverter, minimum} 90 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MNC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 130 0 1 {name=l5 sig_type=std_logic lab=calb}
-C {lab_pin.sym} 420 190 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 160 0 0 {name=l7 sig_type=std_logic lab=cal}
-C {lab_pin.sym} 420 160 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {minimum} 490 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 160 0 0 {name=MPA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 130 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 190 0 1 {name=l10 sig_type=std_logic lab=ab}
-C {lab_pin.sym} 780 160 0 0 {name=l11 sig_type=std_logic lab=in}
-C {lab_pin.sym} 820 160 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {NAND of in and calb} 890 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 160 0 0 {name=MPA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 130 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 190 0 1 {name=l14 sig_type=std_logic lab=ab}
-C {lab_pin.sym} 1180 160 0 0 {name=l15 sig_type=std_logic lab=calb}
-C {lab_pin.sym} 1220 160 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {parallel pull-up} 1290 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 160 0 0 {name=MNA1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 130 0 1 {name=l17 sig_type=std_logic lab=ab}
-C {lab_pin.sym} 1620 190 0 1 {name=l18 sig_type=std_logic lab=na1}
-C {lab_pin.sym} 1580 160 0 0 {name=l19 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1620 160 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {stacked pair, twice minimum} 1690 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 160 0 0 {name=MNA2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 130 0 1 {name=l21 sig_type=std_logic lab=na1}
-C {lab_pin.sym} 2020 190 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1980 160 0 0 {name=l23 sig_type=std_logic lab=calb}
-C {lab_pin.sym} 2020 160 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {stacked pair, twice minimum} 2090 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MPA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 350 0 1 {name=l26 sig_type=std_logic lab=a}
-C {lab_pin.sym} -20 320 0 0 {name=l27 sig_type=std_logic lab=ab}
-C {lab_pin.sym} 20 320 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {request a, small load} 90 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MNA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 290 0 1 {name=l29 sig_type=std_logic lab=a}
-C {lab_pin.sym} 420 350 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 320 0 0 {name=l31 sig_type=std_logic lab=ab}
-C {lab_pin.sym} 420 320 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {request a, small load} 490 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MPS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 510 0 1 {name=l34 sig_type=std_logic lab=gnl}
-C {lab_pin.sym} -20 480 0 0 {name=l35 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 20 480 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {senses gn, minimum for late release} 90 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=MNS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 450 0 1 {name=l37 sig_type=std_logic lab=gnl}
-C {lab_pin.sym} 420 510 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 480 0 0 {name=l39 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 420 480 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {minimum} 490 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=MPP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 450 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 510 0 1 {name=l42 sig_type=std_logic lab=p0}
-C {lab_pin.sym} 780 480 0 0 {name=l43 sig_type=std_logic lab=a}
-C {lab_pin.sym} 820 480 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {NAND a, gnl} 890 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=MPP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 450 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 510 0 1 {name=l46 sig_type=std_logic lab=p0}
-C {lab_pin.sym} 1180 480 0 0 {name=l47 sig_type=std_logic lab=gnl}
-C {lab_pin.sym} 1220 480 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {parallel pull-up} 1290 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 480 0 0 {name=MNP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 450 0 1 {name=l49 sig_type=std_logic lab=p0}
-C {lab_pin.sym} 1620 510 0 1 {name=l50 sig_type=std_logic lab=np1}
-C {lab_pin.sym} 1580 480 0 0 {name=l51 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1620 480 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {stacked} 1690 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 480 0 0 {name=MNP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 450 0 1 {name=l53 sig_type=std_logic lab=np1}
-C {lab_pin.sym} 2020 510 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1980 480 0 0 {name=l55 sig_type=std_logic lab=gnl}
-C {lab_pin.sym} 2020 480 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {stacked} 2090 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MPP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 610 0 1 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 670 0 1 {name=l58 sig_type=std_logic lab=p1}
-C {lab_pin.sym} -20 640 0 0 {name=l59 sig_type=std_logic lab=p0}
-C {lab_pin.sym} 20 640 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {taper 3.5} 90 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 640 0 0 {name=MNP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 610 0 1 {name=l61 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 420 670 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 640 0 0 {name=l63 sig_type=std_logic lab=p0}
-C {lab_pin.sym} 420 640 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {taper 3.5} 490 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 640 0 0 {name=MPP4 l=0.13u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 610 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 670 0 1 {name=l66 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 780 640 0 0 {name=l67 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 820 640 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {taper 3.5} 890 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 640 0 0 {name=MNP4 l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 610 0 1 {name=l69 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1220 670 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 640 0 0 {name=l71 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1220 640 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {taper 3.5} 1290 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 640 0 0 {name=MPP5 l=0.13u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 610 0 1 {name=l73 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 670 0 1 {name=l74 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 1580 640 0 0 {name=l75 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1620 640 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {taper 3.5} 1690 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 640 0 0 {name=MNP5 l=0.13u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 610 0 1 {name=l77 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 2020 670 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1980 640 0 0 {name=l79 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 2020 640 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {taper 3.5} 2090 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPP6 l=0.13u w=170u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l81 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 830 0 1 {name=l82 sig_type=std_logic lab=gp}
-C {lab_pin.sym} -20 800 0 0 {name=l83 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 20 800 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {drives 1000 um bridge PMOS gate} 90 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MNP6 l=0.13u w=85u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 770 0 1 {name=l85 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 420 830 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 800 0 0 {name=l87 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 420 800 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {drives 1000 um bridge PMOS gate} 490 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MPS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l89 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 990 0 1 {name=l90 sig_type=std_logic lab=gpl}
-C {lab_pin.sym} -20 960 0 0 {name=l91 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 20 960 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {senses gp, minimum for late release} 90 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 960 0 0 {name=MNS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 930 0 1 {name=l93 sig_type=std_logic lab=gpl}
-C {lab_pin.sym} 420 990 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 960 0 0 {name=l95 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 420 960 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {minimum} 490 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 960 0 0 {name=MPN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 930 0 1 {name=l97 sig_type=std_logic lab=pn1}
-C {lab_pin.sym} 820 990 0 1 {name=l98 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 780 960 0 0 {name=l99 sig_type=std_logic lab=a}
-C {lab_pin.sym} 820 960 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {NOR a, gpl, stacked pull-up} 890 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MPN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 1 {name=l101 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 990 0 1 {name=l102 sig_type=std_logic lab=pn1}
-C {lab_pin.sym} 1180 960 0 0 {name=l103 sig_type=std_logic lab=gpl}
-C {lab_pin.sym} 1220 960 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {stacked pull-up} 1290 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 960 0 0 {name=MNN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 930 0 1 {name=l105 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 1620 990 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 960 0 0 {name=l107 sig_type=std_logic lab=a}
-C {lab_pin.sym} 1620 960 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {NOR pull-down} 1690 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 960 0 0 {name=MNN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 930 0 1 {name=l109 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 2020 990 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1980 960 0 0 {name=l111 sig_type=std_logic lab=gpl}
-C {lab_pin.sym} 2020 960 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {NOR pull-down} 2090 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=MPN3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1090 0 1 {name=l113 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1150 0 1 {name=l114 sig_type=std_logic lab=n1}
-C {lab_pin.sym} -20 1120 0 0 {name=l115 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 20 1120 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {taper 3} 90 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1120 0 0 {name=MNN3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1090 0 1 {name=l117 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 420 1150 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 1120 0 0 {name=l119 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 420 1120 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {taper 3} 490 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1120 0 0 {name=MPN4 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1090 0 1 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 1150 0 1 {name=l122 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 780 1120 0 0 {name=l123 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 820 1120 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {taper 3} 890 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1120 0 0 {name=MNN4 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1090 0 1 {name=l125 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1220 1150 0 1 {name=l126 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 1120 0 0 {name=l127 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1220 1120 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {taper 3} 1290 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1120 0 0 {name=MPN5 l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1090 0 1 {name=l129 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 1150 0 1 {name=l130 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 1580 1120 0 0 {name=l131 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1620 1120 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {taper 3} 1690 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1120 0 0 {name=MNN5 l=0.13u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1090 0 1 {name=l133 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 2020 1150 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1980 1120 0 0 {name=l135 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 2020 1120 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {taper 3} 2090 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=MPN6 l=0.13u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1250 0 1 {name=l137 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1310 0 1 {name=l138 sig_type=std_logic lab=gn}
-C {lab_pin.sym} -20 1280 0 0 {name=l139 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 20 1280 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {drives 400 um bridge NMOS gate} 90 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1280 0 0 {name=MNN6 l=0.13u w=45u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1250 0 1 {name=l141 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 420 1310 0 1 {name=l142 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 1280 0 0 {name=l143 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 420 1280 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {drives 400 um bridge NMOS gate} 490 1260 0 0 0.2 0.2 {}
-C {capa.sym} 0 1440 0 0 {name=CWP m=1 value=100f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1410 0 0 {name=l145 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 0 1470 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {estimate: gate wiring to the bridge} 90 1420 0 0 0.2 0.2 {}
-C {capa.sym} 400 1440 0 0 {name=CWN m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1410 0 0 {name=l147 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 400 1470 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {estimate: gate wiring to the bridge} 490 1420 0 0 0.2 0.2 {}
-C {capa.sym} 0 1400 0 0 {name=CW1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1370 0 0 {name=lwCW1 sig_type=std_logic lab=calb}
-C {lab_pin.sym} 0 1430 0 0 {name=lvCW1 sig_type=std_logic lab=vss}
-C {capa.sym} 160 1400 0 0 {name=CW2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 160 1370 0 0 {name=lwCW2 sig_type=std_logic lab=ab}
-C {lab_pin.sym} 160 1430 0 0 {name=lvCW2 sig_type=std_logic lab=vss}
-C {capa.sym} 320 1400 0 0 {name=CW3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 320 1370 0 0 {name=lwCW3 sig_type=std_logic lab=na1}
-C {lab_pin.sym} 320 1430 0 0 {name=lvCW3 sig_type=std_logic lab=vss}
-C {capa.sym} 480 1400 0 0 {name=CW4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 480 1370 0 0 {name=lwCW4 sig_type=std_logic lab=a}
-C {lab_pin.sym} 480 1430 0 0 {name=lvCW4 sig_type=std_logic lab=vss}
-C {capa.sym} 640 1400 0 0 {name=CW5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 640 1370 0 0 {name=lwCW5 sig_type=std_logic lab=gnl}
-C {lab_pin.sym} 640 1430 0 0 {name=lvCW5 sig_type=std_logic lab=vss}
-C {capa.sym} 800 1400 0 0 {name=CW6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1370 0 0 {name=lwCW6 sig_type=std_logic lab=p0}
-C {lab_pin.sym} 800 1430 0 0 {name=lvCW6 sig_type=std_logic lab=vss}
-C {capa.sym} 960 1400 0 0 {name=CW7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 960 1370 0 0 {name=lwCW7 sig_type=std_logic lab=np1}
-C {lab_pin.sym} 960 1430 0 0 {name=lvCW7 sig_type=std_logic lab=vss}
-C {capa.sym} 1120 1400 0 0 {name=CW8 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1120 1370 0 0 {name=lwCW8 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1120 1430 0 0 {name=lvCW8 sig_type=std_logic lab=vss}
-C {capa.sym} 1280 1400 0 0 {name=CW9 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1280 1370 0 0 {name=lwCW9 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1280 1430 0 0 {name=lvCW9 sig_type=std_logic lab=vss}
-C {capa.sym} 1440 1400 0 0 {name=CW10 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 1370 0 0 {name=lwCW10 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 1440 1430 0 0 {name=lvCW10 sig_type=std_logic lab=vss}
-C {capa.sym} 1600 1400 0 0 {name=CW11 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1370 0 0 {name=lwCW11 sig_type=std_logic lab=gpl}
-C {lab_pin.sym} 1600 1430 0 0 {name=lvCW11 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 1400 0 0 {name=CW12 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1760 1370 0 0 {name=lwCW12 sig_type=std_logic lab=n0}
-C {lab_pin.sym} 1760 1430 0 0 {name=lvCW12 sig_type=std_logic lab=vss}
-C {capa.sym} 1920 1400 0 0 {name=CW13 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1920 1370 0 0 {name=lwCW13 sig_type=std_logic lab=pn1}
-C {lab_pin.sym} 1920 1430 0 0 {name=lvCW13 sig_type=std_logic lab=vss}
-C {capa.sym} 2080 1400 0 0 {name=CW14 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2080 1370 0 0 {name=lwCW14 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 2080 1430 0 0 {name=lvCW14 sig_type=std_logic lab=vss}
-C {capa.sym} 2240 1400 0 0 {name=CW15 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2240 1370 0 0 {name=lwCW15 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 2240 1430 0 0 {name=lvCW15 sig_type=std_logic lab=vss}
-C {capa.sym} 2400 1400 0 0 {name=CW16 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 1370 0 0 {name=lwCW16 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 2400 1430 0 0 {name=lvCW16 sig_type=std_logic lab=vss}
-T {estimates: local wiring on the internal nets above} 0 1460 0 0 0.2 0.2 {}
+T {calibration inverter, minimum} 40 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -110 0 0 {name=MPC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum} 40 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MNC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -20 -110 -40 -110 {lab=cal}
+N -40 -110 -40 -20 {lab=cal}
+N -40 -20 -40 60 {lab=cal}
+N -40 60 -20 60 {lab=cal}
+N 20 -80 20 -20 {lab=calb}
+N 20 -20 20 30 {lab=calb}
+N 20 -140 20 -340 {lab=vdd}
+N 20 -110 30 -110 {lab=vdd}
+N 30 -110 30 -340 {lab=vdd}
+N 20 90 20 300 {lab=vss}
+N 20 60 30 60 {lab=vss}
+N 30 60 30 300 {lab=vss}
+C {lab_pin.sym} -100 -20 0 0 {name=l1 lab=cal}
+N -100 -20 -40 -20 {lab=cal}
+T {NAND of in and calb} 540 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -110 0 0 {name=MPA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {parallel pull-up} 680 -295 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -110 0 0 {name=MPA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked pair, twice minimum} 540 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=MNA1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked pair, twice minimum} 540 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 180 0 0 {name=MNA2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 480 -110 460 -110 {lab=in}
+N 460 -110 460 -20 {lab=in}
+N 460 -20 460 60 {lab=in}
+N 460 60 480 60 {lab=in}
+N 420 -20 420 180 {lab=calb}
+N 420 180 480 180 {lab=calb}
+N 420 -20 420 -270 {lab=calb}
+N 420 -270 600 -270 {lab=calb}
+N 600 -270 600 -110 {lab=calb}
+N 600 -110 620 -110 {lab=calb}
+N 520 -80 520 -20 {lab=ab}
+N 520 -20 520 30 {lab=ab}
+N 660 -80 660 -20 {lab=ab}
+N 520 -20 660 -20 {lab=ab}
+N 520 90 520 120 {lab=na1}
+N 520 120 520 150 {lab=na1}
+C {lab_wire.sym} 520 120 0 0 {name=l2 lab=na1}
+C {capa.sym} 580 180 0 0 {name=CW3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 520 120 580 120 {lab=na1}
+N 580 120 580 150 {lab=na1}
+N 580 210 580 300 {lab=vss}
+N 520 -140 520 -340 {lab=vdd}
+N 520 -110 530 -110 {lab=vdd}
+N 530 -110 530 -340 {lab=vdd}
+N 660 -140 660 -340 {lab=vdd}
+N 660 -110 670 -110 {lab=vdd}
+N 670 -110 670 -340 {lab=vdd}
+N 520 210 520 300 {lab=vss}
+N 520 60 530 60 {lab=vss}
+N 530 60 530 180 {lab=vss}
+N 530 180 530 300 {lab=vss}
+N 520 180 530 180 {lab=vss}
+N 20 -20 320 -20 {lab=calb}
+N 320 -20 420 -20 {lab=calb}
+C {capa.sym} 320 90 0 0 {name=CW1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 320 -20 320 60 {lab=calb}
+N 320 120 320 300 {lab=vss}
+C {lab_wire.sym} 170 -20 0 0 {name=l3 lab=calb}
+C {lab_pin.sym} 460 -300 0 0 {name=l4 lab=in}
+N 460 -300 460 -110 {lab=in}
+T {request a, small load} 1190 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -110 0 0 {name=MPA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {request a, small load} 1190 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 60 0 0 {name=MNA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1130 -110 1110 -110 {lab=ab}
+N 1110 -110 1110 -20 {lab=ab}
+N 1110 -20 1110 60 {lab=ab}
+N 1110 60 1130 60 {lab=ab}
+N 1170 -80 1170 -20 {lab=a}
+N 1170 -20 1170 30 {lab=a}
+N 1170 -140 1170 -340 {lab=vdd}
+N 1170 -110 1180 -110 {lab=vdd}
+N 1180 -110 1180 -340 {lab=vdd}
+N 1170 90 1170 300 {lab=vss}
+N 1170 60 1180 60 {lab=vss}
+N 1180 60 1180 300 {lab=vss}
+N 660 -20 1010 -20 {lab=ab}
+N 1010 -20 1110 -20 {lab=ab}
+C {capa.sym} 1010 90 0 0 {name=CW2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 1010 -20 1010 60 {lab=ab}
+N 1010 120 1010 300 {lab=vss}
+C {lab_wire.sym} 835 -20 0 0 {name=l5 lab=ab}
+C {capa.sym} 1250 90 0 0 {name=CW4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 1170 -20 1250 -20 {lab=a}
+N 1250 -20 1300 -20 {lab=a}
+N 1300 -20 1300 -420 {lab=a}
+N 1250 -20 1250 60 {lab=a}
+N 1250 120 1250 300 {lab=vss}
+C {lab_wire.sym} 1300 -380 0 0 {name=l6 lab=a}
+T {senses gn, minimum for late release} 1640 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -110 0 0 {name=MPS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum} 1640 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 0 {name=MNS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1580 -110 1560 -110 {lab=gn}
+N 1560 -110 1560 -20 {lab=gn}
+N 1560 -20 1560 60 {lab=gn}
+N 1560 60 1580 60 {lab=gn}
+N 1620 -80 1620 -20 {lab=gnl}
+N 1620 -20 1620 30 {lab=gnl}
+N 1620 -140 1620 -340 {lab=vdd}
+N 1620 -110 1630 -110 {lab=vdd}
+N 1630 -110 1630 -340 {lab=vdd}
+N 1620 90 1620 300 {lab=vss}
+N 1620 60 1630 60 {lab=vss}
+N 1630 60 1630 300 {lab=vss}
+C {lab_pin.sym} 1500 -20 0 0 {name=l7 lab=gn}
+N 1500 -20 1560 -20 {lab=gn}
+T {NAND a, gnl} 2140 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -110 0 0 {name=MPP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {parallel pull-up} 2280 -295 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -110 0 0 {name=MPP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked} 2140 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 60 0 0 {name=MNP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked} 2140 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 180 0 0 {name=MNP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2080 -110 2060 -110 {lab=a}
+N 2060 -110 2060 -20 {lab=a}
+N 2060 -20 2060 60 {lab=a}
+N 2060 60 2080 60 {lab=a}
+N 2020 -20 2020 180 {lab=gnl}
+N 2020 180 2080 180 {lab=gnl}
+N 2020 -20 2020 -270 {lab=gnl}
+N 2020 -270 2200 -270 {lab=gnl}
+N 2200 -270 2200 -110 {lab=gnl}
+N 2200 -110 2220 -110 {lab=gnl}
+N 2120 -80 2120 -20 {lab=p0}
+N 2120 -20 2120 30 {lab=p0}
+N 2260 -80 2260 -20 {lab=p0}
+N 2120 -20 2260 -20 {lab=p0}
+N 2120 90 2120 120 {lab=np1}
+N 2120 120 2120 150 {lab=np1}
+C {lab_wire.sym} 2120 120 0 0 {name=l8 lab=np1}
+C {capa.sym} 2180 180 0 0 {name=CW7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 2120 120 2180 120 {lab=np1}
+N 2180 120 2180 150 {lab=np1}
+N 2180 210 2180 300 {lab=vss}
+N 2120 -140 2120 -340 {lab=vdd}
+N 2120 -110 2130 -110 {lab=vdd}
+N 2130 -110 2130 -340 {lab=vdd}
+N 2260 -140 2260 -340 {lab=vdd}
+N 2260 -110 2270 -110 {lab=vdd}
+N 2270 -110 2270 -340 {lab=vdd}
+N 2120 210 2120 300 {lab=vss}
+N 2120 60 2130 60 {lab=vss}
+N 2130 60 2130 180 {lab=vss}
+N 2130 180 2130 300 {lab=vss}
+N 2120 180 2130 180 {lab=vss}
+N 1620 -20 1920 -20 {lab=gnl}
+N 1920 -20 2020 -20 {lab=gnl}
+C {capa.sym} 1920 90 0 0 {name=CW5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 1920 -20 1920 60 {lab=gnl}
+N 1920 120 1920 300 {lab=vss}
+C {lab_wire.sym} 1770 -20 0 0 {name=l9 lab=gnl}
+N 1300 -420 2060 -420 {lab=a}
+N 2060 -420 5160 -420 {lab=a}
+N 2060 -420 2060 -110 {lab=a}
+T {taper 3.5} 2790 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 -110 0 0 {name=MPP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {taper 3.5} 2790 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 60 0 0 {name=MNP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2730 -110 2710 -110 {lab=p0}
+N 2710 -110 2710 -20 {lab=p0}
+N 2710 -20 2710 60 {lab=p0}
+N 2710 60 2730 60 {lab=p0}
+N 2770 -80 2770 -20 {lab=p1}
+N 2770 -20 2770 30 {lab=p1}
+N 2770 -140 2770 -340 {lab=vdd}
+N 2770 -110 2780 -110 {lab=vdd}
+N 2780 -110 2780 -340 {lab=vdd}
+N 2770 90 2770 300 {lab=vss}
+N 2770 60 2780 60 {lab=vss}
+N 2780 60 2780 300 {lab=vss}
+N 2260 -20 2610 -20 {lab=p0}
+N 2610 -20 2710 -20 {lab=p0}
+C {capa.sym} 2610 90 0 0 {name=CW6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 2610 -20 2610 60 {lab=p0}
+N 2610 120 2610 300 {lab=vss}
+C {lab_wire.sym} 2435 -20 0 0 {name=l10 lab=p0}
+T {taper 3.5} 3240 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -110 0 0 {name=MPP4 l=0.13u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {taper 3.5} 3240 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 60 0 0 {name=MNP4 l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3180 -110 3160 -110 {lab=p1}
+N 3160 -110 3160 -20 {lab=p1}
+N 3160 -20 3160 60 {lab=p1}
+N 3160 60 3180 60 {lab=p1}
+N 3220 -80 3220 -20 {lab=p2}
+N 3220 -20 3220 30 {lab=p2}
+N 3220 -140 3220 -340 {lab=vdd}
+N 3220 -110 3230 -110 {lab=vdd}
+N 3230 -110 3230 -340 {lab=vdd}
+N 3220 90 3220 300 {lab=vss}
+N 3220 60 3230 60 {lab=vss}
+N 3230 60 3230 300 {lab=vss}
+N 2770 -20 3060 -20 {lab=p1}
+N 3060 -20 3160 -20 {lab=p1}
+C {capa.sym} 3060 90 0 0 {name=CW8 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 3060 -20 3060 60 {lab=p1}
+N 3060 120 3060 300 {lab=vss}
+C {lab_wire.sym} 2915 -20 0 0 {name=l11 lab=p1}
+T {taper 3.5} 3690 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3650 -110 0 0 {name=MPP5 l=0.13u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {taper 3.5} 3690 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 60 0 0 {name=MNP5 l=0.13u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3630 -110 3610 -110 {lab=p2}
+N 3610 -110 3610 -20 {lab=p2}
+N 3610 -20 3610 60 {lab=p2}
+N 3610 60 3630 60 {lab=p2}
+N 3670 -80 3670 -20 {lab=p3}
+N 3670 -20 3670 30 {lab=p3}
+N 3670 -140 3670 -340 {lab=vdd}
+N 3670 -110 3680 -110 {lab=vdd}
+N 3680 -110 3680 -340 {lab=vdd}
+N 3670 90 3670 300 {lab=vss}
+N 3670 60 3680 60 {lab=vss}
+N 3680 60 3680 300 {lab=vss}
+N 3220 -20 3510 -20 {lab=p2}
+N 3510 -20 3610 -20 {lab=p2}
+C {capa.sym} 3510 90 0 0 {name=CW9 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 3510 -20 3510 60 {lab=p2}
+N 3510 120 3510 300 {lab=vss}
+C {lab_wire.sym} 3365 -20 0 0 {name=l12 lab=p2}
+T {drives 1000 um bridge PMOS gate} 4140 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -110 0 0 {name=MPP6 l=0.13u w=170u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives 1000 um bridge PMOS gate} 4140 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 60 0 0 {name=MNP6 l=0.13u w=85u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4080 -110 4060 -110 {lab=p3}
+N 4060 -110 4060 -20 {lab=p3}
+N 4060 -20 4060 60 {lab=p3}
+N 4060 60 4080 60 {lab=p3}
+N 4120 -80 4120 -20 {lab=gp}
+N 4120 -20 4120 30 {lab=gp}
+N 4120 -140 4120 -340 {lab=vdd}
+N 4120 -110 4130 -110 {lab=vdd}
+N 4130 -110 4130 -340 {lab=vdd}
+N 4120 90 4120 300 {lab=vss}
+N 4120 60 4130 60 {lab=vss}
+N 4130 60 4130 300 {lab=vss}
+N 3670 -20 3960 -20 {lab=p3}
+N 3960 -20 4060 -20 {lab=p3}
+C {capa.sym} 3960 90 0 0 {name=CW10 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 3960 -20 3960 60 {lab=p3}
+N 3960 120 3960 300 {lab=vss}
+C {lab_wire.sym} 3815 -20 0 0 {name=l13 lab=p3}
+T {estimate: gate wiring to the bridge} 4340 240 0 0 0.15 0.15 {}
+C {capa.sym} 4300 90 0 0 {name=CWP m=1 value=100f footprint=1206 device="ceramic capacitor"}
+T {senses gp, minimum for late release} 4740 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -110 0 0 {name=MPS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum} 4740 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 60 0 0 {name=MNS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4680 -110 4660 -110 {lab=gp}
+N 4660 -110 4660 -20 {lab=gp}
+N 4660 -20 4660 60 {lab=gp}
+N 4660 60 4680 60 {lab=gp}
+N 4720 -80 4720 -20 {lab=gpl}
+N 4720 -20 4720 30 {lab=gpl}
+N 4720 -140 4720 -340 {lab=vdd}
+N 4720 -110 4730 -110 {lab=vdd}
+N 4730 -110 4730 -340 {lab=vdd}
+N 4720 90 4720 300 {lab=vss}
+N 4720 60 4730 60 {lab=vss}
+N 4730 60 4730 300 {lab=vss}
+N 4120 -20 4300 -20 {lab=gp}
+N 4300 -20 4450 -20 {lab=gp}
+N 4450 -20 4660 -20 {lab=gp}
+N 4300 -20 4300 60 {lab=gp}
+N 4300 120 4300 300 {lab=vss}
+C {lab_pin.sym} 4450 -60 0 1 {name=l14 lab=gp}
+N 4450 -20 4450 -60 {lab=gp}
+T {stacked pull-up} 5240 -295 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -230 0 0 {name=MPN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR a, gpl, stacked pull-up} 5240 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -110 0 0 {name=MPN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR pull-down} 5240 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 60 0 0 {name=MNN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NOR pull-down} 5380 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5340 60 0 0 {name=MNN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5180 -110 5160 -110 {lab=a}
+N 5160 -110 5160 -20 {lab=a}
+N 5160 -20 5160 60 {lab=a}
+N 5160 60 5180 60 {lab=a}
+N 5120 -20 5120 -230 {lab=gpl}
+N 5120 -230 5180 -230 {lab=gpl}
+N 5120 -20 5120 250 {lab=gpl}
+N 5120 250 5300 250 {lab=gpl}
+N 5300 250 5300 60 {lab=gpl}
+N 5300 60 5320 60 {lab=gpl}
+N 5220 -80 5220 -20 {lab=n0}
+N 5220 -20 5220 30 {lab=n0}
+N 5220 -20 5360 -20 {lab=n0}
+N 5360 -20 5360 30 {lab=n0}
+N 5220 -200 5220 -170 {lab=pn1}
+N 5220 -170 5220 -140 {lab=pn1}
+C {lab_wire.sym} 5220 -170 0 0 {name=l15 lab=pn1}
+C {capa.sym} 5280 -100 0 0 {name=CW13 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 5220 -170 5280 -170 {lab=pn1}
+N 5280 -170 5280 -130 {lab=pn1}
+N 5280 -70 5280 300 {lab=vss}
+N 5220 -260 5220 -340 {lab=vdd}
+N 5220 -230 5230 -230 {lab=vdd}
+N 5230 -230 5230 -340 {lab=vdd}
+N 5220 -110 5230 -110 {lab=vdd}
+N 5230 -110 5230 -230 {lab=vdd}
+N 5220 90 5220 300 {lab=vss}
+N 5220 60 5230 60 {lab=vss}
+N 5230 60 5230 300 {lab=vss}
+N 5360 90 5360 300 {lab=vss}
+N 5360 60 5370 60 {lab=vss}
+N 5370 60 5370 300 {lab=vss}
+N 4720 -20 5020 -20 {lab=gpl}
+N 5020 -20 5120 -20 {lab=gpl}
+C {capa.sym} 5020 90 0 0 {name=CW11 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 5020 -20 5020 60 {lab=gpl}
+N 5020 120 5020 300 {lab=vss}
+C {lab_wire.sym} 4870 -20 0 0 {name=l16 lab=gpl}
+N 5160 -420 5160 -110 {lab=a}
+T {taper 3} 5890 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5850 -110 0 0 {name=MPN3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {taper 3} 5890 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5850 60 0 0 {name=MNN3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5830 -110 5810 -110 {lab=n0}
+N 5810 -110 5810 -20 {lab=n0}
+N 5810 -20 5810 60 {lab=n0}
+N 5810 60 5830 60 {lab=n0}
+N 5870 -80 5870 -20 {lab=n1}
+N 5870 -20 5870 30 {lab=n1}
+N 5870 -140 5870 -340 {lab=vdd}
+N 5870 -110 5880 -110 {lab=vdd}
+N 5880 -110 5880 -340 {lab=vdd}
+N 5870 90 5870 300 {lab=vss}
+N 5870 60 5880 60 {lab=vss}
+N 5880 60 5880 300 {lab=vss}
+N 5360 -20 5710 -20 {lab=n0}
+N 5710 -20 5810 -20 {lab=n0}
+C {capa.sym} 5710 90 0 0 {name=CW12 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 5710 -20 5710 60 {lab=n0}
+N 5710 120 5710 300 {lab=vss}
+C {lab_wire.sym} 5535 -20 0 0 {name=l17 lab=n0}
+T {taper 3} 6340 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 -110 0 0 {name=MPN4 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {taper 3} 6340 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 60 0 0 {name=MNN4 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 6280 -110 6260 -110 {lab=n1}
+N 6260 -110 6260 -20 {lab=n1}
+N 6260 -20 6260 60 {lab=n1}
+N 6260 60 6280 60 {lab=n1}
+N 6320 -80 6320 -20 {lab=n2}
+N 6320 -20 6320 30 {lab=n2}
+N 6320 -140 6320 -340 {lab=vdd}
+N 6320 -110 6330 -110 {lab=vdd}
+N 6330 -110 6330 -340 {lab=vdd}
+N 6320 90 6320 300 {lab=vss}
+N 6320 60 6330 60 {lab=vss}
+N 6330 60 6330 300 {lab=vss}
+N 5870 -20 6160 -20 {lab=n1}
+N 6160 -20 6260 -20 {lab=n1}
+C {capa.sym} 6160 90 0 0 {name=CW14 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 6160 -20 6160 60 {lab=n1}
+N 6160 120 6160 300 {lab=vss}
+C {lab_wire.sym} 6015 -20 0 0 {name=l18 lab=n1}
+T {taper 3} 6790 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6750 -110 0 0 {name=MPN5 l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {taper 3} 6790 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6750 60 0 0 {name=MNN5 l=0.13u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 6730 -110 6710 -110 {lab=n2}
+N 6710 -110 6710 -20 {lab=n2}
+N 6710 -20 6710 60 {lab=n2}
+N 6710 60 6730 60 {lab=n2}
+N 6770 -80 6770 -20 {lab=n3}
+N 6770 -20 6770 30 {lab=n3}
+N 6770 -140 6770 -340 {lab=vdd}
+N 6770 -110 6780 -110 {lab=vdd}
+N 6780 -110 6780 -340 {lab=vdd}
+N 6770 90 6770 300 {lab=vss}
+N 6770 60 6780 60 {lab=vss}
+N 6780 60 6780 300 {lab=vss}
+N 6320 -20 6610 -20 {lab=n2}
+N 6610 -20 6710 -20 {lab=n2}
+C {capa.sym} 6610 90 0 0 {name=CW15 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 6610 -20 6610 60 {lab=n2}
+N 6610 120 6610 300 {lab=vss}
+C {lab_wire.sym} 6465 -20 0 0 {name=l19 lab=n2}
+T {drives 400 um bridge NMOS gate} 7240 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7200 -110 0 0 {name=MPN6 l=0.13u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives 400 um bridge NMOS gate} 7240 235 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 60 0 0 {name=MNN6 l=0.13u w=45u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 7180 -110 7160 -110 {lab=n3}
+N 7160 -110 7160 -20 {lab=n3}
+N 7160 -20 7160 60 {lab=n3}
+N 7160 60 7180 60 {lab=n3}
+N 7220 -80 7220 -20 {lab=gn}
+N 7220 -20 7220 30 {lab=gn}
+N 7220 -140 7220 -340 {lab=vdd}
+N 7220 -110 7230 -110 {lab=vdd}
+N 7230 -110 7230 -340 {lab=vdd}
+N 7220 90 7220 300 {lab=vss}
+N 7220 60 7230 60 {lab=vss}
+N 7230 60 7230 300 {lab=vss}
+N 6770 -20 7060 -20 {lab=n3}
+N 7060 -20 7160 -20 {lab=n3}
+T {estimates: local wiring on the internal nets above} 7160 80 0 0 0.2 0.2 {}
+C {capa.sym} 7060 90 0 0 {name=CW16 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 7060 -20 7060 60 {lab=n3}
+N 7060 120 7060 300 {lab=vss}
+C {lab_wire.sym} 6915 -20 0 0 {name=l20 lab=n3}
+T {estimate: gate wiring to the bridge} 7440 240 0 0 0.15 0.15 {}
+C {capa.sym} 7400 90 0 0 {name=CWN m=1 value=60f footprint=1206 device="ceramic capacitor"}
+N 7220 -20 7400 -20 {lab=gn}
+N 7400 -20 7500 -20 {lab=gn}
+N 7400 -20 7400 60 {lab=gn}
+N 7400 120 7400 300 {lab=vss}
+C {lab_pin.sym} 7500 -20 0 1 {name=l21 lab=gn}
+N -100 -340 7230 -340 {lab=vdd}
+C {lab_pin.sym} -100 -340 0 0 {name=l22 lab=vdd}
+N -100 300 7400 300 {lab=vss}
+C {lab_pin.sym} -100 300 0 0 {name=l23 lab=vss}
