@@ -1,0 +1,20 @@
+#!/usr/bin/env bash
+# Schematic pictures
+set -euo pipefail
+
+# Render each named cell to doc/CELL_schematic.png through xschem's SVG
+cd "$(dirname "$0")/.."
+rc=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
+work=build/schematic_png
+mkdir -p "$work"
+command -v magick > /dev/null || { echo "ImageMagick (magick) is missing" >&2; exit 1; }
+for cell in "$@"; do
+    echo "drawing $cell"
+    xschem -q -x --rcfile "$rc" --svg --plotfile "$work/$cell.svg" "cells/$cell.sch" > "$work/$cell.log" 2>&1
+    [ -s "$work/$cell.svg" ] || { echo "xschem wrote no picture of $cell, see $work/$cell.log" >&2; exit 1; }
+
+    # Draw on white with dark lines, in a font that ImageMagick has
+    python3 scripts/schematic_svg.py "$work/$cell.svg" "$work/$cell.white.svg"
+    magick -density 300 -background white "$work/$cell.white.svg" -flatten -trim -resize '1800x1200>' \
+        "doc/${cell}_schematic.png"
+done
