@@ -3,6 +3,7 @@
 PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+DRAWN_SCHEMATICS := comparator loop_network
 CELLS := ota_trim comparator carrier_core reference_divider loop_network gate_driver bridge_leg
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 CONFIG := signoff/driver.toml
@@ -11,7 +12,7 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all cells logic model layout extracted layout-png datasheet-plots test test-benches test-parameters test-model test-schematics thd signoff crossings startup-4ns offsets clean-depth model-sweeps model-calibration clean
+.PHONY: all cells logic model layout extracted layout-png schematic-png datasheet-plots test test-benches test-parameters test-model test-schematics thd signoff crossings startup-4ns offsets clean-depth model-sweeps model-calibration clean
 
 all: cells logic model layout extracted
 
@@ -78,6 +79,10 @@ datasheet-plots:
 	tclsh scripts/datasheet_plots.tcl $(THD_RUN) $(THD_FULL_RUN) $(MODEL_FULL_RUN) $(STARTUP_RUN) doc
 
 # The pictures of the drawn cells in doc/
+schematic-png: cells
+	@command -v magick >/dev/null || command -v convert >/dev/null || { $(SUDO) apt-get update -q && $(SUDO) apt-get install -y -q imagemagick; }
+	bash scripts/schematic_png.sh $(DRAWN_SCHEMATICS)
+
 layout-png: $(GDS)
 	@for cell in $(LAYOUTS); do \
 	    $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \

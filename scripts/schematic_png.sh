@@ -7,7 +7,14 @@ cd "$(dirname "$0")/.."
 rc=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
 work=build/schematic_png
 mkdir -p "$work"
-command -v magick > /dev/null || { echo "ImageMagick (magick) is missing" >&2; exit 1; }
+if command -v magick > /dev/null; then
+    convert=magick
+elif command -v convert > /dev/null; then
+    convert=convert
+else
+    echo "ImageMagick is missing" >&2
+    exit 1
+fi
 for cell in "$@"; do
     echo "drawing $cell"
     xschem -q -x --rcfile "$rc" --svg --plotfile "$work/$cell.svg" "cells/$cell.sch" > "$work/$cell.log" 2>&1
@@ -15,6 +22,6 @@ for cell in "$@"; do
 
     # Draw on white with dark lines, in a font that ImageMagick has
     python3 scripts/schematic_svg.py "$work/$cell.svg" "$work/$cell.white.svg"
-    magick -density 300 -background white "$work/$cell.white.svg" -flatten -trim -resize '1800x1200>' \
+    "$convert" -density 300 -background white "$work/$cell.white.svg" -flatten -trim -resize '1800x1200>' -colors 16 \
         "doc/${cell}_schematic.png"
 done

@@ -7,9 +7,7 @@ file delete -force $work
 file mkdir $work
 source [file join $root tests report.tcl]
 set known_misses {
-    wired_ota_trim "ota_trim is still drawn with labels alone; its redraw with wires is not finished"
     wired_carrier_core "carrier_core is still drawn with labels alone; its redraw with wires is not finished"
-    schematic_wire_crossed "the crossed-wire patch waits for the wired ota_trim schematic"
 }
 
 set cells {ota_trim comparator carrier_core reference_divider loop_network gate_driver bridge_leg}
