@@ -43,7 +43,8 @@ in the pending file with its reason.
      - A half-step unit current is on while ``cal`` is high, which centres the residual.
      - ``startup`` rows at ``slow_hot`` and ``fast_hot``, ``trim_step`` bench
    * - R5
-     - The trim range shrinks to about 14.3 mV at 0 C, below five sigma of a 3 mV offset.
+     - The trim range shrinks to about 14.3 mV at 0 C in the plan's estimate (+-13.3 mV as
+       built, ``trim_step`` at slow_cold), below five sigma of a 3 mV offset.
      - medium
      - Input pair, folding sink and mirror areas are sized for at most 2.5 mV sigma.
      - ``offset`` bench (eight samples), ``startup`` rows at ``slow_cold``
@@ -57,7 +58,7 @@ in the pending file with its reason.
      - The PWM gain falls with the real carrier swing, and the loop unity gain at slow and hot
        came close to 20 kHz.
      - medium
-     - C_int is 9 pF with C_tri 8.5 pF.
+     - C_int is 9 pF with C_tri 8.5 pF in the plan, and C_tri 8.13 pF as built.
      - ``loop`` bench at all four corners
    * - R8
      - ngspice takes the print step as its maximum step, so long transients run for tens of
@@ -245,7 +246,7 @@ clean-clone CI run and further ``thd`` runs on the extracted cells.
      - low
      - ``make offsets`` runs all eight samples at every corner on the extracted cells, at the
        5 ns step and at the 4 ns step that stands in where a 5 ns run stops.
-     - The before-trim table in the README, from ``make offsets``
+     - The before-trim table in the datasheet, from ``make offsets``
    * - R28
      - At 1.08 V the linear range ends near 75% depth, because the PWM comparators' hysteresis
        skips pulses as the pin nears full duty.
@@ -258,7 +259,7 @@ clean-clone CI run and further ``thd`` runs on the extracted cells.
      - The trim DAC's step and range follow 1/gm, and were not given against the
        specification's 0.5 mV and about +-16 mV.
      - low
-     - The README and datasheet give both at every corner beside the specification's figures,
+     - The datasheet gives both at every corner beside the specification's figures,
        with the cause. Five sigma of the untrimmed spread stands beside them as a figure of its
        own.
      - ``trim_step`` at four corners
@@ -273,3 +274,52 @@ clean-clone CI run and further ``thd`` runs on the extracted cells.
        node is 0.094 fF.
      - ``comparator_bias_coupling`` (at most 1 fF) with its test cases, ``comparator_hysteresis``
        and ``comparator_delay``, the stop counts in the design notes
+   * - R30
+     - One figure had several values across the documents: the core's size, its device count,
+       the trim range at 0 C, full-depth THD and C_tri, and the model parameter page still said
+       that the model was not on its branch.
+     - low
+     - Each figure now names one run: the core is 152.6 x 112.1 um (KLayout's bounding box of
+       the GDS), 65 schematic devices drawn as 257, the trim range at slow_cold is +-13.3 mV
+       (``trim_step``), C_tri is 8.13 pF as built, and the sweeps name their run of 13:34 on
+       2026-12-24. R5 and R7 above keep the plan's estimates and now give the built figures
+       beside them.
+     - Reading the README, the datasheet, this table and the model parameter page
+   * - R31
+     - The logic bench's slow and fast parameter sets gave C_out 0.36 and 0.255 pF, where the
+       ``model`` bench reads 0.61 to 0.72 pF with CCOMP on the output.
+     - medium
+     - ``scripts/logic_parameter_sets.sh`` writes both sets from the ``model`` bench at slow_hot
+       and fast_hot (C_out 0.765 and 0.651 pF), each file naming its run.
+     - ``logic_bench``, and ``tests/faults/early_sample.patch`` still failing it (150 failures)
+   * - R32
+     - ``typical_thd`` in the model tests accepted 0 to 1% for a figure of about 0.02%.
+     - low
+     - The test holds the model's THD on the typical set to 0.0183% within 10%.
+     - ``typical_thd`` in ``tests/model_tests.tcl``
+   * - R33
+     - The core's layout script carried its own copy of the 27 procedures of the shared row
+       placer, and its ``read_devices`` had drifted.
+     - low
+     - ``layout/ota_trim.tcl`` sources ``layout/rows.tcl`` and keeps only the floorplan and its
+       matching (1035 to 176 lines). The three GDS files are unchanged under XOR.
+     - DRC, LVS and the phase margin of ``signoff/ota_trim.toml``, and the layout fault
+       ``tail_ring_on_vdd``
+   * - R34
+     - The datasheet gave no noise, no power with ``en`` low, no input resistance and no clean
+       depth against supply.
+     - medium
+     - The ``noise`` bench estimates one channel's input-referred noise from ``.noise``
+       (unweighted and A-weighted), the receiver noise and the dynamic range, and checks the
+       rppd thermal noise against 4kTR. The ``standby`` bench gives the power with ``en`` low.
+       The model's depth sweeps at 1.08, 1.2 and 1.32 V give the clean depth.
+     - Stretch rows ``idle_noise_input``, ``idle_noise_input_a``, ``idle_noise_receiver_a``,
+       ``dynamic_range_a``, ``input_resistance`` and ``standby_power``, the row
+       ``noise_rppd_thermal``, and the noise and clean-depth test cases
+   * - R35
+     - Every leaf schematic was a grid of devices joined by labels alone.
+     - low
+     - Six of the seven leaves are redrawn with wires. ``carrier_core`` is still drawn with
+       labels.
+     - ``tests/schematic_tests.tcl`` (each netlist equal to its form before the redraw, a
+       dropped and a crossed wire planted in copies), with ``wired_carrier_core`` a listed miss

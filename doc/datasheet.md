@@ -18,6 +18,8 @@ pads. It needs a 0.6 V reference, four 1 uA bias currents, a 1 MHz clock and an 
 - A real-number model, fed from block simulations at each corner, within 1.5 times the transistors' THD near full depth on the schematics
 - Efficiency about 95% at 3.5 mW into the receiver
 - Quiescent power about 43 uW with the bridge switching
+- Power about 38 uW with `en` low, input resistance about 2 MOhm
+- Input-referred noise about 72 uV A-weighted per channel and a dynamic range of about 78 dB (estimates from `.noise`)
 - Automatic offset calibration at enable, 6 bits per channel, ready 97 us after enable
 - Integrator core, comparator and loop network drawn in Magic, DRC clean and LVS matched
 
@@ -65,7 +67,7 @@ loop network simulated from their reduced extraction and the other blocks from t
 
 On the extracted cells most long whole-driver runs end in a simulator fault (a NaN Newton iterate
 of ngspice 45 with the kit's OSDI devices), so several rows give only the runs that finished, or
-no figure. The README lists each stopped run.
+no figure. The benches page (`doc/benches.md`, Runs that stop) lists each stopped run.
 
 The THD measurement has its own floor: an ideal three-level current reads 0.009% (205 kHz carrier)
 to 0.013% (297 kHz) through it.
@@ -91,10 +93,74 @@ to 0.013% (297 kHz) through it.
 | model THD, 2 kHz, 70% depth | 0.0044% (fast_hot) | 0.0089% | 0.0149% (slow_hot) | at most 1% (own row) | `model`, real-number model on the extracted cells' block parameters |
 | model THD, 8 kHz, 95% depth, 1.08 V | | 1.26% | | none | `model` |
 | OTA tail current after a 1 us or 1 ms supply ramp | 3.90 uA | 4.02 uA | 4.19 uA | at least 2 uA | `bias_startup` |
+| power with `en` low, clock running, bench bias on | 32.7 uW (slow_cold) | 38.1 uW | 50.4 uW (fast_hot) | none | `standby`, `signoff sim` of 13:42 on 2026-12-24 |
+| input resistance, each input, 1 kHz | 1.84 MOhm (fast_hot) | 2.02 MOhm | 2.24 MOhm (slow_hot) | none | `noise`, `signoff sim` of 13:41 |
+| input-referred noise, one channel, 20 Hz to 20 kHz (estimate) | 95.5 uV | 96.5 uV | 113.0 uV (slow_hot) | none (own stretch row) | `noise`, as above |
+| the same, A-weighted (estimate) | 70.8 uV | 71.6 uV | 83.6 uV (slow_hot) | none (own stretch row) | `noise`, as above |
+| noise across the receiver, both channels, A-weighted (estimate) | 100.2 uV | 101.3 uV | 118.2 uV (slow_hot) | none (own stretch row) | `noise`, as above |
+| dynamic range, full-scale tone (vdd peak) over the A-weighted noise (estimate) | 76.2 dB (slow_hot) | 78.5 dB | 78.9 dB (fast_hot) | none (own stretch row) | `noise`, as above |
+
+The noise figures are an estimate from `.noise` on one channel's integrator with its loop open,
+since ngspice has no periodic noise analysis for the clocked loop. They hold the OTA, R_in, R_f
+and R_f/2 at the corner's temperature, and leave out `vmid`, whose noise reaches both pins alike.
+OTA flicker noise dominates (design notes). The power with `en` low includes the bench bias
+currents, which the driver cannot turn off, and not the logic's own draw, which d_cosim does not
+model. Each input sees R_in into the virtual ground while the loop runs; while `cal` is high the
+resistors are open at the virtual ground.
 
 The trim step and range follow 1/gm, because the DAC's unit current is a fixed fraction of the
 bias current while gm falls with temperature. Five sigma of the untrimmed offset at tt spans -7.4
 to +8.8 mV (12 values, an estimate), inside the narrowest range.
+
+## Offset before and after trim
+
+
+Before trim is the `offset` bench (codes at mid-scale, closed loop, zero input) and after trim is
+the `startup` bench, both with the same eight mismatch samples at each corner. The locked rows read
+`offset` at tt only; `make offsets` runs all eight samples at every corner, at the 5 ns maximum
+step and at the 4 ns step that stands in where a 5 ns run stops. On the extracted cells many of
+these runs stop on the NaN iterate described on the benches page (Runs that stop), so each cell gives the samples that
+finished and the column names its run.
+
+| corner | before trim, positive side | before trim, negative side | stopped (5 ns) | after trim, both sides | bridge after trim |
+|---|---|---|---|---|---|
+| tt | -1.22 to +3.55 mV (5 of 8) | -1.16 to +2.76 mV (5 of 8) | samples 4, 7, 8 | -0.23 to +0.27 mV (6 of 8) | -1.19 to +3.11 mV |
+| slow_cold | -1.30 to +3.49 mV (6 of 8) | -0.16 to +2.74 mV (6 of 8) | samples 1, 3 | -0.17 to +0.18 mV (6 of 8) | -1.64 to +0.71 mV |
+| slow_hot | -1.12 to +3.77 mV (6 of 8) | -1.04 to +3.03 mV (6 of 8) | samples 1, 5 | -0.22 to +0.27 mV (5 of 8) | -1.47 to +0.76 mV |
+| fast_hot | -1.02 to +3.77 mV (4 of 8) | +0.08 to +2.95 mV (4 of 8) | samples 1, 3, 7, 8 | -0.25 to +0.36 mV (3 of 8) | -1.05 to +0.52 mV |
+
+The before-trim columns come from the 5 ns runs of `make offsets` started at 05:47 on 2026-12-24
+(the configuration of commit 99c87c1, extracted cells, with the KLU solver that was later taken
+back, see the benches page, Runs that stop): 21 of the 32 runs finished, and the 11 others stopped between 27.4 and
+112.9 us. At tt the same ranges came from the six samples that finished in the CI run of 01:35 (Sparse),
+and slow_cold sample 2 read the same +3.48 and +2.41 mV in a Sparse `signoff sim` run of 01:11.
+The 4 ns half of the target was not run in full in this session; as a check of it, `signoff sim` of 07:06 ran its tt samples 1 and 2: sample 1 stopped at
+39.5 us, and sample 2 read +3.549 and +2.490 mV against +3.549 and +2.491 mV at 5 ns. The
+after-trim columns come from the CI run of 01:35.
+
+## Trim DAC
+
+
+The trim DAC's unit current is a fixed fraction of `ibias`, while the OTA's gm follows temperature
+and process, so the input-referred code step and range follow 1/gm across the corners. The
+specification asks for a 0.5 mV step and a range of about +-16 mV. The figures below come from the
+`trim_step` bench (OTA with its trim DAC swept through the codes, on the merged extraction of
+`ota_trim`, `signoff sim` of 23:28).
+
+| corner | code step | MSB step | range | specification |
+|---|---|---|---|---|
+| tt | 0.484 mV | 0.468 mV | -15.24 to +15.26 mV | 0.5 mV, about +-16 mV |
+| slow_cold | 0.423 mV | 0.407 mV | -13.33 to +13.35 mV | 0.5 mV, about +-16 mV |
+| slow_hot | 0.548 mV | 0.528 mV | -17.26 to +17.29 mV | 0.5 mV, about +-16 mV |
+| fast_hot | 0.570 mV | 0.553 mV | -17.94 to +17.97 mV | 0.5 mV, about +-16 mV |
+
+At slow_cold the step is 15% finer and the range 17% narrower than the specification's figures,
+and at fast_hot the step is 14% coarser. The residual after calibration is held by the offset rows
+(within 1 mV at every corner and sample), which the half-step centring keeps within half a step.
+Five sigma of the untrimmed spread is a separate figure: the 12 untrimmed offsets at tt (both
+sides, 6 samples, CI run of 01:35) have a mean of +0.70 mV and a standard deviation of 1.63 mV, so
+five sigma about the mean spans -7.4 to +8.8 mV, inside the narrowest range (+-13.3 mV at
+slow_cold). Twelve values give only an estimate.
 
 ## Load current
 
@@ -116,14 +182,34 @@ own output files (`load_current.txt`, the logs and `startup_sequence.txt`, which
 
 ![Efficiency against output power](plot_efficiency.png)
 
-The lines are the real-number model (`make model-sweeps` at 15:40, parameters from the block decks
-at tt on the drawn cells' schematics). The black marks are the `thd` bench at 2 kHz, 70% depth and
+The lines are the real-number model (`make model-sweeps` at 15:40 on 2026-12-23, parameters from
+the block decks at tt on the drawn cells' schematics). The CSV files now hold the sweeps of 13:34
+on 2026-12-24, on the extracted cells' block parameters, and the plots have not been redrawn from
+them. The black marks are the `thd` bench at 2 kHz, 70% depth and
 1.2 V; the red marks are the model and the `thd_full` bench at 8 kHz, 95% depth and 1.08 V
 (`signoff sim` of 17:20 and 17:14). At 1.2 V THD stays near the measurement's floor up to 85%
 depth; at 1.08 V it rises above 75%, because each bridge pin's mean sits at 0.6 V and the pin that
 carries the signal reaches full duty sooner on the low supply. Above 0.5 kHz THD rises with
 frequency as the loop gain falls: 0.03% at 5 kHz and 0.11% at 10 kHz in the model. Efficiency
 stays above 90% from 0.5 mW into the receiver; below that the 41 uW of quiescent power dominates.
+
+## Clean depth against supply
+
+The deepest modulation at which THD stays under 0.1% and under 1%, walking up in depth from the
+point of lowest THD, from the model's depth sweeps at 2 kHz with the parameters taken at tt and
+each supply (`make model-sweeps` started at 13:34 on 2026-12-24, block decks on the extracted
+cells; `scripts/clean_depth.tcl` reads the CSV files):
+
+| supply | THD under 0.1% up to | THD under 1% up to | sweep |
+|---|---|---|---|
+| 1.08 V | 75% | 88% | `doc/model_sweep_depth_1v08.csv` |
+| 1.2 V | 85% | 98% | `doc/model_sweep_depth.csv` |
+| 1.32 V | 75% | 92% | `doc/model_sweep_depth_1v32.csv` |
+
+The sweep points lie 5 points apart up to 75% and 2 to 5 points apart above it, so each figure is
+the last point under the limit. The transistor run at 80% depth and 1.08 V on the extracted cells
+(`make clean-depth`, 13:30) stopped at 515.4 us at a 5 ns step and at 196.4 us at 4 ns, before
+its measured period ended, so it gives no figure.
 
 ## Calibration sequence
 
@@ -145,7 +231,7 @@ The plot is tt sample 1 of the `startup` bench in the sign-off run of 15:49: `en
 
 | cell | size | area | extraction |
 |---|---|---|---|
-| `ota_trim` (OTA and 6-bit trim DAC) | 152.6 x 112.1 um | 17,109 um2 | 65 devices, 1.14 pF of wiring |
+| `ota_trim` (OTA and 6-bit trim DAC) | 152.6 x 112.1 um | 17,109 um2 | 65 schematic devices drawn as 257 (236 fingers, 20 tied dummies and CB), 1.14 pF of wiring |
 | `comparator` | 48.0 x 22.6 um | 1,084 um2 | 19 devices in 30 fingers and a 0.5 pF MIM, 78 fF |
 | `loop_network` | 213.1 x 106.5 um | 22,704 um2 | 21 devices, 1.47 pF |
 
@@ -153,7 +239,8 @@ The plot is tt sample 1 of the `startup` bench in the sign-off run of 15:49: `en
 
 The input pair sits common-centroid in its own n-well at `tail`, and the 72 trim DAC units form one
 array with dummies. The resistors of the loop network are interleaved so that R_in and R_f share
-one centroid. The bridge legs, gate drivers, carrier core and divider are not drawn yet.
+one centroid. Each drawn cell has a page of its own: `doc/ota_trim.md`, `doc/comparator.md` and
+`doc/loop_network.md`. The bridge legs, gate drivers, carrier core and divider are not drawn yet.
 
 ## Application notes
 
@@ -176,6 +263,6 @@ one centroid. The bridge legs, gate drivers, carrier core and divider are not dr
   in the driver). THD, efficiency and gain have no transistor figure at tt on the extraction, and
   the model agreement goals cannot be judged there.
 - Offsets before trim and the 4 ns stand-in start-up runs have been run for every sample at every
-  corner, but many of those runs stop too (21 of 32 and 23 of 32 finished; README and design
+  corner, but many of those runs stop too (21 of 32 and 23 of 32 finished; benches page and design
   notes).
 - The bridge legs, gate drivers, carrier core and divider are not drawn yet.

@@ -153,3 +153,42 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - THD on the extraction at slow_cold, cause. Part of the review's doubling is the step: on the extracted cells the 5 ns run gave 0.045% (the review's run) and the 4 ns run 0.0331% (CI run of 01:35), so at this level the figure still moves with the maximum step. At the fixed 4 ns step, the `thd_4ns` run at slow_cold was repeated by hand from the CI run's folder with one drawn cell at a time put back to its schematic (runs of 05:29 to 07:23, same deck, sample and corner): all three schematics 0.0233% (KLU), the comparator's schematic with the core and loop network extracted 0.0258% (Sparse), the core's schematic with the other two extracted 0.0337% (KLU), against 0.0331% with all three extracted. The loop network alone could not be judged: that run stopped at 116.1 us, and so did a KLU rerun of all three extracted (494.3 us). So the comparator's extraction adds most of the rise, and it is the third harmonic that grows (H3 2.65e-4 of the fundamental against 1.62e-4 on the schematics and 1.76e-4 with the comparator's schematic; H5 and H7 change little). Likely cause, reasoned and not measured here: the extracted comparator is slower (70 to 84 ns against 64 to 73 ns, see above), and its delay depends on the overdrive, which is the integrator output's slope at the crossing; that slope follows the duty cycle and so the signal, and a delay that varies with the signal is an odd-order error on the PWM edges. The model holds one delay at the carrier's slope and does not see it. No fix was made: the figure is a thirtieth of the 1% limit, and a faster comparator costs current in all three comparators.
 
 - The 4 ns stand-in start-up runs (`make startup-4ns`, started at 06:31 on 2026-12-24 with the configuration of 99c87c1, which used KLU, every sample at every corner): 23 of 32 ran through, and every one of them met every start-up row (offsets -0.26 to +0.36 mV, bridge -1.63 to +3.03 mV, ready at 96.5 us, ripple 1.0 to 9.0 uA). 9 stopped on the NaN iterate, like the 5 ns runs: tt samples 3 and 4 (118.5 and 159.1 us), slow_cold 1, 3 and 5 (79.9, 105.5 and 136.7 us), slow_hot 2, 4 and 6 (132.7, 139.3 and 157.2 us) and fast_hot 3 (162.4 us). The 4 ns step stops about as often as the 5 ns one, so it stands in for a stopped sample only where its own run finishes. The 4 ns `offset` deck was run at tt samples 1 and 2 only, as a check of the target (`signoff sim` of 07:06): sample 1 stopped at 39.5 us, where its 5 ns run had finished, and sample 2 ran through.
+
+## Noise, standby and range
+
+- Idle noise is high for a hearing-aid driver. The `noise` bench (`signoff sim` of 13:41 on
+  2026-12-24, extracted cells) reads one channel's input-referred noise as 96.5 uV unweighted and
+  71.6 uV A-weighted at tt, and 101 uV A-weighted across the receiver, a dynamic range of 78.5 dB
+  at full scale. Cause: OTA flicker noise, multiplied by the noise gain of 4. At 20 Hz the input
+  density is 6.5 uV/rtHz against 0.48 uV/rtHz at 20 kHz. The per-device totals of a noise run by hand
+  from 100 Hz to 1 kHz put the input pair M1/M2 (90/0.6 um) first, the folding sinks M3/M4 next and
+  the 1/2 um PMOS mirror M7/M8 third. The rppd resistors add only their thermal noise (0.999 of
+  4kTR at 20 kHz and at 20 Hz). No fix was made: a longer input pair and larger M3/M4 and M7/M8
+  would lower it, at the cost of the OTA's phase margin and the core's area, and the
+  specification sets no noise limit. The figure is an estimate, because the loop is clocked.
+- With `en` low the driver draws 32.7 to 50.4 uW (`standby`, `signoff sim` of 13:42). The
+  calibration logic then holds `cal` high, so the low sides are on and no current flows in the
+  receiver, but the bench bias currents and every OTA, comparator and the carrier stay biased. The
+  driver has no power-down of its own, because its bias comes from the bench.
+- The transistor run at 80% depth and 1.08 V on the extracted cells (`make clean-depth`, started
+  at 13:30 on c3e30b6) gave no figure. The 5 ns run stopped at 515.4 us and the 4 ns run at
+  196.4 us, both on the NaN Newton iterate at `ibias_ota_p`, before the measured period ended at
+  750 us. The clean depth against supply therefore comes from the model's sweeps alone.
+
+## Schematics and layout scripts
+
+- The leaf schematics were grids of devices joined by labels alone. Six of the seven are now drawn
+  with wires (`ota_trim`, `comparator`, `loop_network`, `reference_divider`, `gate_driver` and
+  `bridge_leg`), and `tests/schematic_tests.tcl` holds each netlist to its canonical form from
+  before the redraw. `carrier_core` is still drawn with labels, a listed miss of that test. Some
+  wires in the redrawn cells cross other nets without joining (body ties, the DAC buses). The
+  netlist test shows that none of them connects.
+- ImageMagick's SVG renderer refuses xschem's pictures of `ota_trim` and `gate_driver` ("vector
+  graphics nested too deeply"), so `make schematic-png` draws only the comparator and the loop
+  network.
+- `layout/ota_trim.tcl` carried its own copy of the row placer, and its `read_devices` had drifted.
+  It now sources `layout/rows.tcl`, and the placer gained the core's rule for apart pairs as an
+  option (`apartmode pairs`). The script went from 1035 to 176 lines. The three GDS files are
+  unchanged under KLayout's XOR, and `signoff run signoff/ota_trim.toml` gave the same phase
+  margins to four decimals (66.24 to 69.84 degrees) and caught the layout fault, whose patch was
+  regenerated for the new script.

@@ -2,6 +2,50 @@
 
 The real-number model (`model/driver_model.sv`) reads its parameters from a file of `name = value` lines in SI units. The `model` bench takes them at each corner from five short ngspice decks in `benches/model/`, one for each block, which simulate the leaf cells through the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It then runs `model/run_model.sh` on the file and prints `thd_pct`, `gain_db` and `efficiency_pct`.
 
+
+## The model
+
+
+`model/driver_model.sv` models the driver in SystemVerilog reals, one module a block (carrier,
+integrator with its OTA, PWM comparator, gate driver and bridge leg, receiver, supply), on a 1 ns
+step with interpolated crossings. `model/run_model.sh PARAMS [depth=] [frequency_hz=] [start_s=]`
+builds it with Verilator and prints THD, gain and efficiency, taken as the `thd` bench takes them:
+harmonics 1 to 10 over one signal period from 0.25 ms unless `start_s` moves it. One audio run
+takes about 1 s, against 40 minutes or more for the `thd` bench on the extracted cells. The `model`
+bench (`benches/model.sh`) takes the 31 parameters from short block decks at each corner
+(below) and then runs the model. In the CI run of 01:35, on the block
+parameters of the extracted cells:
+
+| corner | model THD | `thd` bench |
+|---|---|---|
+| tt | 0.0089% (gain -0.013 dB, efficiency 95.44%) | stops at 31.5 us, and at 24.8 us at 4 ns |
+| slow_cold | 0.0142% | stops at 100.1 us |
+| slow_hot | 0.0149% | stops at 135.2 us |
+| fast_hot | 0.0044% | stops at 295.4 us, and at 431.3 us at 4 ns |
+
+Goals of the project's own hold the model to the transistors: at tt, efficiency within 1 point
+and gain within 0.05 dB of the `thd` bench and of its 4 ns stand-in, and within a factor of 1.5
+of one transistor run near full depth (`thd_full`, 95% depth at 8 kHz and 1.08 V over one period
+from 50 us). On the schematics these read 0.0024 points, 0.0010 dB and a ratio of 1.04 (sign-off
+run of 2026-12-23 15:49); on the extracted cells the transistor runs stop and the goals are open.
+The model row of the project's own asks at most 1% at every corner. The planted fault
+`tests/faults/vmid_tap_high.patch` draws the divider resistor between `vmid` and `vlo` at twice
+its length, which lifts `vmid` to 0.342 V and the pins' mean to about 0.77 V, so they clip at 1.08
+V; the model then read about 10% at slow_cold and slow_hot in a `signoff sim` of 23:24 on a patched copy, and sign-off counts the fault caught.
+
+`make model-sweeps` writes `doc/model_sweep_depth.csv` (1.2 V), `doc/model_sweep_depth_1v08.csv`,
+`doc/model_sweep_frequency.csv` and `doc/model_sweep_supply.csv`, and `make model-calibration` a
+full calibration record on the model (`doc/model_calibration.csv`), from the drawn cells'
+schematics at 15:40 and 15:49 UTC. At 1.2 V, THD stays at 0.009 to 0.010% from 40 to 85% depth and
+rises to 0.4 to 1.4% from 88%, where the pin that carries the signal nears 100% duty; at 1.08 V
+the rise comes above 75%, because each pin's mean sits at 0.6 V rather than at half the supply.
+The datasheet plots these sweeps with the transistor points; `make datasheet-plots` redraws them
+from a sign-off run's folders (or from `signoff sim` folders named by `THD_RUN`, `THD_FULL_RUN`,
+`MODEL_FULL_RUN` and `STARTUP_RUN`) and installs gnuplot-nox when it is missing. The calibration controller's
+self-checking bench runs around the model in calibration mode (`tests/logic/calibration_model_tb.sv`,
+the bench that the locked logic row reads), and a controller that samples a clock too early fails
+it (`tests/faults/early_sample.patch`, run by `make test`).
+
 ## Running the bench
 
 The bench is a command bench. Add it to a configuration that lists the leaf cells:
@@ -85,13 +129,17 @@ These values come from `signoff sim` of the bench at each corner on the schemati
 
 ## Sweeps
 
-`make model-sweeps` takes the parameters at tt for 1.08, 1.2 and 1.32 V and runs the model against depth (5 to 100% at 2 kHz), signal frequency (100 Hz to 10 kHz at 70% depth) and supply (at 2 kHz and 70% depth). It writes `doc/model_sweep_depth.csv`, `doc/model_sweep_frequency.csv` and `doc/model_sweep_supply.csv`, each headed by comment lines with the time of the run and the parameter sets, and a failed point is a row with status `failed` and its reason. Up to three model runs go at once (`JOBS`, at most 3). `make model-calibration` runs the model once in calibration at full-scale depth and writes `doc/model_calibration.csv`.
+`make model-sweeps` takes the parameters at tt for 1.08, 1.2 and 1.32 V and runs the model against depth (5 to 100% at 2 kHz), signal frequency (100 Hz to 10 kHz at 70% depth) and supply (at 2 kHz and 70% depth). It writes `doc/model_sweep_depth.csv`, `doc/model_sweep_depth_1v08.csv`, `doc/model_sweep_depth_1v32.csv`, `doc/model_sweep_frequency.csv` and `doc/model_sweep_supply.csv`, each headed by comment lines with the time of the run and the parameter sets, and a failed point is a row with status `failed` and its reason. Up to three model runs go at once (`JOBS`, at most 3). `make model-calibration` runs the model once in calibration at full-scale depth and writes `doc/model_calibration.csv`.
 
-The recorded sweeps were run on an export of the `model` branch at da91705 with this branch's bench, since the model is not on this branch yet. At 2 kHz and 1.2 V the model's THD stays between 0.008 and 0.08% from 5 to 80% depth, and rises to 0.50% at 90% and 1.37% at 100%.
+The recorded sweeps are the run of `make model-sweeps` started at 13:34 UTC on 2026-12-24, with the parameters taken from the block decks on the extracted cells at tt and each supply. At 2 kHz and 1.2 V the model's THD stays between 0.009 and 0.08% from 5 to 85% depth, and rises to 0.43% at 88%, 0.63% at 90% and 1.36% at 100%. A depth sweep at 1.32 V (`doc/model_sweep_depth_1v32.csv`) joins the ones at 1.08 and 1.2 V, and `scripts/clean_depth.tcl` reads the clean depth from each.
 
 | condition | model THD | model gain | model efficiency |
 |---|---|---|---|
-| 70% depth, 2 kHz, 1.2 V | 0.0083% | -0.012 dB | 95.5% |
-| 70% depth, 2 kHz, 1.08 V | 0.0109% | -0.015 dB | 94.8% |
+| 70% depth, 2 kHz, 1.2 V | 0.0089% | -0.013 dB | 95.4% |
+| 70% depth, 2 kHz, 1.08 V | 0.0119% | -0.016 dB | 94.8% |
 | 70% depth, 2 kHz, 1.32 V | 0.0070% | -0.010 dB | 95.9% |
-| 70% depth, 100 Hz to 10 kHz, 1.2 V | 0.0006 to 0.082% | -0.001 to -0.26 dB | 95.0 to 95.5% |
+| 70% depth, 100 Hz to 10 kHz, 1.2 V | 0.0006 to 0.107% | -0.001 to -0.27 dB | 95.3 to 95.7% |
+
+## Logic bench parameter sets
+
+The calibration controller's self-checking bench runs the model in calibration mode on three parameter sets. `tests/cases/model_typical.params` holds estimates from the schematics. `tests/cases/model_slow.params` and `tests/cases/model_fast.params` are written by `scripts/logic_parameter_sets.sh`, which takes the `model` bench's parameters at slow_hot and fast_hot on the extracted cells; the files name their run (12:41 UTC on 2026-12-24, commit 4326647). Their OTA output capacitance is 0.765 and 0.651 pF, with CCOMP on the output.

@@ -1,0 +1,111 @@
+# Benches and runs
+
+Each bench is a plain ngspice deck in `benches/`, run by `signoff` with the corner's models. The
+times are the wall time of each run at tt in the CI run of 01:35 on 8 cores, with the drawn cells
+extracted; a run that stopped on the NaN iterate is marked and took less than a whole run would.
+
+| bench | what it runs | rows | time at tt |
+|---|---|---|---|
+| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms, `fourier` on the receiver current over the last period (`benches/thd_run.spice`, shared with `thd_4ns` and `thd_full`) | THD, efficiency, gain | stops after 1.6 min (31.5 us) |
+| `thd_4ns` | as `thd` at a 4 ns maximum step | stand-in THD, efficiency, gain | stops after 1.7 min (24.8 us) |
+| `thd_full` | as `thd`, 8 kHz at 95% depth, one period from 50 us, at 1.08 V | full-depth THD for the model goal | stops after 6.9 min |
+| `idle` | whole driver at zero input, 20 carrier periods after 100 us (`benches/idle_run.spice`) | quiescent power, ripple | stops after 2.6 min |
+| `idle_4ns` | as `idle` at a 4 ns maximum step | stand-in quiescent power, ripple | 11.2 min |
+| `startup` | whole driver with the calibration logic in d_cosim, enable at 10 us, offsets and load ripple over ten carrier periods after `ready`, 170 us | offsets, bridge offset, enable to ready, calibrated ripple | 10.2 to 11.3 min |
+| `startup_tone` | as `startup`, with a full-scale tone through calibration | offsets under a tone | stops after 4.9 min |
+| `offset` | whole driver, codes at mid-scale, zero input, 115 us | untrimmed offsets (reported) | 8.1 to 9.2 min |
+| `loop` | driver core with five tones in series with Rf | loop unity gain and its ratio | 13.2 min |
+| `carrier` | reference divider, carrier and both PWM comparators as load | carrier frequency | 19 s |
+| `comparator` | one comparator on a slow ramp | hysteresis, delay | 2 s |
+| `ota_loop` | OTA in its integrator, AC loop break | phase margin | 3 s |
+| `plate_switch` | loop network, plate switch from 0.15 to 0.45 V | plate switch resistance | 1 s |
+| `trim_step` | OTA with its trim DAC swept through the codes (no row, `signoff sim` only) | code step and range (reported) | about 1 min |
+| `bias_startup` | OTA in its integrator, supply ramps of 1 us and 1 ms from zero | settled tail current | 36 s |
+| `regulation_loop` | OTA in its integrator, 2 nA step into the gate of the regulated cascode | overshoot of foldb against folda | 12 s |
+| `bias_coupling` | the comparator's extracted capacitors (`scripts/bias_coupling.tcl`) | largest coupling from `ibias` to a switching node | under 1 s |
+| `logic_bench` | self-checking Icarus bench of the calibration logic around the driver model in calibration mode | failures | 2.5 min |
+| `model` | short block decks for the 31 model parameters, then the model in Verilator | model THD, gain, efficiency | 1.3 min |
+| `logic_reset` | reset test of the calibration logic in Icarus | unknown outputs | under 1 s |
+| `flow` | OpenROAD flow of the calibration logic on ihp-sg13g2, kit DRC, slack at slow and fast | violations, slack | 5.4 min |
+
+Run alone on an otherwise idle machine (`signoff sim` of 00:40, the two runs side by side), `thd`
+at tt took 94 s of CPU to reach 31.5 us at a 5 ns step and `thd_4ns` 87 s to reach 24.8 us, about
+3.0 and 3.5 s per simulated microsecond, which puts a whole 0.75 ms run at about 37 and 44
+minutes. The driver benches with the extracted cells cost about 1.5 times the schematics' CPU per
+simulated microsecond (30 us of `offset` at tt under `rusage`: 85.6 s against 56.5 s).
+
+The start-up decks keep ngspice's default truncation tolerance with `set xtrtol=7`, because the
+XSPICE devices of the logic would otherwise cut it to 1 for the whole circuit. The kit's global
+density rules are left out of the flow's violations, because a 150 um logic block without fill
+cannot meet them and density is judged on the whole die.
+
+## Corners
+
+
+| corner | process | supply | temperature | passives |
+|---|---|---|---|---|
+| tt | typical | 1.20 V | 27 C | typical |
+| slow_cold | slow | 1.08 V | 0 C | worst case |
+| slow_hot | slow | 1.08 V | 70 C | worst case |
+| fast_hot | fast | 1.32 V | 70 C | best case |
+
+## Extracted netlists
+
+Every driver bench simulates the three drawn cells from their extraction, reduced by `make
+extracted` (part of the default build) so that the long whole-driver runs fit the sign-off:
+
+| cell | Magic's extraction | simulated netlist | reduction |
+|---|---|---|---|
+| `ota_trim` | 257 devices (236 fingers, 20 tied dummies, CB), 484 capacitors | 64 devices, 484 capacitors | parallel fingers merged (`scripts/merge_fingers.tcl`) |
+| `comparator` | 30 fingers and CB, 57 capacitors | 18 devices, 57 capacitors | parallel fingers merged |
+| `loop_network` | 127 rppd segments, 13 MOS, 3 MIM, 1345 capacitors | 5 rppd, 13 MOS, 3 MIM, 812 capacitors | rppd segments merged into one resistor a unit (`scripts/merge_series.tcl`) |
+
+Parallel fingers that share all four nets and their size become one device with `ng` set to their
+count and their junctions summed, and dummies that sit wholly on one net are dropped. A chain of
+rppd segments joined through nodes that nothing else touches becomes one resistor, and the
+capacitors on its inner nodes move onto its two ends in proportion to their position along it, so
+every capacitance between two nets is kept (99.6% of the loop network's, the rest lying between a
+unit's own ends). signoff checks that each netlist matches the schematic and holds at least half
+of Magic's capacitance. Against Magic's netlists at tt and slow_cold the reduced ones read the
+same plate-switch resistance, hysteresis within 0.6%, comparator delay within 2.3%, and the OTA's
+unity gain 12% and its phase margin 2.4 degrees low, because a whole unit's wiring capacitance
+then sits at its two ends. The design notes give the cost of each choice.
+
+## Runs that stop
+
+
+Whole-driver runs on the extracted cells stop on a NaN Newton iterate. One Newton iteration on a
+switching edge diverges, the kit's PSP and r3_cmc devices (compiled Verilog-A, loaded through
+OSDI) have no voltage limiting, and after the failed step ngspice 45 cuts the step and starts again
+from the last iterate, which the OSDI devices read as it stands, so every shorter step fails too.
+The saved waveforms of the `thd` run at tt put its stop on a PWM comparator's output edge. Two
+circuit-side attempts are recorded in the design notes, judged on `startup` at fast_hot with its
+8 samples: the comparator redrawn with its bias line away from its switching nodes (2 of 8 stopped
+on the first comparator extraction, against 5 of 8 before), and a larger load on the comparator's
+highest-gain buffer node (5 of the first 5 stopped, taken back). A third attempt, the KLU solver,
+stopped 2 of 8 and was taken back after it gave a false operating point in the `model` bench. In
+the CI run of 01:35:
+
+| bench | runs | stopped |
+|---|---|---|
+| `thd` (5 ns) | 4 | all 4: tt 31.5 us, slow_cold 100.1 us, slow_hot 135.2 us, fast_hot 295.4 us (fast_hot after 17.5 min) |
+| `thd_4ns` | 4 | 3: tt 24.8 us, slow_hot 647.6 us, fast_hot 431.3 us; slow_cold ran through in about 51 minutes |
+| `startup` | 32 | 12: tt samples 4 and 7, slow_cold 1 and 5, slow_hot 3, 4 and 8, fast_hot 1, 2, 3, 6 and 7 |
+| `offset` | 8 (tt) | 2: samples 5 and 8 |
+| `idle` / `idle_4ns` | 1 / 1 | the 5 ns run at 49.5 us; the 4 ns run finished |
+| `loop` | 4 | 3: slow_cold 204.0 us, slow_hot 35.4 us, fast_hot 236.4 us |
+| `startup_tone` | 1 | 1, at 118.0 us |
+| `thd_full` | 1 | 1, at 125.5 us |
+
+The stand-in for a stopped start-up sample is the same sample at a 4 ns step (`make
+startup-4ns`). All 32 of those runs were made at 06:31 on 2026-12-24 (with KLU): 23 finished and
+met every start-up row, and 9 stopped (design notes).
+The goals that hold the model to the transistors read runs that stop and cannot be judged. The
+offsets before trim have been run at every corner (see the datasheet, Offset before and after trim).
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block once at the crossings of the ranges (slow
+and cold at 1.08 V, fast and hot at 1.08 V, fast and cold at 1.32 V, slow and hot at 1.32 V, and
+slow devices with best-case passives and fast devices with worst-case passives) and writes
+`crossings.md` from the runs. These runs are not part of CI.
