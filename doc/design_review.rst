@@ -319,7 +319,6 @@ clean-clone CI run and further ``thd`` runs on the extracted cells.
    * - R35
      - Every leaf schematic was a grid of devices joined by labels alone.
      - low
-     - Six of the seven leaves are redrawn with wires. ``carrier_core`` is still drawn with
-       labels.
+     - All seven leaves are redrawn with wires.
      - ``tests/schematic_tests.tcl`` (each netlist equal to its form before the redraw, a
-       dropped and a crossed wire planted in copies), with ``wired_carrier_core`` a listed miss
+       dropped and a crossed wire planted in copies)

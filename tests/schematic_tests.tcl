@@ -6,9 +6,7 @@ set work [file join $root build schematic_tests]
 file delete -force $work
 file mkdir $work
 source [file join $root tests report.tcl]
-set known_misses {
-    wired_carrier_core "carrier_core is still drawn with labels alone; its redraw with wires is not finished"
-}
+set known_misses {}
 
 set cells {ota_trim comparator carrier_core reference_divider loop_network gate_driver bridge_leg}
 set lines_script [file join $root scripts netlist_lines.tcl]

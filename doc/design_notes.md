@@ -177,12 +177,12 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 
 ## Schematics and layout scripts
 
-- The leaf schematics were grids of devices joined by labels alone. Six of the seven are now drawn
-  with wires (`ota_trim`, `comparator`, `loop_network`, `reference_divider`, `gate_driver` and
-  `bridge_leg`), and `tests/schematic_tests.tcl` holds each netlist to its canonical form from
-  before the redraw. `carrier_core` is still drawn with labels, a listed miss of that test. Some
-  wires in the redrawn cells cross other nets without joining (body ties, the DAC buses). The
-  netlist test shows that none of them connects.
+- The leaf schematics were grids of devices joined by labels alone. All seven are now drawn with
+  wires, and `tests/schematic_tests.tcl` holds each netlist to its canonical form from before the
+  redraw. In `carrier_core` the mirrors hand `sink` and `source` to the steering switches by label,
+  as bias lines between stages. Some wires in the redrawn cells cross other nets without joining
+  (body ties, the DAC buses, the logic lines into the steering switches). The netlist test shows
+  that none of them connects.
 - ImageMagick's SVG renderer refuses xschem's pictures of `ota_trim` and `gate_driver` ("vector
   graphics nested too deeply"), so `make schematic-png` draws only the comparator and the loop
   network.
