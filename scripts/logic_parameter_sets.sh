@@ -5,30 +5,14 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 root=$(pwd)
 work=$root/build/logic_parameter_sets
-cells='"carrier_core", "comparator", "reference_divider", "ota_trim", "loop_network", "gate_driver", "bridge_leg"'
 
 rm -rf "$work"
 mkdir -p "$work"
 
-# Name the source tree
-if commit=$(git rev-parse --short HEAD 2>/dev/null); then
-    if [ -n "$(git status --porcelain 2>/dev/null)" ]; then
-        commit="$commit with local changes"
-    fi
-else
-    commit="unknown, not a git checkout"
-fi
-
-# Write the configuration that takes the parameters only
-cat > "$work/model_parameters.toml" <<TOML
-# Written by scripts/logic_parameter_sets.sh
-include = "signoff/driver.toml"
-
-[[bench]]
-name = "model_parameters"
-command = "bash benches/model.sh --parameters-only"
-cell = [$cells]
-TOML
+# Name the source tree and write the configuration that takes the parameters only
+source scripts/parameter_config.sh
+commit=$(source_name)
+write_parameter_config "$work/model_parameters.toml" scripts/logic_parameter_sets.sh
 
 # Take the parameters at the slow and the fast corner
 echo "taking the model bench's parameters at slow_hot and fast_hot"

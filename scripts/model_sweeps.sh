@@ -12,7 +12,6 @@ depths="0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.75 0.8 0.85 0.88 0.9 0.92 0.95 0.98 1
 frequencies="100 200 500 1000 2000 3000 5000 7000 10000"
 supplies="1.08 1.2 1.32"
 figures="thd_pct gain_db efficiency_pct load_power_mw input_power_mw run_seconds"
-cells='"carrier_core", "comparator", "reference_divider", "ota_trim", "loop_network", "gate_driver", "bridge_leg"'
 
 if [ "$jobs" -gt 3 ]; then
     jobs=3
@@ -24,27 +23,10 @@ esac
 
 rm -rf "$work"
 mkdir -p "$work/runs"
-# Name the source tree; MODEL_SWEEP_SOURCE describes one that is not a git checkout
-if [ -n "${MODEL_SWEEP_SOURCE:-}" ]; then
-    commit=$MODEL_SWEEP_SOURCE
-elif commit=$(git rev-parse --short HEAD 2>/dev/null); then
-    if [ -n "$(git status --porcelain 2>/dev/null)" ]; then
-        commit="$commit with local changes"
-    fi
-else
-    commit="unknown, not a git checkout"
-fi
-
-# Write the configuration that takes the parameters only
-cat > "$work/model_parameters.toml" <<TOML
-# Written by scripts/model_sweeps.sh
-include = "signoff/driver.toml"
-
-[[bench]]
-name = "model_parameters"
-command = "bash benches/model.sh --parameters-only"
-cell = [$cells]
-TOML
+# Name the source tree and write the configuration that takes the parameters only
+source scripts/parameter_config.sh
+commit=$(source_name)
+write_parameter_config "$work/model_parameters.toml" scripts/model_sweeps.sh
 
 # Take the parameters at the typical corner and one supply
 take_parameters() {

@@ -31,15 +31,20 @@ proc spice {case name substitutions} {
     return $log
 }
 
-# Run the THD measurement on a log; returns {status figures}
-proc thd_figures {log} {
+# Run a measurement script on one file; returns {status figures output}
+proc script_figures {script path} {
     global root
-    set status [catch {exec tclsh [file join $root scripts thd_figures.tcl] $log 2>@1} output]
+    set status [catch {exec tclsh [file join $root scripts $script] $path 2>@1} output]
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
     }
     return [list $status $figures $output]
+}
+
+# Run the THD measurement on a log; returns {status figures output}
+proc thd_figures {log} {
+    return [script_figures thd_figures.tcl $log]
 }
 
 # Read the named figures that a deck printed; returns a dict
@@ -398,13 +403,7 @@ report noise_no_analysis [expr {![dict size [log_figures $log {input_uv input_a_
 
 # Measure the clean depth of a known sweep
 proc clean_depth {path} {
-    global root
-    set status [catch {exec tclsh [file join $root scripts clean_depth.tcl] $path 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    return [list $status $figures]
+    return [lrange [script_figures clean_depth.tcl $path] 0 1]
 }
 proc depth_case {name edit args} {
     global root work
