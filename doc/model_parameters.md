@@ -2,9 +2,7 @@
 
 The real-number model (`model/driver_model.sv`) reads its parameters from a file of `name = value` lines in SI units. The `model` bench takes them at each corner from five short ngspice decks in `benches/model/`, one for each block, which simulate the leaf cells through the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It then runs `model/run_model.sh` on the file and prints `thd_pct`, `gain_db` and `efficiency_pct`.
 
-
 ## The model
-
 
 `model/driver_model.sv` models the driver in SystemVerilog reals, one module a block (carrier,
 integrator with its OTA, PWM comparator, gate driver and bridge leg, receiver, supply), on a 1 ns
@@ -33,14 +31,14 @@ The model row of the project's own asks at most 1% at every corner. The planted 
 its length, which lifts `vmid` to 0.342 V and the pins' mean to about 0.77 V, so they clip at 1.08
 V; the model then read about 10% at slow_cold and slow_hot in a `signoff sim` of 23:24 on a patched copy, and sign-off counts the fault caught.
 
-`make model-sweeps` writes `doc/model_sweep_depth.csv` (1.2 V), `doc/model_sweep_depth_1v08.csv`,
-`doc/model_sweep_frequency.csv` and `doc/model_sweep_supply.csv`, and `make model-calibration` a
-full calibration record on the model (`doc/model_calibration.csv`), from the drawn cells'
-schematics at 15:40 and 15:49 UTC. At 1.2 V, THD stays at 0.009 to 0.010% from 40 to 85% depth and
-rises to 0.4 to 1.4% from 88%, where the pin that carries the signal nears 100% duty; at 1.08 V
-the rise comes above 75%, because each pin's mean sits at 0.6 V rather than at half the supply.
-The datasheet plots these sweeps with the transistor points; `make datasheet-plots` redraws them
-from a sign-off run's folders (or from `signoff sim` folders named by `THD_RUN`, `THD_FULL_RUN`,
+`make model-sweeps` writes the depth sweeps at 1.08, 1.2 and 1.32 V, the frequency sweep and the
+supply sweep (see Sweeps below, run of 13:34 on 2026-12-24 on the extracted cells' parameters),
+and `make model-calibration` a full calibration record on the model (`doc/model_calibration.csv`,
+run of 15:49 on 2026-12-23 on the drawn cells' schematics). At 1.2 V, THD stays at 0.009 to 0.010%
+from 40 to 85% depth and rises to 0.4 to 1.4% from 88%, where the pin that carries the signal
+nears 100% duty; at 1.08 V the rise comes above 75%, because each pin's mean sits at 0.6 V rather
+than at half the supply. The datasheet plots the sweeps of 2026-12-23 with the transistor
+points; `make datasheet-plots` redraws them from a sign-off run's folders (or from `signoff sim` folders named by `THD_RUN`, `THD_FULL_RUN`,
 `MODEL_FULL_RUN` and `STARTUP_RUN`) and installs gnuplot-nox when it is missing. The calibration controller's
 self-checking bench runs around the model in calibration mode (`tests/logic/calibration_model_tb.sv`,
 the bench that the locked logic row reads), and a controller that samples a clock too early fails
