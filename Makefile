@@ -3,7 +3,7 @@
 PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-DRAWN_SCHEMATICS := comparator loop_network
+DRAWN_SCHEMATICS := ota_trim comparator loop_network
 CELLS := ota_trim comparator carrier_core reference_divider loop_network gate_driver bridge_leg
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 CONFIG := signoff/driver.toml

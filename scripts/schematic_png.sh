@@ -20,8 +20,12 @@ for cell in "$@"; do
     xschem -q -x --rcfile "$rc" --svg --plotfile "$work/$cell.svg" "cells/$cell.sch" > "$work/$cell.log" 2>&1
     [ -s "$work/$cell.svg" ] || { echo "xschem wrote no picture of $cell, see $work/$cell.log" >&2; exit 1; }
 
-    # Draw on white with dark lines, in a font that ImageMagick has
-    python3 scripts/schematic_svg.py "$work/$cell.svg" "$work/$cell.white.svg"
-    "$convert" -density 300 -background white "$work/$cell.white.svg" -flatten -trim -resize '1800x1200>' -colors 16 \
+    # Draw on white with dark lines, in a font that ImageMagick has, part by part
+    rm -f "$work/$cell".part.*
+    python3 scripts/schematic_svg.py "$work/$cell.svg" "$work/$cell.part"
+    for part in "$work/$cell".part.*.svg; do
+        "$convert" -background none -depth 8 "$part" "${part%.svg}.png"
+    done
+    "$convert" "$work/$cell".part.*.png -background white -flatten -trim +repage -resize '4000x2400>' -colors 16 \
         "doc/${cell}_schematic.png"
 done

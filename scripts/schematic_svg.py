@@ -17,6 +17,9 @@ COLOURS = {
 }
 
 
+SCALE = 2
+
+
 # Inline each layer class as a style, since ImageMagick's renderer reads no style sheet
 def inline_styles(text):
     styles = {}
@@ -34,13 +37,38 @@ def inline_styles(text):
         return 'style="%s %s"%s' % (styles.get(match.group(1), ""), own, match.group(2))
 
     text = re.sub(r'class="(l\d+)"((?:\s+[a-z-]+="[^"]*")*?)(?:\s+style="([^"]*)")?(?=[\s/>])', replace, text)
-    return text.replace("<text ", '<text font-family="DejaVu Sans" ')
+    text = text.replace("<text ", '<text font-family="DejaVu Sans" ')
+
+    # Enlarge the page, which xschem fixes at 1000 x 700 whatever the drawing's size
+    size = re.search(r'<svg[^>]*?width="(\d+)" height="(\d+)"', text)
+    if not size:
+        raise SystemExit("no page size in the picture")
+    width, height = int(size.group(1)), int(size.group(2))
+    page = 'width="%d" height="%d" viewBox="0 0 %d %d"' % (SCALE * width, SCALE * height, width, height)
+    return text.replace('width="%d" height="%d"' % (width, height), page, 1)
+
+
+# Split the shapes into pictures of at most a few hundred each on the same canvas
+# ImageMagick's renderer gives up on a large drawing ("nested too deeply"), so the parts are
+# drawn one by one and laid over each other.
+def split_shapes(text, size=150):
+    start = text.index(">", text.index("<svg")) + 1
+    end = text.rindex("</svg>")
+    header, body = text[:start], text[start:end]
+    shapes = re.findall(r"<(?:path|circle|rect|text)\b.*?(?:/>|</text>)", body, re.S)
+    if not shapes:
+        raise SystemExit("no shapes in the picture")
+    parts = []
+    for first in range(0, len(shapes), size):
+        parts.append(header + "\n" + "\n".join(shapes[first:first + size]) + "\n</svg>\n")
+    return parts
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit("usage: schematic_svg.py IN.svg OUT.svg")
+        raise SystemExit("usage: schematic_svg.py IN.svg OUT_PREFIX")
     with open(sys.argv[1]) as source:
         styled = inline_styles(source.read())
-    with open(sys.argv[2], "w") as target:
-        target.write(styled)
+    for index, part in enumerate(split_shapes(styled)):
+        with open("%s.%03d.svg" % (sys.argv[2], index), "w") as target:
+            target.write(part)

@@ -183,9 +183,11 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
   as bias lines between stages. Some wires in the redrawn cells cross other nets without joining
   (body ties, the DAC buses, the logic lines into the steering switches). The netlist test shows
   that none of them connects.
-- ImageMagick's SVG renderer refuses xschem's pictures of `ota_trim` and `gate_driver` ("vector
-  graphics nested too deeply"), so `make schematic-png` draws only the comparator and the loop
-  network.
+- ImageMagick's SVG renderer refused xschem's pictures of `ota_trim` and `gate_driver` ("vector
+  graphics nested too deeply"). Fix: `scripts/schematic_svg.py` splits the picture into parts of
+  150 shapes, which ImageMagick draws one by one and lays over each other. A first try at six
+  times xschem's page size ran out of ImageMagick's pixel cache, so the page is drawn at twice its
+  size, and the wide `ota_trim` drawing comes out as an overview.
 - `layout/ota_trim.tcl` carried its own copy of the row placer, and its `read_devices` had drifted.
   It now sources `layout/rows.tcl`, and the placer gained the core's rule for apart pairs as an
   option (`apartmode pairs`). The script went from 1035 to 176 lines. The three GDS files are

@@ -32,8 +32,10 @@ extraction with the parallel fingers merged.
 
 The schematic gives the reason beside every device.
 
-`make schematic-png` cannot draw this schematic, because ImageMagick's SVG renderer refuses
-xschem's picture of it. Open `cells/ota_trim.sch` in xschem to see it.
+![ota_trim schematic](ota_trim_schematic.png)
+
+The picture (`make schematic-png`) is an overview of a wide drawing; open `cells/ota_trim.sch` in
+xschem to read its texts.
 
 ## Figures at the four corners
 
