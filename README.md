@@ -122,33 +122,27 @@ that are not met yet are listed with their reasons in `signoff/pending`, which C
 ## Continuous integration
 
 `.ci/run` runs `scripts/setup.sh`, `make test`, prints `signoff/pending` and runs `signoff run` on
-both configurations. The clean-clone run of 2026-12-24 01:35 UTC (commit 9854a67, empty HOME,
-`CI=true`, nothing else running) exited 0 after 6416 s (107 minutes):
+both configurations. The last clean-clone run started on 2026-12-24 at 14:41 UTC on commit 27c7c24
+(empty HOME, `CI=true`). It was not alone on the machine for all of its time: a schematic picture
+render ran beside it from 14:49 to 15:03 and from 15:48 to 16:01, so its wall time is not a clean
+measurement.
 
-- `make test`: 35, 4107, 12, 89 and 31 cases passed in its scripts, none failed; two model cases
-  of the early measured period are listed misses (`tests/model_tests.tcl`)
-- `signoff run signoff/driver.toml`: SIGNOFF OPEN. 18 of 35 spec items passed, and the 17 that did
-  not are the 'tool:' rows of `signoff/pending`; the 7 goals are open for the same reason, and the
-  3 faults were caught. Its runs took about 595 minutes in all (the sum of each run's wall time on 8
-  cores), 285 of them in the 32 start-up runs and about 130 in the four 4 ns `thd` runs.
-- `signoff run signoff/ota_trim.toml`: SIGNOFF PASS
+- `make test`: 22, 35, 4107, 12, 102 and 31 cases passed in its scripts, none failed; the listed
+  misses were `wired_carrier_core` (redrawn in a later commit, where it passes) and two model cases
+  of the early measured period (`tests/model_tests.tcl`)
+- `signoff run signoff/driver.toml` had not ended when this was written (16:31 UTC): every run
+  had ended except the 4 ns `thd` run at slow_cold. The 5 ns `thd` runs stopped at every corner
+  (tt 264.9 us, slow_cold 320.6 us, slow_hot 676.7 us, fast_hot 163.7 us), the 4 ns ones at tt,
+  slow_hot and fast_hot (119.7, 215.0 and 103.8 us), 14 of 32 start-up runs, 2 of 8 offset runs,
+  `idle_4ns` (187.1 us) and `thd_full`; every `loop` run finished. The 4 ns idle rows were then
+  added to `signoff/pending`, so that run was made with them missing from it.
 
-That is past the 60-minute aim, and CI has a hard bound of two hours. Sign-off starts the 4 ns
-`thd` runs only after every locked row's runs, about 52 minutes in, and a whole one takes about
-51 minutes; they keep their 60-minute bound rather than being cut.
-
-A second clean-clone run, at 07:29 on commit 2e2584b, tried the KLU solver for every driver bench
-(design notes, third attempt on the stops). It exited 1 after 5875 s (98 minutes): make test
-passed, `ota_trim` signed off, and the driver ended SIGNOFF FAIL, because the `model` bench's OTA
-deck found a false operating point under KLU at three corners (so `model_thd_max` and with it the
-`vmid_tap_high` fault had no figure), and sign-off read `idle_4ns`'s near-zero ripple (8.4e-5 uA)
-as perhaps not in uA. The commits after it take KLU back (the `model` bench at tt then reads
-0.0089%, `signoff sim` of 09:12) and declare the idle ripple as printed. With that the
-configuration CI runs is again the one of 9854a67, apart from that declaration and the offset deck,
-which now shares its run with a 4 ns twin without a change to the circuit or the analysis (its
-`signoff sim` at tt of 09:18 stopped in samples 5 and 8, as the CI run of 01:35 did). CI was
-NOT run again on the last commit: a run takes over 90 minutes, and there was no room before the
-session ended.
+The clean-clone run of 2026-12-24 01:35 UTC (commit 9854a67, nothing else running) exited 0
+after 6416 s (107 minutes). Its sign-off runs took about 595 minutes in all (the sum of each run's
+wall time on 8 cores), 285 of them in the 32 start-up runs and about 130 in the four 4 ns `thd`
+runs. That is past the 60-minute aim. Sign-off starts the 4 ns `thd` runs only after every locked
+row's runs, about 60 minutes in, and a whole one takes about 51 minutes; they keep their 60-minute
+bound rather than being cut.
 
 ## Documents
 
