@@ -48,7 +48,7 @@ def inline_styles(text):
     return text.replace('width="%d" height="%d"' % (width, height), page, 1)
 
 
-# Split the shapes into pictures of at most a few hundred each on the same canvas
+# Split the shapes into pictures of at most 150 each on the same canvas
 # ImageMagick's renderer gives up on a large drawing ("nested too deeply"), so the parts are
 # drawn one by one and laid over each other.
 def split_shapes(text, size=150):

@@ -194,3 +194,14 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
   unchanged under KLayout's XOR, and `signoff run signoff/ota_trim.toml` gave the same phase
   margins to four decimals (66.24 to 69.84 degrees) and caught the layout fault, whose patch was
   regenerated for the new script.
+- The two planted circuit faults of the driver stopped applying once `carrier_core` and
+  `reference_divider` were redrawn with wires ('1 out of 1 hunk FAILED' in the clean-clone CI runs
+  of 14:41 and after), so the driver's faults check failed. Cause: both patches edited the label
+  lines of the grid drawing, which the redraw replaced. Fix: both regenerated against the wired
+  schematics. `ctri_half_open` now removes the wire to the second C_tri half's top plate and
+  labels that plate `tri_b` (xschem's netlist then differs from the product's in that one device
+  line); `vmid_tap_high` still doubles the resistor between `vmid` and `vlo`. Run as faults by
+  `signoff run signoff/driver.toml --only faults` (19:02 on 2026-12-24): the carrier then read
+  421.9 to 529.0 kHz at the four corners against its 200 to 320 kHz row, and the model's THD
+  10.28% at slow_hot against its 1% row. That run's clean pass of the whole specification was
+  stopped before it ended; the next clean-clone CI run makes it.
