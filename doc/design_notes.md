@@ -205,3 +205,13 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
   421.9 to 529.0 kHz at the four corners against its 200 to 320 kHz row, and the model's THD
   10.28% at slow_hot against its 1% row. That run's clean pass of the whole specification was
   stopped before it ended; the next clean-clone CI run makes it.
+- The clean-clone CI run of 19:52 on 0651a27 (machine otherwise idle) exited 0 after 7807 s,
+  past CI's 120-minute bound. Cause: the 4 ns `thd_4ns` stand-in at slow_cold, the one `thd`
+  run on the extracted cells that runs through (52.8 minutes), started only at 71 minutes,
+  because sign-off starts runs in the order of the rows and the project's own rows come after
+  the locked ones; every other run had ended by 93 minutes. The 5 ns `thd` runs (101 CPU
+  minutes) stopped at every corner and gave no figure. Fix: the `thd` deck itself runs at a
+  4 ns maximum step, so its slow_cold run starts first, and the `thd_4ns` and `idle_4ns`
+  stand-ins and their rows and goals are gone (the 5 ns `idle` run now meets both idle rows
+  itself, 42.6 uW and under 0.001 uA). The 4 ns deck is the 5 ns one with the smaller step,
+  so it gives the figures that `thd_4ns` gave in the runs of 14:41 and 19:52.
