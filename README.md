@@ -36,8 +36,8 @@ The channel that drives `outp` takes `inn`, because each channel inverts, so the
 follows `inp - inn` with a gain of 1.
 
 ## Results
-The figures below come from the clean-clone CI run started on 2026-12-24 at 01:35 UTC on commit
-9854a67 (the CI run of 01:35), which ran `signoff run signoff/driver.toml` on 8 cores, unless a row
+The figures below come from the clean-clone CI run started on 2026-12-24 at 19:52 UTC on commit
+0651a27 (the CI run of 19:52), which ran `signoff run signoff/driver.toml` on 8 cores, unless a row
 says otherwise. Every driver bench simulates the three drawn cells from their reduced extraction
 (`doc/benches.md`, Extracted netlists) and the other blocks from their schematics (xschem
 netlists with estimated wiring). Model figures are marked as such.
@@ -45,8 +45,8 @@ netlists with estimated wiring). Model figures are marked as such.
 Most long whole-driver runs on the extracted cells end in a NaN Newton iterate, from which ngspice
 45 cannot recover with the kit's OSDI devices (`doc/benches.md`, Runs that stop). A row that holds
 such runs is listed in `signoff/pending` with a reason that begins 'tool:', and the table gives
-the runs that finished. Where a run at the fixed 5 ns maximum step stops, the same deck at a fixed 4 ns step
-stands in for it.
+the runs that finished. The `thd` deck now runs at a 4 ns maximum step; in the run of 19:52 it
+still ran as the `thd_4ns` stand-in beside a 5 ns `thd` deck, which stopped at every corner.
 
 THD is read by the `thd` bench's own measurement, whose floor is 0.009% (ideal three-level current
 at a 205 kHz carrier) to 0.013% (297 kHz), from the test cases `ideal_three_level_205k` and
@@ -54,24 +54,24 @@ at a 205 kHz carrier) to 0.013% (297 kHz), from the test cases `ideal_three_leve
 
 | figure | specification | typical (tt) | over the four corners | bench |
 |---|---|---|---|---|
-| THD of the load current, 2 kHz, 70% depth (floor 0.009 to 0.013%) | at most 1% | stops at 31.5 us; 4 ns stand-in stops at 24.8 us | 0.0331% at slow_cold from the 4 ns stand-in; every 5 ns run and the 4 ns runs at slow_hot and fast_hot stop | `thd`, `thd_4ns` |
-| efficiency, bias included | at least 85% | as THD | 94.45% at slow_cold (4 ns stand-in) | `thd`, `thd_4ns` |
-| gain | within 0.5 dB | as THD | -0.022 dB at slow_cold (4 ns stand-in) | `thd`, `thd_4ns` |
-| THD at 8 kHz, 95% depth, 1.08 V | none (own stretch row) | stops at 125.5 us | | `thd_full` |
-| quiescent power, bridge switching | at most 120 uW | 42.6 uW (4 ns stand-in; the 5 ns run stops at 49.5 us) | | `idle_4ns`, `idle` |
-| ripple current at zero input (rms) | at most 50 uA | under 0.001 uA (4 ns stand-in) | | `idle_4ns` |
-| offset after calibration, each integrator | within 1 mV | -0.23 to +0.27 mV (6 of 8 samples) | -0.25 to +0.36 mV in the 20 of 32 runs that finished | `startup` |
-| bridge offset after calibration | within 8 mV | -1.19 to +3.11 mV | -1.64 to +3.11 mV in the same 20 runs | `startup` |
-| enable to ready | at most 500 us | 96.5 us | 96.5 us in every run that reached it | `startup` |
-| ripple current after calibration (rms), each sample | at most 50 uA | 1.6 to 8.6 uA | 1.4 to 9.0 uA in the same 20 runs | `startup` |
-| offset after calibration under a full-scale tone | within 1 mV | stops at 118.0 us | | `startup_tone` |
+| THD of the load current, 2 kHz, 70% depth (floor 0.009 to 0.013%) | at most 1% | stops at 119.7 us | 0.0297% at slow_cold; slow_hot and fast_hot stop at 215.0 and 103.8 us | `thd` (4 ns step; `thd_4ns` in the run of 19:52) |
+| efficiency, bias included | at least 85% | as THD | 94.45% at slow_cold | `thd` |
+| gain | within 0.5 dB | as THD | -0.022 dB at slow_cold | `thd` |
+| THD at 8 kHz, 95% depth, 1.08 V | none (own stretch row) | stops at 69.8 us | | `thd_full` |
+| quiescent power, bridge switching | at most 120 uW | 42.6 uW | | `idle` |
+| ripple current at zero input (rms) | at most 50 uA | under 0.001 uA | | `idle` |
+| offset after calibration, each integrator | within 1 mV | -0.28 to +0.27 mV (6 of 8 samples) | -0.28 to +0.36 mV in the 21 of 32 runs that finished | `startup` |
+| bridge offset after calibration | within 8 mV | -1.94 to +0.88 mV | -1.94 to +1.86 mV in the same 21 runs | `startup` |
+| enable to ready | at most 500 us | 96.5 us | 96.5 us in every run that finished | `startup` |
+| ripple current after calibration (rms), each sample | at most 50 uA | 1.2 to 6.0 uA | 1.2 to 9.0 uA in the same 21 runs | `startup` |
+| offset after calibration under a full-scale tone | within 1 mV | -0.074 and -0.059 mV | | `startup_tone` |
 | carrier frequency | 200 to 320 kHz | 251.8 kHz | 225.4 to 283.6 kHz | `carrier` |
 | OTA phase margin in its integrator | at least 60 degrees | 65.5 deg | 64.9 to 68.0 deg | `ota_loop` |
 | OTA phase margin, Magic's extraction of the three cells | at least 60 degrees | | 66.2 to 69.8 deg | `ota_loop` in `ota_trim.toml` |
 | OTA tail current after a supply ramp of 1 us or 1 ms | at least 2 uA | 4.02 uA | 3.90 to 4.19 uA | `bias_startup` |
 | overshoot of the regulated cascode loop | at most 20% | | 0.028 to 0.053% | `regulation_loop` |
-| loop unity-gain frequency | at least 20 kHz | 38.0 kHz | tt only; slow_cold, slow_hot and fast_hot stop at 204.0, 35.4 and 236.4 us | `loop` |
-| loop unity gain times pi over the carrier | at most 1 | 0.47 | as above | `loop` |
+| loop unity-gain frequency | at least 20 kHz | 38.6 kHz | 29.2 to 56.6 kHz | `loop` |
+| loop unity gain times pi over the carrier | at most 1 | 0.48 | 0.40 to 0.62 | `loop` |
 | plate switch resistance, 0.15 to 0.45 V | at most 10 kOhm | | 0.42 to 3.37 kOhm | `plate_switch` |
 | comparator hysteresis | 15 to 30 mV | | 21.2 to 25.0 mV | `comparator` |
 | comparator delay at the carrier slope | at most 100 ns | | 70.3 to 83.5 ns | `comparator` |
@@ -85,8 +85,8 @@ at a 205 kHz carrier) to 0.013% (297 kHz), from the test cases `ideal_three_leve
 | input resistance, each input | none (own stretch row) | 2.02 MOhm | 1.84 to 2.24 MOhm | `noise`, as above |
 | deepest depth with THD under 0.1% / 1%, 1.08, 1.2 and 1.32 V | none | 85% / 98% at 1.2 V | 75% / 88% at 1.08 V, 75% / 92% at 1.32 V | model sweeps of 13:34 (datasheet, Clean depth against supply) |
 
-The model agreement goals cannot be judged, because the `thd` and `thd_4ns` runs at tt and the
-`thd_full` run stop; the model alone reads 0.0089% THD, 95.44% efficiency and -0.013 dB at tt and
+The model agreement goals cannot be judged, because the `thd` run at tt and the `thd_full` run
+stop; the model alone reads 0.0089% THD, 95.44% efficiency and -0.013 dB at tt and
 1.26% THD at 8 kHz, 95% depth and 1.08 V.
 
 `signoff/pending` lists what is not met, each with its reason, and CI prints it. The runs that stop
@@ -96,7 +96,9 @@ corners.
 
 ## Quick start
 
-Run the THD bench at the typical corner, which prints THD, efficiency and gain:
+Run the THD bench, which prints THD, efficiency and gain. It runs at tt unless `CORNER` says
+otherwise; on the extracted cells the tt run stops on the NaN iterate at 119.7 us, while
+`make thd CORNER=slow_cold` ran through in 52.8 minutes in the CI run of 19:52:
 
     bash scripts/setup.sh && make thd
 
@@ -122,27 +124,18 @@ that are not met yet are listed with their reasons in `signoff/pending`, which C
 ## Continuous integration
 
 `.ci/run` runs `scripts/setup.sh`, `make test`, prints `signoff/pending` and runs `signoff run` on
-both configurations. The last clean-clone run started on 2026-12-24 at 14:41 UTC on commit 27c7c24
-(empty HOME, `CI=true`). It was not alone on the machine for all of its time: a schematic picture
-render ran beside it from 14:49 to 15:03 and from 15:48 to 16:01, so its wall time is not a clean
-measurement.
+both configurations. CI has 120 minutes.
 
-- `make test`: 22, 35, 4107, 12, 102 and 31 cases passed in its scripts, none failed; the listed
-  misses were `wired_carrier_core` (redrawn in a later commit, where it passes) and two model cases
-  of the early measured period (`tests/model_tests.tcl`)
-- `signoff run signoff/driver.toml` had not ended when this was written (16:31 UTC): every run
-  had ended except the 4 ns `thd` run at slow_cold. The 5 ns `thd` runs stopped at every corner
-  (tt 264.9 us, slow_cold 320.6 us, slow_hot 676.7 us, fast_hot 163.7 us), the 4 ns ones at tt,
-  slow_hot and fast_hot (119.7, 215.0 and 103.8 us), 14 of 32 start-up runs, 2 of 8 offset runs,
-  `idle_4ns` (187.1 us) and `thd_full`; every `loop` run finished. The 4 ns idle rows were then
-  added to `signoff/pending`, so that run was made with them missing from it.
-
-The clean-clone run of 2026-12-24 01:35 UTC (commit 9854a67, nothing else running) exited 0
-after 6416 s (107 minutes). Its sign-off runs took about 595 minutes in all (the sum of each run's
-wall time on 8 cores), 285 of them in the 32 start-up runs and about 130 in the four 4 ns `thd`
-runs. That is past the 60-minute aim. Sign-off starts the 4 ns `thd` runs only after every locked
-row's runs, about 60 minutes in, and a whole one takes about 51 minutes; they keep their 60-minute
-bound rather than being cut.
+- Clean-clone run started on 2026-12-24 at 22:04 UTC on commit f333a06 (empty HOME, `CI=true`,
+  nothing else running): exit 0 after 4841 s (81 minutes). `make test` passed every
+  script (23, 35, 4107, 12, 102 and 31 cases; listed misses: two model cases of the early
+  measured period in `tests/model_tests.tcl`). Sign-off: `signoff/ota_trim.toml` SIGNOFF PASS; `signoff/driver.toml` SIGNOFF OPEN (spec 75 minutes, 23 of 31 rows met, every other one pending; goals pending; all three planted faults caught). The `thd` run at slow_cold gave no figure: beside seven other runs it passed the bench's then time-out of 60 minutes, which is now 90 minutes; that change has not yet run in CI.
+- Clean-clone run started on 2026-12-24 at 19:52 UTC on commit 0651a27 (nothing else running):
+  exit 0 after 7807 s, past the 120-minute bound. The 4 ns `thd_4ns` stand-in at slow_cold, the
+  only `thd` run that ends, started 71 minutes in and took 52.8 minutes; every other run had
+  ended at 93 minutes. The `thd` deck has since run at 4 ns itself and the 4 ns stand-ins are
+  gone, so that run starts first (design notes, Schematics and layout scripts). Its figures are
+  the ones in the table above.
 
 ## Documents
 

@@ -1,20 +1,18 @@
 # Benches and runs
 
 Each bench is a plain ngspice deck in `benches/`, run by `signoff` with the corner's models. The
-times are the wall time of each run at tt in the CI run of 01:35 on 8 cores, with the drawn cells
+times are the wall time of each run at tt in the CI run of 19:52 on 0651a27 on 8 cores, with the drawn cells
 extracted; a run that stopped on the NaN iterate is marked and took less than a whole run would.
 
 | bench | what it runs | rows | time at tt |
 |---|---|---|---|
-| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms, `fourier` on the receiver current over the last period (`benches/thd_run.spice`, shared with `thd_4ns` and `thd_full`) | THD, efficiency, gain | stops after 1.6 min (31.5 us) |
-| `thd_4ns` | as `thd` at a 4 ns maximum step | stand-in THD, efficiency, gain | stops after 1.7 min (24.8 us) |
-| `thd_full` | as `thd`, 8 kHz at 95% depth, one period from 50 us, at 1.08 V | full-depth THD for the model goal | stops after 6.9 min |
-| `idle` | whole driver at zero input, 20 carrier periods after 100 us (`benches/idle_run.spice`) | quiescent power, ripple | stops after 2.6 min |
-| `idle_4ns` | as `idle` at a 4 ns maximum step | stand-in quiescent power, ripple | 11.2 min |
-| `startup` | whole driver with the calibration logic in d_cosim, enable at 10 us, offsets and load ripple over ten carrier periods after `ready`, 170 us | offsets, bridge offset, enable to ready, calibrated ripple | 10.2 to 11.3 min |
-| `startup_tone` | as `startup`, with a full-scale tone through calibration | offsets under a tone | stops after 4.9 min |
-| `offset` | whole driver, codes at mid-scale, zero input, 115 us | untrimmed offsets (reported) | 8.1 to 9.2 min |
-| `loop` | driver core with five tones in series with Rf | loop unity gain and its ratio | 13.2 min |
+| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms at a 4 ns maximum step, `fourier` on the receiver current over the last period (`benches/thd_run.spice`, shared with `thd_full`) | THD, efficiency, gain | stops after 9.9 min (119.7 us; run as `thd_4ns`) |
+| `thd_full` | as `thd` at a 5 ns step, 8 kHz at 95% depth, one period from 50 us, at 1.08 V | full-depth THD for the model goal | stops after 4.2 min (69.8 us) |
+| `idle` | whole driver at zero input, 20 carrier periods after 100 us (`benches/idle_run.spice`), 5 ns step | quiescent power, ripple | 10.6 min |
+| `startup` | whole driver with the calibration logic in d_cosim, enable at 10 us, offsets and load ripple over ten carrier periods after `ready`, 170 us | offsets, bridge offset, enable to ready, calibrated ripple | 10.2 to 12.3 min |
+| `startup_tone` | as `startup`, with a full-scale tone through calibration | offsets under a tone | 9.8 min |
+| `offset` | whole driver, codes at mid-scale, zero input, 115 us | untrimmed offsets (reported) | 8.1 to 9.8 min |
+| `loop` | driver core with five tones in series with Rf | loop unity gain and its ratio | 17.6 min |
 | `carrier` | reference divider, carrier and both PWM comparators as load | carrier frequency | 19 s |
 | `comparator` | one comparator on a slow ramp | hysteresis, delay | 2 s |
 | `ota_loop` | OTA in its integrator, AC loop break | phase margin | 3 s |
@@ -84,18 +82,22 @@ circuit-side attempts are recorded in the design notes, judged on `startup` at f
 on the first comparator extraction, against 5 of 8 before), and a larger load on the comparator's
 highest-gain buffer node (5 of the first 5 stopped, taken back). A third attempt, the KLU solver,
 stopped 2 of 8 and was taken back after it gave a false operating point in the `model` bench. In
-the CI run of 01:35:
+the CI run of 19:52 (the same runs stopped at the same times in the clean-clone run of 14:41):
 
 | bench | runs | stopped |
 |---|---|---|
-| `thd` (5 ns) | 4 | all 4: tt 31.5 us, slow_cold 100.1 us, slow_hot 135.2 us, fast_hot 295.4 us (fast_hot after 17.5 min) |
-| `thd_4ns` | 4 | 3: tt 24.8 us, slow_hot 647.6 us, fast_hot 431.3 us; slow_cold ran through in about 51 minutes |
-| `startup` | 32 | 12: tt samples 4 and 7, slow_cold 1 and 5, slow_hot 3, 4 and 8, fast_hot 1, 2, 3, 6 and 7 |
-| `offset` | 8 (tt) | 2: samples 5 and 8 |
-| `idle` / `idle_4ns` | 1 / 1 | the 5 ns run at 49.5 us; the 4 ns run finished |
-| `loop` | 4 | 3: slow_cold 204.0 us, slow_hot 35.4 us, fast_hot 236.4 us |
-| `startup_tone` | 1 | 1, at 118.0 us |
-| `thd_full` | 1 | 1, at 125.5 us |
+| `thd` (5 ns, as it then was) | 4 | all 4: tt 264.9 us, slow_cold 320.6 us, slow_hot 676.7 us, fast_hot 163.7 us |
+| `thd_4ns` (the 4 ns deck, now `thd`) | 4 | 3: tt 119.7 us, slow_hot 215.0 us, fast_hot 103.8 us; slow_cold ran through in 52.8 minutes |
+| `startup` | 32 | 11: tt samples 5 and 6, slow_cold 2 and 8, slow_hot 2, 4 and 7, fast_hot 1, 2, 4 and 5 |
+| `offset` | 8 (tt) | 2: samples 3 and 4 |
+| `idle` / `idle_4ns` | 1 / 1 | the 5 ns run finished; the 4 ns run stopped at 187.1 us |
+| `loop` | 4 | none |
+| `startup_tone` | 1 | none |
+| `thd_full` | 1 | 1, at 69.8 us |
+
+After that run the `thd` deck went to the 4 ns step and the 4 ns stand-ins of `thd` and `idle`
+were dropped (design notes, Schematics and layout scripts), so that the one `thd` run that ends
+starts first and CI fits its 120-minute bound.
 
 The stand-in for a stopped start-up sample is the same sample at a 4 ns step (`make
 startup-4ns`). All 32 of those runs were made at 06:31 on 2026-12-24 (with KLU): 23 finished and

@@ -62,7 +62,7 @@ Conditions: 100 Ohm and 1 mH load, input common mode 0.6 V. The corners are tt (
 slow_cold (ss, 1.08 V, 0 C, worst-case passives), slow_hot (ss, 1.08 V, 70 C) and fast_hot (ff,
 1.32 V, 70 C, best-case passives). Rows with samples ran eight fixed-seed mismatch samples at each
 corner. Unless a row says otherwise, the figures come from the clean-clone CI run of 2026-12-24
-01:35 UTC (`signoff run signoff/driver.toml`), with the integrator core, the comparator and the
+19:52 UTC on 0651a27 (`signoff run signoff/driver.toml`), with the integrator core, the comparator and the
 loop network simulated from their reduced extraction and the other blocks from their schematics.
 
 On the extracted cells most long whole-driver runs end in a simulator fault (a NaN Newton iterate
@@ -74,17 +74,17 @@ to 0.013% (297 kHz) through it.
 
 | parameter | min | typ | max | limit | source |
 |---|---|---|---|---|---|
-| THD, 2 kHz, 70% depth | | | | at most 1% | 0.0331% at slow_cold from `thd_4ns`; every other `thd` and `thd_4ns` run stops, so no other corner has a figure |
-| efficiency, 2 kHz, 70% depth, bias included | | | | at least 85% | 94.45% at slow_cold from `thd_4ns`, as THD |
-| quiescent power, zero input, bridge switching | | 42.6 uW | | at most 120 uW | `idle_4ns`, tt (the 5 ns `idle` run stops) |
-| ripple current at zero input, rms | | under 0.001 uA | | at most 50 uA | `idle_4ns`, tt |
-| ripple current after calibration, rms | 1.4 uA | | 9.0 uA | at most 50 uA | `startup`, 20 of 32 runs |
+| THD, 2 kHz, 70% depth | | | | at most 1% | 0.0297% at slow_cold from the 4 ns deck (then `thd_4ns`, now `thd`); tt, slow_hot and fast_hot stop, so no other corner has a figure |
+| efficiency, 2 kHz, 70% depth, bias included | | | | at least 85% | 94.45% at slow_cold, as THD |
+| quiescent power, zero input, bridge switching | | 42.6 uW | | at most 120 uW | `idle`, tt |
+| ripple current at zero input, rms | | under 0.001 uA | | at most 50 uA | `idle`, tt |
+| ripple current after calibration, rms | 1.2 uA | | 9.0 uA | at most 50 uA | `startup`, 21 of 32 runs |
 | carrier frequency | 225.4 kHz | 251.8 kHz | 283.6 kHz | 200 to 320 kHz | `carrier` |
-| loop unity-gain frequency | | 38.0 kHz | | at least 20 kHz | `loop`, tt only (the other corners stop) |
+| loop unity-gain frequency | 29.2 kHz (slow_hot) | 38.6 kHz | 56.6 kHz (fast_hot) | at least 20 kHz | `loop` |
 | OTA phase margin in the integrator | 64.9 deg | 65.5 deg | 68.0 deg | at least 60 deg | `ota_loop` on the reduced extraction; 66.2 to 69.8 deg on Magic's extraction (`signoff/ota_trim.toml`) |
 | offset before calibration, each integrator | -1.30 mV | | +3.77 mV | none | `make offsets` of 05:47, all four corners, 21 of 32 runs (tt alone: -1.22 to +3.55 mV, 6 of 8, CI run of 01:35) |
-| offset after calibration, each integrator | -0.25 mV | | +0.36 mV | within 1 mV | `startup`, 20 of 32 runs |
-| differential offset across the bridge after calibration | -1.64 mV | | +3.11 mV | within 8 mV | `startup`, 20 of 32 runs |
+| offset after calibration, each integrator | -0.28 mV | | +0.36 mV | within 1 mV | `startup`, 21 of 32 runs |
+| differential offset across the bridge after calibration | -1.94 mV | | +1.86 mV | within 8 mV | `startup`, 21 of 32 runs |
 | enable to ready | | 96.5 us | | at most 500 us | `startup` |
 | trim code step, each integrator | 0.423 mV (slow_cold) | 0.484 mV | 0.570 mV (fast_hot) | 0.5 mV | `trim_step`, `signoff sim` of 23:28 |
 | trim range, each integrator | +-13.3 mV (slow_cold) | +-15.2 mV | +-17.9 mV (fast_hot) | about +-16 mV | `trim_step`, as above |

@@ -215,3 +215,9 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
   stand-ins and their rows and goals are gone (the 5 ns `idle` run now meets both idle rows
   itself, 42.6 uW and under 0.001 uA). The 4 ns deck is the 5 ns one with the smaller step,
   so it gives the figures that `thd_4ns` gave in the runs of 14:41 and 19:52.
+- In the clean-clone CI run of 22:04 on f333a06 (exit 0 after 4841 s) the `thd` run at
+  slow_cold, started first beside seven other runs, gave no figure: its log had nothing past the
+  start of the transient and its process had ended before 67 minutes, so it met the bench's
+  60-minute time-out, where the same deck had taken 52.8 minutes with the machine partly idle.
+  Fix: the `thd` bench's time-out is 90 minutes. It runs from the start of sign-off, so this
+  does not lengthen CI, whose spec check took 75 minutes; the change has not yet run in CI.
