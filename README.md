@@ -134,7 +134,7 @@ both configurations. CI has 120 minutes.
   exit 0 after 7807 s, past the 120-minute bound. The 4 ns `thd_4ns` stand-in at slow_cold, the
   only `thd` run that ends, started 71 minutes in and took 52.8 minutes; every other run had
   ended at 93 minutes. The `thd` deck has since run at 4 ns itself and the 4 ns stand-ins are
-  gone, so that run starts first (design notes, Schematics and layout scripts). Its figures are
+  gone, so that run starts first (design notes, Benches). Its figures are
   the ones in the table above.
 
 ## Documents

@@ -96,7 +96,7 @@ the CI run of 19:52 (the same runs stopped at the same times in the clean-clone 
 | `thd_full` | 1 | 1, at 69.8 us |
 
 After that run the `thd` deck went to the 4 ns step and the 4 ns stand-ins of `thd` and `idle`
-were dropped (design notes, Schematics and layout scripts), so that the one `thd` run that ends
+were dropped (design notes, Benches), so that the one `thd` run that ends
 starts first and CI fits its 120-minute bound.
 
 The stand-in for a stopped start-up sample is the same sample at a 4 ns step (`make

@@ -153,6 +153,22 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - THD on the extraction at slow_cold, cause. Part of the review's doubling is the step: on the extracted cells the 5 ns run gave 0.045% (the review's run) and the 4 ns run 0.0331% (CI run of 01:35), so at this level the figure still moves with the maximum step. At the fixed 4 ns step, the `thd_4ns` run at slow_cold was repeated by hand from the CI run's folder with one drawn cell at a time put back to its schematic (runs of 05:29 to 07:23, same deck, sample and corner): all three schematics 0.0233% (KLU), the comparator's schematic with the core and loop network extracted 0.0258% (Sparse), the core's schematic with the other two extracted 0.0337% (KLU), against 0.0331% with all three extracted. The loop network alone could not be judged: that run stopped at 116.1 us, and so did a KLU rerun of all three extracted (494.3 us). So the comparator's extraction adds most of the rise, and it is the third harmonic that grows (H3 2.65e-4 of the fundamental against 1.62e-4 on the schematics and 1.76e-4 with the comparator's schematic; H5 and H7 change little). Likely cause, reasoned and not measured here: the extracted comparator is slower (70 to 84 ns against 64 to 73 ns, see above), and its delay depends on the overdrive, which is the integrator output's slope at the crossing; that slope follows the duty cycle and so the signal, and a delay that varies with the signal is an odd-order error on the PWM edges. The model holds one delay at the carrier's slope and does not see it. No fix was made: the figure is a thirtieth of the 1% limit, and a faster comparator costs current in all three comparators.
 
 - The 4 ns stand-in start-up runs (`make startup-4ns`, started at 06:31 on 2026-12-24 with the configuration of 99c87c1, which used KLU, every sample at every corner): 23 of 32 ran through, and every one of them met every start-up row (offsets -0.26 to +0.36 mV, bridge -1.63 to +3.03 mV, ready at 96.5 us, ripple 1.0 to 9.0 uA). 9 stopped on the NaN iterate, like the 5 ns runs: tt samples 3 and 4 (118.5 and 159.1 us), slow_cold 1, 3 and 5 (79.9, 105.5 and 136.7 us), slow_hot 2, 4 and 6 (132.7, 139.3 and 157.2 us) and fast_hot 3 (162.4 us). The 4 ns step stops about as often as the 5 ns one, so it stands in for a stopped sample only where its own run finishes. The 4 ns `offset` deck was run at tt samples 1 and 2 only, as a check of the target (`signoff sim` of 07:06): sample 1 stopped at 39.5 us, where its 5 ns run had finished, and sample 2 ran through.
+- The clean-clone CI run of 19:52 on 0651a27 (machine otherwise idle) exited 0 after 7807 s,
+  past CI's 120-minute bound. Cause: the 4 ns `thd_4ns` stand-in at slow_cold, the one `thd`
+  run on the extracted cells that runs through (52.8 minutes), started only at 71 minutes,
+  because sign-off starts runs in the order of the rows and the project's own rows come after
+  the locked ones; every other run had ended by 93 minutes. The 5 ns `thd` runs (101 CPU
+  minutes) stopped at every corner and gave no figure. Fix: the `thd` deck itself runs at a
+  4 ns maximum step, so its slow_cold run starts first, and the `thd_4ns` and `idle_4ns`
+  stand-ins and their rows and goals are gone (the 5 ns `idle` run now meets both idle rows
+  itself, 42.6 uW and under 0.001 uA). The 4 ns deck is the 5 ns one with the smaller step,
+  so it gives the figures that `thd_4ns` gave in the runs of 14:41 and 19:52.
+- In the clean-clone CI run of 22:04 on f333a06 (exit 0 after 4841 s) the `thd` run at
+  slow_cold, started first beside seven other runs, gave no figure: its log had nothing past the
+  start of the transient and its process had ended before 67 minutes, so it met the bench's
+  60-minute time-out, where the same deck had taken 52.8 minutes with the machine partly idle.
+  Fix: the `thd` bench's time-out is 90 minutes. It runs from the start of sign-off, so this
+  does not lengthen CI, whose spec check took 75 minutes; the change has not yet run in CI.
 
 ## Noise, standby and range
 
@@ -205,19 +221,3 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
   421.9 to 529.0 kHz at the four corners against its 200 to 320 kHz row, and the model's THD
   10.28% at slow_hot against its 1% row. That run's clean pass of the whole specification was
   stopped before it ended; the next clean-clone CI run makes it.
-- The clean-clone CI run of 19:52 on 0651a27 (machine otherwise idle) exited 0 after 7807 s,
-  past CI's 120-minute bound. Cause: the 4 ns `thd_4ns` stand-in at slow_cold, the one `thd`
-  run on the extracted cells that runs through (52.8 minutes), started only at 71 minutes,
-  because sign-off starts runs in the order of the rows and the project's own rows come after
-  the locked ones; every other run had ended by 93 minutes. The 5 ns `thd` runs (101 CPU
-  minutes) stopped at every corner and gave no figure. Fix: the `thd` deck itself runs at a
-  4 ns maximum step, so its slow_cold run starts first, and the `thd_4ns` and `idle_4ns`
-  stand-ins and their rows and goals are gone (the 5 ns `idle` run now meets both idle rows
-  itself, 42.6 uW and under 0.001 uA). The 4 ns deck is the 5 ns one with the smaller step,
-  so it gives the figures that `thd_4ns` gave in the runs of 14:41 and 19:52.
-- In the clean-clone CI run of 22:04 on f333a06 (exit 0 after 4841 s) the `thd` run at
-  slow_cold, started first beside seven other runs, gave no figure: its log had nothing past the
-  start of the transient and its process had ended before 67 minutes, so it met the bench's
-  60-minute time-out, where the same deck had taken 52.8 minutes with the machine partly idle.
-  Fix: the `thd` bench's time-out is 90 minutes. It runs from the start of sign-off, so this
-  does not lengthen CI, whose spec check took 75 minutes; the change has not yet run in CI.
