@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all cells logic model layout extracted layout-png schematic-png datasheet-plots test test-benches test-parameters test-model test-schematics thd signoff crossings startup-4ns offsets clean-depth model-sweeps model-calibration clean
+.PHONY: all cells logic model layout extracted layout-png schematic-png datasheet-plots test test-benches test-parameters test-model test-schematics thd signoff crossings startup-4ns offsets step-study clean-depth model-sweeps model-calibration clean
 
 all: cells logic model layout extracted
 
@@ -160,6 +160,11 @@ offsets: all
 	signoff sim benches/stand_in.toml offset_4ns --corner $(STAND_IN_CORNERS) --samples 8 \
 	    -j $(JOBS) --out build/offsets_4ns || status=1; \
 	exit $$status
+
+# The step study that chose the thd bench's maximum step: its operating point at 8 and
+# 2 ns beside the thd bench (4 ns) at tt, side by side, outside CI
+step-study: all
+	signoff sim benches/step_study.toml thd_8ns thd thd_2ns --corner tt -j 3 --out build/step_study
 
 # THD at 80% depth and 1.08 V on the extracted cells, at both maximum steps, outside CI
 clean-depth: all

@@ -59,4 +59,7 @@ let time = window_start + (1 / signal_hz / 10000) * vector(10001)
 setscale time
 let load_ma = 1e3 * interpolate(tran1.lrec#branch)
 wrdata load_current.txt load_ma
+
+* ngspice's own CPU time for the analyses of this run
+rusage totanalysis
 .endc

@@ -22,6 +22,7 @@ set G(x0)        2.0    ;# left end of the devices
 set G(sdc)       0.19   ;# gate edge to source/drain contact centre (generator)
 set G(width)     0.0    ;# least width of the rows
 set G(apartgap)  2      ;# levels between the two sides of the apart nets
+set G(halo)      8.0    ;# the extraction's side halo: metal further apart couples nothing
 # ---------------------------------------------------------------- helpers
 
 proc snap {v} {
@@ -211,6 +212,12 @@ set apart {}
 # 2 um, and in a channel their tracks move to the first and last levels after
 # packing, with at least one level between them
 set apartmode sides
+
+# Sets of nets that move the same way on an edge. Two columns of one set that face
+# each other within G(halo), with no column between them over the rows that they
+# share, get a vss column between them: a capacitance between two nodes of one set
+# is positive feedback across whatever gain lies between them.
+set inphase {}
 
 # Port columns from left to right along the bottom edge, if not in the
 # schematic's order

@@ -356,6 +356,49 @@ foreach want [lsort -decreasing -command {apply {{a b} {
     add_column $net [col_place $net $pref $lo $hi $rlo $rhi] $rlo $rhi $keys
 }
 
+# ---------------------------------------------------------------- shields
+
+# Nets a and b belong to one in-phase set
+proc inphase {a b} {
+    global inphase
+    foreach set $inphase {
+        if {$a ne $b && $a in $set && $b in $set} {return 1}
+    }
+    return 0
+}
+
+# A vss column between two facing columns of one in-phase set, over the rows they
+# share; it lands on the vss rail of each of those rows, and its ends follow the two
+# columns (see the drawing of the columns)
+set shielded {}
+foreach c $columns {
+    foreach d $columns {
+        set a [dict get $c net]
+        set b [dict get $d net]
+        set xa [dict get $c x]
+        set xb [dict get $d x]
+        if {![inphase $a $b] || $xa >= $xb || $xb - $xa >= $G(halo)} continue
+        set rlo [expr {max([dict get $c rlo], [dict get $d rlo])}]
+        set rhi [expr {min([dict get $c rhi], [dict get $d rhi], $nrows - 1)}]
+        if {$rlo > $rhi} continue
+        set between 0
+        foreach e $columns {
+            set xe [dict get $e x]
+            if {$xe > $xa && $xe < $xb && [dict get $e rlo] <= $rlo && [dict get $e rhi] >= $rhi} {set between 1}
+        }
+        if {$between} continue
+        # The shield takes the rows of both columns, since it reaches as far as both
+        set rlo [expr {min([dict get $c rlo], [dict get $d rlo])}]
+        set rhi [expr {min(max([dict get $c rhi], [dict get $d rhi]), $nrows - 1)}]
+        if {$xb - $xa < 2 * $G(pitch) - 1e-6} {error "no room for a shield between the columns of $a and $b"}
+        set x [col_place vss [expr {($xa + $xb) / 2.0}] [expr {$xa + $G(pitch)}] [expr {$xb - $G(pitch)}] $rlo $rhi]
+        set landings {}
+        for {set r $rlo} {$r <= $rhi} {incr r} {lappend landings [list $r rail]}
+        add_column vss $x $rlo $rhi $landings
+        lappend shielded [list [expr {[llength $columns] - 1}] $a $b]
+    }
+}
+
 # ---------------------------------------------------------------- channels
 
 # One track for each net in each channel that it meets, reaching its strips,
@@ -423,11 +466,15 @@ for {set r 0} {$r < $nrows} {incr r} {
                 # too few
                 incr nlev [expr {max(0, $G(apartgap) - [lindex $counts 1])}]
             }
+            # A track follows another on its level at G(segspace), or at G(halo) if the
+            # two are of one in-phase set
             set ends {}
+            set lastnet {}
             foreach seg $mine {
                 set level -1
                 for {set k 0} {$k < [llength $ends]} {incr k} {
-                    if {[lindex $ends $k] + $G(segspace) <= [lindex $seg 1]} {
+                    set space [expr {[inphase [lindex $lastnet $k] [lindex $seg 0]] ? $G(halo) : $G(segspace)}]
+                    if {[lindex $ends $k] + $space <= [lindex $seg 1]} {
                         set level $k
                         break
                     }
@@ -435,8 +482,10 @@ for {set r 0} {$r < $nrows} {incr r} {
                 if {$level < 0} {
                     set level [llength $ends]
                     lappend ends 0
+                    lappend lastnet {}
                 }
                 lset ends $level [lindex $seg 2]
+                lset lastnet $level [lindex $seg 0]
                 lappend placed [linsert $seg 3 [expr {$nlev + $level}]]
             }
             lappend counts [llength $ends]
@@ -677,7 +726,9 @@ foreach group $groups {
     incr k
 }
 
-# Columns, with a via onto each of their tracks, rails and rings
+# Columns, with a via onto each of their tracks, rails and rings; a shield reaches
+# as far as both of the columns that it parts
+array set SPAN {}
 foreach c $columns {
     set net [dict get $c net]
     set x [dict get $c x]
@@ -710,6 +761,51 @@ foreach c $columns {
     }
     set y0 [expr {[dict get $c port] ? 0.0 : [tcl::mathfunc::min {*}$ys] - 0.15}]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    set SPAN($net,$x) [list $y0 $y1]
+    vstrap m3 $x $y0 $y1
+}
+# No metal of one in-phase net may run over or beside another's: no two tracks of a
+# set share x in a channel (nor come within G(halo) end to end on one level), and no
+# column of a set crosses or meets the end of a track of its set
+set near $G(pitch)
+for {set r 0} {$r < $nrows} {incr r} {
+    foreach zone {up dn} {
+        foreach s1 $SEG($r,$zone) {
+            lassign $s1 n1 a1 b1 l1
+            foreach s2 $SEG($r,$zone) {
+                lassign $s2 n2 a2 b2 l2
+                set space [expr {$l1 == $l2 ? $G(halo) : 0.0}]
+                if {[inphase $n1 $n2] && $a1 < $b2 + $space && $a2 < $b1 + $space} {
+                    error "the tracks of $n1 and $n2, which move together, share x in row $r ($zone)"
+                }
+            }
+            foreach c $columns {
+                set net [dict get $c net]
+                set x [dict get $c x]
+                lassign $SPAN($net,$x) y0 y1
+                set ly $TRACKY($n1,$r,$zone)
+                if {[inphase $net $n1] && $x > $a1 - $near && $x < $b1 + $near && $ly > $y0 && $ly < $y1} {
+                    error "the column of $net crosses the track of $n1 in row $r ($zone), and the two move together"
+                }
+            }
+        }
+    }
+}
+
+foreach shield $shielded {
+    lassign $shield index a b
+    set x [dict get [lindex $columns $index] x]
+    lassign $SPAN(vss,$x) r0 r1
+    set y0 $r0
+    set y1 $r1
+    foreach c $columns {
+        set net [dict get $c net]
+        if {$net in [list $a $b]} {
+            lassign $SPAN($net,[dict get $c x]) c0 c1
+            set y0 [expr {min($y0, $c0)}]
+            set y1 [expr {max($y1, $c1)}]
+        }
+    }
     vstrap m3 $x $y0 $y1
 }
 

@@ -331,14 +331,17 @@ if {[file exists [file join $root tests logic run.sh]]} {
 proc bias_case {name substitutions} {
     return [case_copy bias_coupling.spice $name .spice $substitutions]
 }
-proc bias_coupling {input} {
+proc coupling_figures {script input} {
     global root
-    set status [catch {exec tclsh [file join $root scripts bias_coupling.tcl] $input 2> [file rootname $input].err} output]
+    set status [catch {exec tclsh [file join $root scripts $script] $input 2> [file rootname $input].err} output]
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
     }
     return [list $status $figures]
+}
+proc bias_coupling {input} {
+    return [coupling_figures bias_coupling.tcl $input]
 }
 proc exactly {value expected} {
     expr {[string is double -strict $value] && abs($value - $expected) < 1e-6}
@@ -373,6 +376,36 @@ foreach {name substitutions} {
     bias_short_line {"Cw4 ibias o1 1.2e-3p" "Cw4 ibias o1"}
 } {
     lassign [bias_coupling [bias_case $name $substitutions]] status figures
+    report $name [expr {$status != 0 && ![dict size $figures]}] "must fail and print no figure"
+}
+
+# Measure the in-phase coupling of known netlists
+proc inphase_case {name substitutions} {
+    return [case_copy inphase_coupling.spice $name .spice $substitutions]
+}
+puts "running the in-phase coupling on a known netlist"
+lassign [coupling_figures inphase_coupling.tcl [inphase_case inphase_known {}]] status figures
+foreach {pair expected} {na_pm 12.5 na_o2 0.25 pm_o2 1.0 nb_o1 0.375 nb_out 0.5 o1_out 4.5} {
+    set value [figure $figures ${pair}_ff]
+    report inphase_known_$pair [expr {$status == 0 && [exactly $value $expected]}] "${pair}_ff=$value ($expected)"
+}
+set value [figure $figures inphase_coupling_max_ff]
+report inphase_max_first_set [exactly $value 12.5] "inphase_coupling_max_ff=$value (12.5, na to pm, 10 + 2.5 in both orders)"
+lassign [coupling_figures inphase_coupling.tcl [inphase_case inphase_max_second {"Cc0 na pm 10f" "Cc0 na pm 1f"}]] status figures
+set value [figure $figures inphase_coupling_max_ff]
+set napm [figure $figures na_pm_ff]
+report inphase_max_second_set [expr {$status == 0 && [exactly $value 4.5] && [exactly $napm 3.5]}] \
+    "inphase_coupling_max_ff=$value (4.5, o1 to out) na_pm_ff=$napm (3.5)"
+puts "running the in-phase coupling on bad input"
+lassign [coupling_figures inphase_coupling.tcl [file join $work no_such.spice]] status figures
+report inphase_missing_file [expr {$status != 0 && ![dict size $figures]}] "must fail and print no figure"
+foreach {name substitutions} {
+    inphase_no_comparator {".subckt comparator inp" ".subckt latch inp"}
+    inphase_no_pm {" pm" " pq"}
+    inphase_garbled_value {"Cc4 nb o1 0.375fF" "Cc4 nb o1 0.3x75fF"}
+    inphase_short_line {"Cc6 o1 out 3f" "Cc6 o1 out"}
+} {
+    lassign [coupling_figures inphase_coupling.tcl [inphase_case $name $substitutions]] status figures
     report $name [expr {$status != 0 && ![dict size $figures]}] "must fail and print no figure"
 }
 
