@@ -75,6 +75,9 @@ if abs(drift_fast_ua) lt 0.04 and abs(drift_slow_ua) lt 0.04
 else
   echo "tail current still moving at the end of the run"
 end
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 
 .end

@@ -47,6 +47,9 @@ meas tran tri_min_v min v(tri) from=t_first to=t_last
 meas tran icarrier avg i(vcore) from=t_first to=t_last
 let supply_ua = -icarrier * 1e6
 print frequency_khz tri_max_v tri_min_v supply_ua
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 
 .end

@@ -55,6 +55,9 @@ print hysteresis_mv delay_ns supply_ua
 let trip_up_mv = trip_up * 1e3
 let trip_down_mv = trip_dn * 1e3
 print trip_up_mv trip_down_mv
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 
 .end

@@ -50,4 +50,7 @@ let power_uw = 1e6 * (supply_power - reference_v * reference_current)
 let ripple_ua = 1e6 * sqrt(load_square_mean - load_mean * load_mean)
 let load_mean_ua = 1e6 * load_mean
 print power_uw ripple_ua load_mean_ua carrier_khz pin_p_khz pin_n_khz
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc

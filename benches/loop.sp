@@ -38,6 +38,9 @@ meas tran start when v(tri)=0.3 rise=1
 meas tran stop when v(tri)=0.3 rise=41
 let carrier_khz = 40 / (stop - start) / 1e3
 print carrier_khz
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 .include benches/loop_gain.ngspice
 .end

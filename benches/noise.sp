@@ -67,5 +67,8 @@ let check_low = onoise_spectrum[0]
 let rin_thermal_ratio = check_density / thermal
 let rin_20hz_ratio = check_low / thermal
 print rin_thermal_ratio rin_20hz_ratio
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 .end

@@ -40,4 +40,7 @@ meas tran mean_n avg error_n from=$&start to=$&stop
 let untrimmed_p_mv = 1e3 * mean_p
 let untrimmed_n_mv = 1e3 * mean_n
 print untrimmed_p_mv untrimmed_n_mv
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc

@@ -59,6 +59,9 @@ meas ac phase_at_unity find loop_phase at=unity_gain
 let phase_margin_deg = 180 + phase_at_unity
 let unity_gain_mhz = unity_gain / 1e6
 print phase_margin_deg unity_gain_mhz
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 
 .end

@@ -47,6 +47,9 @@ let ron_max_kohm = vecmax(ron) / 1e3
 let ron_low_kohm = ron0 / 1e3
 let ron_high_kohm = ron6 / 1e3
 print ron_max_kohm ron_low_kohm ron_high_kohm
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 
 .end

@@ -49,6 +49,9 @@ if abs(out_late - out_early) gt 1m
   echo "OTA output moves before the step, so the operating point was not found"
   quit 1
 end
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 .include benches/step_overshoot.ngspice
 

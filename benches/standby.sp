@@ -39,5 +39,8 @@ meas tran cal_level avg v(cal) from=20u to=40u
 let standby_uw = 1e6 * (supply_power - reference_v * reference_current)
 let standby_load_ua = 1e6 * load_rms
 print standby_uw standby_load_ua cal_level
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 .end

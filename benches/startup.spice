@@ -96,4 +96,7 @@ foreach bit 0 1 2 3 4 5
   let weight = 2 * weight
 end
 wrdata startup_sequence.txt en_v cal_v ready_v code_p_t code_n_t load_ma
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc

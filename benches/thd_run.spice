@@ -61,5 +61,5 @@ let load_ma = 1e3 * interpolate(tran1.lrec#branch)
 wrdata load_current.txt load_ma
 
 * ngspice's own CPU time for the analyses of this run
-rusage totanalysis
+rusage time
 .endc

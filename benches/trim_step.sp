@@ -49,6 +49,9 @@ let untrimmed_offset_mv = 1e3 * (centre - 0.3)
 let steps = level[1,63] - level[0,62]
 let dnl_max_lsb = vecmax(abs(steps / (step_mv / 1e3) - 1))
 print step_mv msb_step_mv range_pos_mv range_neg_mv half_step_mv untrimmed_offset_mv dnl_max_lsb
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 
 .end

@@ -72,6 +72,9 @@ let bridge_static_w = (static_low + static_high) / 2
 
 print bridge_ron_p_ohm bridge_ron_n_ohm gate_delay_s dead_time_s switching_energy_j bridge_static_w
 print dead_rise dead_fall edge_energy_rise edge_energy_fall
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 
 .end

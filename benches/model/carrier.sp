@@ -58,6 +58,9 @@ meas tran reference_current avg i(vref) from=t_first to=t_last
 let carrier_supply_w = carrier_draw_mean
 let reference_w = -0.6 * reference_current
 print carrier_frequency_hz carrier_top_v carrier_bottom_v vmid_v vdd_v carrier_supply_w reference_w
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 
 .end

@@ -53,6 +53,9 @@ let delay_up = (out_up_1 - in_up_1 + out_up_2 - in_up_2) / 2
 let delay_down = (out_down_1 - in_down_1 + out_down_2 - in_down_2) / 2
 let comparator_delay_s = (delay_up + delay_down) / 2
 print comparator_delay_s delay_up delay_down
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 
 .end

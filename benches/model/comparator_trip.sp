@@ -29,6 +29,9 @@ meas tran trip_up_v find slow_difference at=t_up_slow
 meas tran trip_down_v find slow_difference at=t_down_slow
 let comparator_hysteresis_v = trip_up_v - trip_down_v
 print comparator_hysteresis_v trip_up_v trip_down_v
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 
 .end

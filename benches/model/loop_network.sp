@@ -34,6 +34,9 @@ print r_in_ohm r_f_ohm r_half_ohm
 ac lin 1 10k 10k
 let c_int_f = imag(i(vout_c)) / (2 * pi * real(frequency))
 print c_int_f
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 
 .end

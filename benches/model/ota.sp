@@ -94,6 +94,9 @@ print ota_rout_150mv_ohm ota_rout_225mv_ohm ota_rout_300mv_ohm ota_rout_375mv_oh
 * output capacitance in calibration at 100 kHz
 let ota_cout_f = imag(1 / v(out_cal)[5]) / (2 * pi * real(frequency[5]))
 print ota_cout_f
+
+* ngspice's own CPU time for the analyses of this run
+rusage time
 .endc
 
 .end

@@ -32,25 +32,50 @@ in Magic (`layout/comparator.tcl`) and simulated from its extraction with the fi
 
 ## Figures at the four corners
 
-From the extracted cell with merged fingers (`signoff sim` of 13:47 on 2026-12-24, commit
-d978b14). The delay is taken at the carrier's slope.
+From the extracted cell with merged fingers (`signoff sim` of 04:44 on 2026-12-25, on the
+drawing of commit 9d3e0c8, where M7 has a row of its own). The delay is taken at the carrier's
+slope.
 
 | figure | tt | slow_cold | slow_hot | fast_hot | limit |
 |---|---|---|---|---|---|
 | hysteresis | 23.9 mV | 22.2 mV | 25.0 mV | 21.2 mV | 15 to 30 mV |
-| delay | 73.9 ns | 79.9 ns | 83.5 ns | 70.3 ns | at most 100 ns |
+| delay | 74.0 ns | 80.5 ns | 84.0 ns | 70.4 ns | at most 100 ns |
 | upper trip point | 312.0 mV | 311.2 mV | 312.5 mV | 310.6 mV | |
 | lower trip point | 288.1 mV | 288.9 mV | 287.5 mV | 289.4 mV | |
 | supply current | 3.30 uA | 2.95 uA | 3.03 uA | 3.65 uA | |
 
 The largest extracted coupling from `ibias` to a switching node (`na`, `nb`, `o1`, `o2`, `out`)
-is 0.094 fF, to `na` (`bias_coupling` bench), against at most 1 fF.
+is 0.10 fF, to `na` (`bias_coupling` bench), against at most 1 fF.
+
+`na`, `pm` and `o2` move together on an edge, and so do `nb`, `o1` and `out`: `na` and `nb`
+move against each other, M7 pulls `pm` down as `nb` rises, and each inverter flips the phase.
+A capacitance between two nets of one set is positive feedback across the buffer's gain of 25
+to 60. The largest of the six, from the `inphase_coupling` bench on the same extraction:
+
+| pair | as first drawn | now |
+|---|---|---|
+| `o1` to `out` | 0.509 fF | 0.026 fF |
+| `na` to `pm` | 0.078 fF | 0.009 fF |
+| `nb` to `o1` | 0.018 fF | 0.002 fF |
+| `na` to `o2` | 0.015 fF | 0.012 fF |
+| `o2` to `pm` | 0.013 fF | 0.012 fF |
+| `nb` to `out` | 0 | 0 |
+
+The row `comparator_inphase_coupling` holds the largest at 0.05 fF.
 
 ## Layout
 
 ![comparator layout](comparator_layout.png)
 
-The cell measures 48.0 x 22.6 um. The input pair and the diode loads are common-centroid and the
-cross-coupled loads interdigitated. The bias pair sits at the left edge under the `ibias` port,
-so the bias line meets no switching net, and CB lies over the PMOS row with its vss plate between
-the bias plate and the wiring.
+The cell measures 46.0 x 31.4 um (1444 um2). The input pair and the diode loads are
+common-centroid and the cross-coupled loads interdigitated. The bias pair sits at the left edge
+under the `ibias` port, so the bias line meets no switching net, and CB lies over the PMOS row
+with its vss plate between the bias plate and the wiring.
+
+M7 has a row of its own over the output mirror. In the first drawing it sat beside M10 in the
+NMOS row, so either `pm` rose from M7 across the gate channel where `na` runs to M10, or `o1`
+rose from M10 across `nb`'s track to M7; a Metal3 column over a Metal2 track couples about
+45 aF. From the top row `pm` reaches M8 without crossing that channel. The placer parts facing
+columns of one in-phase set with a vss column (between `o1` and `out`), keeps tracks of one set
+from sharing x in a channel or meeting end to end within 8 um, and refuses a column of one set
+that crosses a track of its set.

@@ -113,6 +113,19 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 
 - Start-up runs that stop, third attempt: the KLU sparse solver in place of ngspice's default (Sparse 1.3), set once for every driver bench in `signoff/driver.toml`. Six runs that had stopped on the NaN iterate in the CI run of 01:35 were rerun from their folders with only that option changed: `offset` tt sample 5, `startup` slow_hot sample 4 and fast_hot sample 7 ran through, `thd` and `thd_4ns` at tt passed their stop points (31.5 and 24.8 us) and ran past 60 us, and `idle` at tt stopped later (144.4 against 49.5 us). Judged by `startup` at fast_hot with its 8 samples (`signoff sim` of 05:19), 2 stopped: sample 6 at 125.9 us and sample 8 at 123.7 us, both 'cause unrecorded', against 5 of 8 with Sparse; sample 8 had run through with Sparse. The `offset` runs of `make offsets` (05:47) stopped in 3 of 8 at tt (samples 4, 7 and 8, at 29.6, 27.4 and 51.6 us) against 2 of 8 with Sparse. Over the runs compared, KLU stopped 6 of 22 and Sparse 10 of 21, which eight or twenty samples cannot tell from chance, and two stops in eight at fast_hot is above the one that a cure may leave, so the stops are not cured. Side by side on 30 us of `offset` at tt sample 1 the two solvers took the same CPU time (119.6 and 119.0 s). KLU was first kept, since it cost nothing and stopped no more often, and then taken back: in the clean-clone CI run of 07:29 on 2e2584b (the only CI run with KLU, which exited 1 after 5875 s) the `model` bench's OTA deck found a false operating point at tt, slow_hot and fast_hot (input offsets of -286.6, -286.9 and -135.7 mV, and at tt a trim step of 0.024 mV against about 0.5 mV), so `model_thd_max` had no figure and the planted `vmid_tap_high` fault could not be judged; with Sparse the same deck gives a sound parameter set. In that run the stops moved but did not thin out: 10 of 32 start-up runs, every 5 ns and 4 ns `thd` run, `idle`, `startup_tone`, `thd_full` and `loop` at tt and slow_cold stopped. The same run also flagged `idle_4ns`'s ripple (8.4e-5 uA) as perhaps not printed in uA; it is in uA and near zero by design, so both idle benches now declare it `as_printed`. The driver benches are back on Sparse, and the runs that stop keep their 'tool:' rows.
 
+- In-phase coupling in the drawn comparator (design review, R37). The extraction coupled `o1` to `out` by 0.509 fF, where `out` follows `o1` through two inverters with a gain of 25 to 60 and `o1` is driven by under 1 uA: capacitive positive feedback that gave every PWM edge a mode of 0.1 to 0.3 ns, which a 4 ns step crosses in one Newton solve. Cause: the placer's two-side rule put `na`, `pm` and `o2` on one side of each channel and `nb`, `o1` and `out` on the other, which keeps nets that move against each other apart (for the delay) but packs nets that move together side by side; the `o1` and `out` columns ran 17 um in parallel 1.9 um apart with nothing between, and `pm`'s column crossed `na`'s gate track to M10 (0.078 fF; a Metal3 column over a Metal2 track alone couples 45 aF). Fix: the placer takes in-phase sets (`inphase`): facing columns of one set get a vss column between them, tracks of one set never share x in a channel nor meet end to end within 8 um on a level, and a column of a set that crosses a track of its set stops the script with an error. M7 moved to a row of its own over the output mirror, since in one NMOS row either `pm` (from M7) crosses `na`'s track to M10 or `o1` (from M10) crosses `nb`'s track to M7. The largest of the six in-phase couplings is now 0.026 fF (`o1` to `out`), held by the row `comparator_inphase_coupling` at 0.05 fF; the cell grew from 48.8 x 22.4 to 46.0 x 31.4 um. Delay 70.4 to 84.0 ns and hysteresis 21.2 to 25.0 mV (`signoff sim` of 04:44 on 2026-12-25), against 70.3 to 83.5 ns and 21.2 to 25.0 mV as first drawn; the ibias coupling is 0.10 fF. The core and the loop network, which set no in-phase nets, came out of the changed placer with the same geometry (KLayout's layout comparison of their GDS before and after).
+- Failed Newton solves before and after that redraw, counted with the diagnostic trace build of ngspice 45 on copies of `signoff sim` run folders (runs of 04:30 to 04:58 on 2026-12-25; `thd` cut at 100 us, 4 ns step; `startup` at fast_hot sample 1 to its end at 170 us). A count is of solves that failed at their first attempt; the node is the one that moved furthest in the failed solve.
+
+  | run | as first drawn | redrawn |
+  |---|---|---|
+  | `thd` tt, first 100 us | 79: `cmpn_a` 18, `cmpp_a` 13 (the logic buffers at the comparator outputs), `o2` of the PWM comparators 14, carrier comparator's `o2` 8, carrier `dir` 7 | 3: gate drivers' `n0`, `p2`, `n1` |
+  | `thd` slow_cold, first 100 us | 52: `cmpp_a` 14, `cmpn_a` 11, carrier `dir` 9, PWM `o2` 8 | 2: negative channel's `gp`, `outn` |
+  | `thd` slow_hot, first 100 us | 53: `cmpn_a` 12, `cmpp_a` 9, PWM `o2` 14, carrier `dir` 6, carrier comparator's `o2` 5 | 3: gate drivers' `p0`, `p2`, `outn` |
+  | `thd` fast_hot, first 100 us | 81: `cmpp_a` 15, `cmpn_a` 14, PWM `o2` 22, carrier `dir` 6, carrier core's `mr_mid` 4 | 2: gate driver's `n0`, `cmp_p` |
+  | `startup` fast_hot sample 1, to 170 us | 106, then a runaway at 165.40 us (`ibias_ota_p` first named; every node NaN) | 6, all recovered: the positive gate driver's NAND stack node `np1` 3, `p0` 1, the negative one's `np1` 1, `outn` 1 |
+
+  So the comparator's in-phase coupling made nearly all of the failures, in the comparators and in the logic buffers that they drive. What remains sits in the gate drivers' dead-time loop (the NAND and NOR stack nodes and the chains behind them) and at the bridge pins, one to three in 100 us.
+
 ## Calibration logic
 
 - Symptom: in the d_cosim smoke run, cal and the codes read zero in the operating point and only reached the en-low state (cal high, mid-scale) at the first rising clock edge. Cause: d_cosim starts every output at zero, and the Icarus shim sets en low before any process waits on it, so the asynchronous clear never fires at time zero. Fix: the wrapper holds cal, trim_p5 and trim_n5 high through an XSPICE flop (ic=1) and OR gates until the controller first raises cal, so the operating point already has cal high and mid-scale codes.
@@ -169,6 +182,16 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
   60-minute time-out, where the same deck had taken 52.8 minutes with the machine partly idle.
   Fix: the `thd` bench's time-out is 90 minutes. It runs from the start of sign-off, so this
   does not lengthen CI, whose spec check took 75 minutes; the change has not yet run in CI.
+
+- Step study of the `thd` bench, after the comparator's redraw (`make step-study`, `signoff sim` started at 04:45 on 2026-12-25 on commit 9d3e0c8, the three decks side by side at tt, the machine otherwise running only short trace runs). The 2 ns run is the reference. The rule fixed beforehand: 8 ns is taken if its THD is within 10% of the 2 ns figure, its efficiency within 0.1 point, its gain within 0.01 dB and its count of failed solves no higher than the 2 ns run's, and 4 ns is kept otherwise.
+
+  | maximum step | THD | efficiency | gain | CPU minutes | failed solves (trace build) |
+  |---|---|---|---|---|---|
+  | 8 ns (`thd_8ns`) | stops at 393.74 us | | | 7.6 to the stop | 27 to the stop |
+  | 4 ns (`thd`) | 0.01421% | 95.445% | -0.0135 dB | 18.8 | see below |
+  | 2 ns (`thd_2ns`) | 0.01209% | 95.443% | -0.0135 dB | 31.6 | see below |
+
+  The 8 ns run stopped, so the `thd` bench keeps its 4 ns step. Its THD lies 0.0021 points (18%) above the 2 ns figure, which is the numerical error given beside the THD figures; efficiency and gain agree within 0.002 points and 0.0001 dB. CPU minutes are each process's CPU time, sampled every 10 s. The 8 ns run's runaway, traced with `NGNAN` from 393.73 us: a new step's first Newton iterate put the negative channel's gate-driver NOR output `n0` at 3963 V and its PMOS stack node `pn1` at 5.7e4 V in the next, and PSP103 returned NaN at XMPN1; ngspice names the carrier core's `fall`, which had only moved least far from the NaN.
 
 ## Noise, standby and range
 
