@@ -322,3 +322,49 @@ clean-clone CI run and further ``thd`` runs on the extracted cells.
      - All seven leaves are redrawn with wires.
      - ``tests/schematic_tests.tcl`` (each netlist equal to its form before the redraw, a
        dropped and a crossed wire planted in copies)
+
+Review of the third build
+-------------------------
+
+The third build was reviewed from a clean-clone CI run, from reruns of its stopped runs with a
+diagnostic build of ngspice 45 that prints every failed Newton solve, and from reading the cells,
+benches and documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - The drawn comparator coupled ``o1`` to ``out`` by 0.509 fF, where ``out`` follows ``o1``
+       through two inverters with a gain of 25 to 60: capacitive positive feedback on a node
+       driven by under 1 uA. The row placer kept nets that move against each other apart and so
+       packed the nets that move together (``na``, ``pm``, ``o2`` and ``nb``, ``o1``, ``out``)
+       side by side. On the first 100 us of ``thd`` it made 52 to 81 failed Newton solves at
+       each corner, nearly all on comparator edges and the logic buffers behind them.
+     - high
+     - The placer takes in-phase sets: facing columns of a set get a vss column between them,
+       their tracks never share x in a channel, and a column that crosses a track of its set
+       is an error. M7 has a row of its own, so ``pm`` no longer crosses ``na``'s track to
+       M10. The largest in-phase coupling is 0.026 fF; delay and hysteresis are unchanged
+       within 0.5 ns and 0.1 mV. The failed solves on the first 100 us of ``thd`` fell to 2 or
+       3 at each corner.
+     - ``comparator_inphase_coupling`` (at most 0.05 fF) with its test cases,
+       ``comparator_delay``, ``comparator_hysteresis``, ``comparator_bias_coupling``, and the
+       counts in the design notes
+   * - R38
+     - Whole-driver runs on the extracted cells stopped: a Newton solve on an edge ran its
+       iterate to about 1e13 V, PSP103 returned NaN, and ngspice 45 cannot retry from a NaN
+       iterate and a NaN inductor flux. The stop rate follows the number of solves that fail
+       at their first attempt.
+     - high
+     - R37 removed nearly all of the failed solves. A step study (8, 4 and 2 ns at tt) kept
+       the ``thd`` bench at 4 ns: the 8 ns run stopped in the gate driver's NOR, and 4 ns reads
+       THD 0.002 points above 2 ns. The failed solves that remain sit in the gate drivers'
+       dead-time loop and at the bridge pins.
+     - The ``thd``, ``startup`` and other whole-driver rows at every corner and sample, the
+       step study and the counts in the design notes

@@ -409,6 +409,58 @@ foreach {name substitutions} {
     report $name [expr {$status != 0 && ![dict size $figures]}] "must fail and print no figure"
 }
 
+# Sum the CPU time of known run folders
+proc cpu_minutes {folder} {
+    global root
+    set status [catch {exec tclsh [file join $root scripts cpu_minutes.tcl] $folder 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+        if {[regexp {^(\w+)\s+(\d+) runs\s+(\S+) CPU minutes$} $line -> bench runs minutes]} {
+            dict set figures ${bench}_minutes $minutes
+        }
+    }
+    return [list $status $figures $output]
+}
+proc cpu_case {name} {
+    global root work
+    set copy [file join $work $name]
+    file delete -force $copy
+    file copy [file join $root tests cases cpu_runs] $copy
+    return $copy
+}
+proc write_log {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+puts "running the CPU sum on known runs"
+lassign [cpu_minutes [cpu_case cpu_known]] status figures
+set total [figure $figures cpu_minutes]
+set thd [figure $figures thd_minutes]
+set startup [figure $figures startup_minutes]
+report cpu_known [expr {$status == 0 && [exactly $total 4.5] && [exactly $thd 4.0] && [exactly $startup 0.5]}] \
+    "cpu_minutes=$total (4.5) thd=$thd (4.0, 90 + 150 s) startup=$startup (0.5)"
+set folder [cpu_case cpu_stopped]
+write_log [file join $folder spec thd slow_cold run.log] "doAnalyses: TRAN:  Timestep too small\n"
+lassign [cpu_minutes $folder] status figures output
+set total [figure $figures cpu_minutes]
+set without [figure $figures runs_without_cpu_time]
+report cpu_stopped_run [expr {$status == 0 && [exactly $total 2.0] && $without eq "1" && [string match "*no CPU time in*slow_cold*" $output]}] \
+    "cpu_minutes=$total (2.0) runs_without_cpu_time=$without (1), the run named"
+puts "running the CPU sum on bad input"
+lassign [cpu_minutes [file join $work no_such_folder]] status figures
+report cpu_missing_folder [expr {$status != 0 && ![dict size $figures]}] "must fail and print no figure"
+set folder [cpu_case cpu_garbled]
+write_log [file join $folder spec thd tt run.log] "Total analysis time (seconds) = 9x0\n"
+lassign [cpu_minutes $folder] status figures
+report cpu_garbled [expr {$status != 0 && ![dict exists $figures cpu_minutes]}] "must fail and print no sum"
+set folder [file join $work cpu_empty]
+file delete -force $folder
+file mkdir $folder
+lassign [cpu_minutes $folder] status figures
+report cpu_no_runs [expr {$status != 0 && ![dict size $figures]}] "must fail and print no figure"
+
 # Measure the noise bands on a known resistor
 set fragment [file join $root benches noise_bands.ngspice]
 proc noise_case {name ohms points stop} {
