@@ -364,7 +364,9 @@ benches and documents.
      - high
      - R37 removed nearly all of the failed solves. A step study (8, 4 and 2 ns at tt) kept
        the ``thd`` bench at 4 ns: the 8 ns run stopped in the gate driver's NOR, and 4 ns reads
-       THD 0.002 points above 2 ns. The failed solves that remain sit in the gate drivers'
-       dead-time loop and at the bridge pins.
-     - The ``thd``, ``startup`` and other whole-driver rows at every corner and sample, the
-       step study and the counts in the design notes
+       THD 0.002 points above 2 ns. ``thd`` now runs through at every corner, and 30 of 32
+       start-up runs finish. The failed solves that remain sit in the gate drivers' dead-time
+       loop and at the bridge pins, and start-up tt samples 1 and 7 still stop, each traced to
+       its runaway; their five start-up rows stay pending with 'tool:' reasons.
+     - ``thd``, ``efficiency``, ``gain`` and the model goals at every corner; the five start-up
+       rows are pending; the step study and the counts in the design notes

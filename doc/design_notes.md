@@ -114,7 +114,7 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - Start-up runs that stop, third attempt: the KLU sparse solver in place of ngspice's default (Sparse 1.3), set once for every driver bench in `signoff/driver.toml`. Six runs that had stopped on the NaN iterate in the CI run of 01:35 were rerun from their folders with only that option changed: `offset` tt sample 5, `startup` slow_hot sample 4 and fast_hot sample 7 ran through, `thd` and `thd_4ns` at tt passed their stop points (31.5 and 24.8 us) and ran past 60 us, and `idle` at tt stopped later (144.4 against 49.5 us). Judged by `startup` at fast_hot with its 8 samples (`signoff sim` of 05:19), 2 stopped: sample 6 at 125.9 us and sample 8 at 123.7 us, both 'cause unrecorded', against 5 of 8 with Sparse; sample 8 had run through with Sparse. The `offset` runs of `make offsets` (05:47) stopped in 3 of 8 at tt (samples 4, 7 and 8, at 29.6, 27.4 and 51.6 us) against 2 of 8 with Sparse. Over the runs compared, KLU stopped 6 of 22 and Sparse 10 of 21, which eight or twenty samples cannot tell from chance, and two stops in eight at fast_hot is above the one that a cure may leave, so the stops are not cured. Side by side on 30 us of `offset` at tt sample 1 the two solvers took the same CPU time (119.6 and 119.0 s). KLU was first kept, since it cost nothing and stopped no more often, and then taken back: in the clean-clone CI run of 07:29 on 2e2584b (the only CI run with KLU, which exited 1 after 5875 s) the `model` bench's OTA deck found a false operating point at tt, slow_hot and fast_hot (input offsets of -286.6, -286.9 and -135.7 mV, and at tt a trim step of 0.024 mV against about 0.5 mV), so `model_thd_max` had no figure and the planted `vmid_tap_high` fault could not be judged; with Sparse the same deck gives a sound parameter set. In that run the stops moved but did not thin out: 10 of 32 start-up runs, every 5 ns and 4 ns `thd` run, `idle`, `startup_tone`, `thd_full` and `loop` at tt and slow_cold stopped. The same run also flagged `idle_4ns`'s ripple (8.4e-5 uA) as perhaps not printed in uA; it is in uA and near zero by design, so both idle benches now declare it `as_printed`. The driver benches are back on Sparse, and the runs that stop keep their 'tool:' rows.
 
 - In-phase coupling in the drawn comparator (design review, R37). The extraction coupled `o1` to `out` by 0.509 fF, where `out` follows `o1` through two inverters with a gain of 25 to 60 and `o1` is driven by under 1 uA: capacitive positive feedback that gave every PWM edge a mode of 0.1 to 0.3 ns, which a 4 ns step crosses in one Newton solve. Cause: the placer's two-side rule put `na`, `pm` and `o2` on one side of each channel and `nb`, `o1` and `out` on the other, which keeps nets that move against each other apart (for the delay) but packs nets that move together side by side; the `o1` and `out` columns ran 17 um in parallel 1.9 um apart with nothing between, and `pm`'s column crossed `na`'s gate track to M10 (0.078 fF; a Metal3 column over a Metal2 track alone couples 45 aF). Fix: the placer takes in-phase sets (`inphase`): facing columns of one set get a vss column between them, tracks of one set never share x in a channel nor meet end to end within 8 um on a level, and a column of a set that crosses a track of its set stops the script with an error. M7 moved to a row of its own over the output mirror, since in one NMOS row either `pm` (from M7) crosses `na`'s track to M10 or `o1` (from M10) crosses `nb`'s track to M7. The largest of the six in-phase couplings is now 0.026 fF (`o1` to `out`), held by the row `comparator_inphase_coupling` at 0.05 fF; the cell grew from 48.8 x 22.4 to 46.0 x 31.4 um. Delay 70.4 to 84.0 ns and hysteresis 21.2 to 25.0 mV (`signoff sim` of 04:44 on 2026-12-25), against 70.3 to 83.5 ns and 21.2 to 25.0 mV as first drawn; the ibias coupling is 0.10 fF. The core and the loop network, which set no in-phase nets, came out of the changed placer with the same geometry (KLayout's layout comparison of their GDS before and after).
-- Failed Newton solves before and after that redraw, counted with the diagnostic trace build of ngspice 45 on copies of `signoff sim` run folders (runs of 04:30 to 04:58 on 2026-12-25; `thd` cut at 100 us, 4 ns step; `startup` at fast_hot sample 1 to its end at 170 us). A count is of solves that failed at their first attempt; the node is the one that moved furthest in the failed solve.
+- Failed Newton solves before and after that redraw, counted with the diagnostic trace build of ngspice 45 on copies of `signoff sim` run folders (runs of 04:30 to 04:58 on 2026-12-25; `thd` cut at 100 us, 4 ns step; `startup` at fast_hot sample 1 to its end at 170 us). A count is of every failed solve up to a runaway, whose own retries from the NaN iterate are left out; the node is the one that moved furthest in the failed solve.
 
   | run | as first drawn | redrawn |
   |---|---|---|
@@ -122,9 +122,12 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
   | `thd` slow_cold, first 100 us | 52: `cmpp_a` 14, `cmpn_a` 11, carrier `dir` 9, PWM `o2` 8 | 2: negative channel's `gp`, `outn` |
   | `thd` slow_hot, first 100 us | 53: `cmpn_a` 12, `cmpp_a` 9, PWM `o2` 14, carrier `dir` 6, carrier comparator's `o2` 5 | 3: gate drivers' `p0`, `p2`, `outn` |
   | `thd` fast_hot, first 100 us | 81: `cmpp_a` 15, `cmpn_a` 14, PWM `o2` 22, carrier `dir` 6, carrier core's `mr_mid` 4 | 2: gate driver's `n0`, `cmp_p` |
-  | `startup` fast_hot sample 1, to 170 us | 106, then a runaway at 165.40 us (`ibias_ota_p` first named; every node NaN) | 6, all recovered: the positive gate driver's NAND stack node `np1` 3, `p0` 1, the negative one's `np1` 1, `outn` 1 |
+  | `startup` fast_hot sample 1, to 170 us | 92, then a runaway at 165.40 us (`ibias_ota_p` first named; every node NaN) | 6, all recovered: the positive gate driver's NAND stack node `np1` 3, `p0` 1, the negative one's `np1` 1, `outn` 1 |
 
   So the comparator's in-phase coupling made nearly all of the failures, in the comparators and in the logic buffers that they drive. What remains sits in the gate drivers' dead-time loop (the NAND and NOR stack nodes and the chains behind them) and at the bridge pins, one to three in 100 us.
+
+- Rows judged on the redrawn comparator at the 4 ns `thd` step (`signoff sim` of `thd`, `startup`, `offset`, `idle`, `loop`, `thd_full` and `startup_tone` with all their corners and samples, started at 05:22 on 2026-12-25 on commit 6852369, seven runs side by side). Every run finished but two: `thd` at all four corners (THD 0.0142 to 0.0437%, efficiency 94.09 to 95.79%), all 32 `offset` runs, `idle`, the four `loop` runs, `thd_full` and `startup_tone`, and 30 of 32 `startup` runs. Start-up tt samples 1 and 7 stopped on the NaN iterate at 123.40 and 84.17 us, where the first drawing had stopped 11 of 32 start-up runs and every `thd` run but slow_cold. Traced: sample 1 had one failed solve (88.15 us, gate driver) before its runaway at 123.406 us, a 5 ns step in which both channels' comparators, logic buffers and gate drivers switched together at zero input after `ready`; the solve cycled for 35 iterations through those chains and then ran the gates of the loop network's calibration switches past 1e4 V. Sample 7 had none before its runaway at 84.176 us, where the first iterate of a 5 ns step put the negative gate driver's `a` at 4.7 kV (mid-transition at 0.32 V), inside the dead-time loop. No fix in this build: the two start-up runs keep 'tool:' rows.
+- Make-before-break steering in the carrier core, second attempt on the stops. Each steering pair (XMS2/XMS3 on the source, XMS0/XMS1 on the sink) was driven from two cross-coupled NAND2 gates, so that a switch opens only after its partner has closed. On the `carrier` bench the frequency moved by at most 0.12 kHz at the four corners, and the pair's gates overlapped above mid-supply for 80 to 160 ps at each turn. The premise did not show: at the deck's 5 ns step the gap of one inverter delay is not resolved, and even at a 20 ps step the unchanged core's `source` stayed within 0.45 V (the gap's few tens of ps at 1 uA move a 2 fF node only millivolts); only a 28 mV dip of `sink` below `tri` went away. The remaining runaways are not at the carrier, so the change was kept out of this build, which is judged on the netlist its rows ran on.
 
 ## Calibration logic
 
@@ -187,11 +190,11 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 
   | maximum step | THD | efficiency | gain | CPU minutes | failed solves (trace build) |
   |---|---|---|---|---|---|
-  | 8 ns (`thd_8ns`) | stops at 393.74 us | | | 7.6 to the stop | 27 to the stop |
-  | 4 ns (`thd`) | 0.01421% | 95.445% | -0.0135 dB | 18.8 | see below |
-  | 2 ns (`thd_2ns`) | 0.01209% | 95.443% | -0.0135 dB | 31.6 | see below |
+  | 8 ns (`thd_8ns`) | stops at 393.74 us | | | 7.6 to the stop | 14, then the runaway |
+  | 4 ns (`thd`) | 0.01421% | 95.445% | -0.0135 dB | 18.8 | 17 |
+  | 2 ns (`thd_2ns`) | 0.01209% | 95.443% | -0.0135 dB | 31.6 | 8 |
 
-  The 8 ns run stopped, so the `thd` bench keeps its 4 ns step. Its THD lies 0.0021 points (18%) above the 2 ns figure, which is the numerical error given beside the THD figures; efficiency and gain agree within 0.002 points and 0.0001 dB. CPU minutes are each process's CPU time, sampled every 10 s. The 8 ns run's runaway, traced with `NGNAN` from 393.73 us: a new step's first Newton iterate put the negative channel's gate-driver NOR output `n0` at 3963 V and its PMOS stack node `pn1` at 5.7e4 V in the next, and PSP103 returned NaN at XMPN1; ngspice names the carrier core's `fall`, which had only moved least far from the NaN.
+  The failed solves were counted over each whole run with the trace build; at 4 and 2 ns they sit in the gate drivers' chains (`p0` to `p3`, `n0`, `n1`, the NAND stack node `np1`) and at the bridge pins. The 8 ns run stopped, so the `thd` bench keeps its 4 ns step. Its THD lies 0.0021 points (18%) above the 2 ns figure, which is the numerical error given beside the THD figures; efficiency and gain agree within 0.002 points and 0.0001 dB. CPU minutes are each process's CPU time, sampled every 10 s. The 8 ns run's runaway, traced with `NGNAN` from 393.73 us: a new step's first Newton iterate put the negative channel's gate-driver NOR output `n0` at 3963 V and its PMOS stack node `pn1` at 5.7e4 V in the next, and PSP103 returned NaN at XMPN1; ngspice names the carrier core's `fall`, which had only moved least far from the NaN.
 
 ## Noise, standby and range
 
