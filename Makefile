@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all cells logic model layout extracted layout-png schematic-png datasheet-plots test test-benches test-parameters test-model test-schematics thd signoff crossings startup-4ns offsets step-study clean-depth model-sweeps model-calibration clean
+.PHONY: all cells logic model layout extracted layout-png schematic-png datasheet-plots test test-benches test-parameters test-model test-schematics thd signoff crossings offsets step-study clean-depth model-sweeps model-calibration clean
 
 all: cells logic model layout extracted
 
@@ -142,24 +142,11 @@ crossings: all
 	done
 	tclsh scripts/crossings.tcl build/crossings doc/crossings.md "$(CROSSINGS)" "$(CROSSING_BENCHES)"
 
-# Every start-up sample at every corner at a 4 ns maximum step, outside CI; these runs
-# stand in for the samples whose 5 ns run stops
-STAND_IN_CORNERS := tt,slow_cold,slow_hot,fast_hot
+# Untrimmed offsets with every mismatch sample at every corner, outside CI
+OFFSET_CORNERS := tt,slow_cold,slow_hot,fast_hot
 
-startup-4ns: all
-	signoff sim benches/stand_in.toml startup_4ns --corner $(STAND_IN_CORNERS) -j $(JOBS) \
-	    --out build/startup_4ns
-
-# Untrimmed offsets with every mismatch sample at every corner, at the 5 ns step and at the
-# 4 ns step that stands in where a 5 ns run stops, outside CI; both run, and the target fails
-# if either has a run that gave no figure
 offsets: all
-	status=0; \
-	signoff sim $(CONFIG) offset --corner $(STAND_IN_CORNERS) --samples 8 -j $(JOBS) \
-	    --out build/offsets || status=1; \
-	signoff sim benches/stand_in.toml offset_4ns --corner $(STAND_IN_CORNERS) --samples 8 \
-	    -j $(JOBS) --out build/offsets_4ns || status=1; \
-	exit $$status
+	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNERS) --samples 8 -j $(JOBS) --out build/offsets
 
 # The step study that chose the thd bench's maximum step: its operating point at 8 and
 # 2 ns beside the thd bench (4 ns) at tt, side by side, outside CI

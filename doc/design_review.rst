@@ -227,15 +227,12 @@ clean-clone CI run and further ``thd`` runs on the extracted cells.
        shorter step with the PDK's OSDI devices.
      - high
      - Circuit-side attempts are judged on ``startup`` at fast_hot with its eight samples and
-       recorded in the design notes. The ``thd`` deck at a fixed 4 ns maximum step stands in
-       for a stopped 5 ns run at every corner, with rows that hold the specification's limits
-       and twins of the agreement goals, ``make startup-4ns`` runs every start-up sample at
-       4 ns outside CI, and ``make offsets`` runs every offset sample at both steps. The third
-       attempt, the KLU solver for every driver bench, stopped 2 of 8 at fast_hot against 5 of 8,
-       no cure, and was taken back after it gave the model bench's OTA deck a false operating
-       point in CI.
-     - ``thd_4ns``, ``efficiency_4ns``, ``gain_4ns`` and the 4 ns goals, the stop counts in the
-       design notes, the 'tool:' rows of the pending file
+       recorded in the design notes. The third attempt, the KLU solver for every driver bench,
+       stopped 2 of 8 at fast_hot against 5 of 8, no cure, and was taken back after it gave the
+       model bench's OTA deck a false operating point in CI. The 4 ns stand-ins of that build
+       (``thd_4ns``, ``idle_4ns``, ``startup-4ns`` and the 4 ns offsets) are gone; R37 and R38
+       took their place.
+     - Superseded by R37 and R38; the stop counts in the design notes
    * - R26
      - The crossings page predated the drawn comparator and loop network and CCOMP.
      - medium

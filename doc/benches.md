@@ -71,39 +71,22 @@ then sits at its two ends. The design notes give the cost of each choice.
 
 ## Runs that stop
 
+A whole-driver run can stop on a NaN Newton iterate. A solve across a switching edge fails to
+converge, its iterate runs away, the kit's PSP103 (compiled Verilog-A, with no voltage limiting)
+returns NaN, and ngspice 45 retries every shorter step from that NaN iterate and from the
+receiver inductor's NaN flux, so the run cannot recover. The stop rate follows the number of
+solves that fail at their first attempt. The comparator's in-phase coupling made nearly all of
+them, and the redrawn comparator cut them from 52 to 81 to 2 or 3 in the first 100 us of `thd`
+(design notes, Drawn cells in the driver). With the redrawn comparator every `thd`, `offset`,
+`idle`, `loop`, `thd_full` and `startup_tone` run finishes, and 30 of the 32 start-up runs:
 
-Whole-driver runs on the extracted cells stop on a NaN Newton iterate. One Newton iteration on a
-switching edge diverges, the kit's PSP and r3_cmc devices (compiled Verilog-A, loaded through
-OSDI) have no voltage limiting, and after the failed step ngspice 45 cuts the step and starts again
-from the last iterate, which the OSDI devices read as it stands, so every shorter step fails too.
-The saved waveforms of the `thd` run at tt put its stop on a PWM comparator's output edge. Two
-circuit-side attempts are recorded in the design notes, judged on `startup` at fast_hot with its
-8 samples: the comparator redrawn with its bias line away from its switching nodes (2 of 8 stopped
-on the first comparator extraction, against 5 of 8 before), and a larger load on the comparator's
-highest-gain buffer node (5 of the first 5 stopped, taken back). A third attempt, the KLU solver,
-stopped 2 of 8 and was taken back after it gave a false operating point in the `model` bench. In
-the CI run of 19:52 (the same runs stopped at the same times in the clean-clone run of 14:41):
-
-| bench | runs | stopped |
+| run | stop | runaway, from the diagnostic trace build |
 |---|---|---|
-| `thd` (5 ns, as it then was) | 4 | all 4: tt 264.9 us, slow_cold 320.6 us, slow_hot 676.7 us, fast_hot 163.7 us |
-| `thd_4ns` (the 4 ns deck, now `thd`) | 4 | 3: tt 119.7 us, slow_hot 215.0 us, fast_hot 103.8 us; slow_cold ran through in 52.8 minutes |
-| `startup` | 32 | 11: tt samples 5 and 6, slow_cold 2 and 8, slow_hot 2, 4 and 7, fast_hot 1, 2, 4 and 5 |
-| `offset` | 8 (tt) | 2: samples 3 and 4 |
-| `idle` / `idle_4ns` | 1 / 1 | the 5 ns run finished; the 4 ns run stopped at 187.1 us |
-| `loop` | 4 | none |
-| `startup_tone` | 1 | none |
-| `thd_full` | 1 | 1, at 69.8 us |
+| `startup` tt sample 1 | 123.40 us | a 5 ns step in which both channels switched together at zero input; the solve cycled through the comparators, logic buffers and gate drivers and ran the loop network's switch gates past 1e4 V |
+| `startup` tt sample 7 | 84.17 us | the first iterate of a 5 ns step put the negative gate driver's `a` at 4.7 kV |
 
-After that run the `thd` deck went to the 4 ns step and the 4 ns stand-ins of `thd` and `idle`
-were dropped (design notes, Benches), so that the one `thd` run that ends
-starts first and CI fits its 120-minute bound.
-
-The stand-in for a stopped start-up sample is the same sample at a 4 ns step (`make
-startup-4ns`). All 32 of those runs were made at 06:31 on 2026-12-24 (with KLU): 23 finished and
-met every start-up row, and 9 stopped (design notes).
-The goals that hold the model to the transistors read runs that stop and cannot be judged. The
-offsets before trim have been run at every corner (see the datasheet, Offset before and after trim).
+The five start-up rows stay pending with these runs as 'tool:' reasons. No run stands in for
+them.
 
 ## Crossings
 
