@@ -7,25 +7,20 @@ if {[llength $argv] != 1} { fail "usage: cpu_minutes.tcl SIGNOFF_OUTPUT_FOLDER" 
 set top [lindex $argv 0]
 if {![file isdirectory $top]} { fail "$top is not a folder" }
 
-# Find every run folder: one holding a run.sp
-proc run_folders {folder} {
-    set found {}
-    if {[file exists [file join $folder run.sp]]} { lappend found $folder }
-    foreach child [lsort [glob -nocomplain -type d -directory $folder *]] {
-        lappend found {*}[run_folders $child]
-    }
-    return $found
+# Find every run folder (one holding a run.sp) and every log below the top
+proc walk {folder} {
+    global runs logs
+    if {[file exists [file join $folder run.sp]]} { lappend runs $folder }
+    lappend logs {*}[lsort [glob -nocomplain -type f -directory $folder *.log]]
+    foreach child [lsort [glob -nocomplain -type d -directory $folder *]] { walk $child }
 }
-set runs [run_folders $top]
-if {![llength $runs]} { fail "$top holds no run folder" }
+set runs {}
+set logs {}
+walk $top
+if {![llength $runs] && ![llength $logs]} { fail "$top holds no run folder and no log" }
 
-# Read each run's own CPU time, which its deck prints through rusage
-set total 0.0
-set missing {}
-array set bench {}
-foreach run $runs {
-    set log [file join $run run.log]
-    set name [file tail [file dirname $run]]
+# The CPU time that a deck printed through rusage, or nothing
+proc cpu_seconds {log} {
     set seconds {}
     if {[file readable $log]} {
         set handle [open $log]
@@ -36,20 +31,33 @@ foreach run $runs {
         }
         close $handle
     }
-    if {$seconds eq ""} {
-        lappend missing [string range $run [string length $top] end]
-        continue
-    }
+    return $seconds
+}
+
+# Sum each deck's own CPU time by bench, the folder above the run's; a run folder whose
+# log has none is listed
+set total 0.0
+set missing {}
+array set bench {}
+foreach log $logs {
+    set seconds [cpu_seconds $log]
+    if {$seconds eq ""} { continue }
+    set name [file tail [file dirname [file dirname $log]]]
     set total [expr {$total + $seconds}]
     if {![info exists bench($name)]} { set bench($name) {0.0 0} }
     lassign $bench($name) sum count
     set bench($name) [list [expr {$sum + $seconds}] [incr count]]
 }
+foreach run $runs {
+    if {[cpu_seconds [file join $run run.log]] eq ""} {
+        lappend missing [string range $run [string length $top] end]
+    }
+}
 
 # Print each bench, then the sum
 foreach name [lsort [array names bench]] {
     lassign $bench($name) sum count
-    puts [format "%-24s %3d runs %8.1f CPU minutes" $name $count [expr {$sum / 60.0}]]
+    puts [format "%-24s %3d decks %8.1f CPU minutes" $name $count [expr {$sum / 60.0}]]
 }
 foreach run $missing { puts "no CPU time in $run" }
 puts [format "cpu_minutes = %.1f" [expr {$total / 60.0}]]

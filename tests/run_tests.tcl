@@ -416,7 +416,7 @@ proc cpu_minutes {folder} {
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-        if {[regexp {^(\w+)\s+(\d+) runs\s+(\S+) CPU minutes$} $line -> bench runs minutes]} {
+        if {[regexp {^(\w+)\s+(\d+) decks\s+(\S+) CPU minutes$} $line -> bench runs minutes]} {
             dict set figures ${bench}_minutes $minutes
         }
     }
@@ -439,15 +439,16 @@ lassign [cpu_minutes [cpu_case cpu_known]] status figures
 set total [figure $figures cpu_minutes]
 set thd [figure $figures thd_minutes]
 set startup [figure $figures startup_minutes]
-report cpu_known [expr {$status == 0 && [exactly $total 4.5] && [exactly $thd 4.0] && [exactly $startup 0.5]}] \
-    "cpu_minutes=$total (4.5) thd=$thd (4.0, 90 + 150 s) startup=$startup (0.5)"
+set model [figure $figures model_minutes]
+report cpu_known [expr {$status == 0 && [exactly $total 5.5] && [exactly $thd 4.0] && [exactly $startup 0.5] && [exactly $model 1.0]}] \
+    "cpu_minutes=$total (5.5) thd=$thd (4.0, 90 + 150 s) startup=$startup (0.5) model=$model (1.0, a command's own deck log)"
 set folder [cpu_case cpu_stopped]
 write_log [file join $folder spec thd slow_cold run.log] "doAnalyses: TRAN:  Timestep too small\n"
 lassign [cpu_minutes $folder] status figures output
 set total [figure $figures cpu_minutes]
 set without [figure $figures runs_without_cpu_time]
-report cpu_stopped_run [expr {$status == 0 && [exactly $total 2.0] && $without eq "1" && [string match "*no CPU time in*slow_cold*" $output]}] \
-    "cpu_minutes=$total (2.0) runs_without_cpu_time=$without (1), the run named"
+report cpu_stopped_run [expr {$status == 0 && [exactly $total 3.0] && $without eq "1" && [string match "*no CPU time in*slow_cold*" $output]}] \
+    "cpu_minutes=$total (3.0) runs_without_cpu_time=$without (1), the run named"
 puts "running the CPU sum on bad input"
 lassign [cpu_minutes [file join $work no_such_folder]] status figures
 report cpu_missing_folder [expr {$status != 0 && ![dict size $figures]}] "must fail and print no figure"
