@@ -70,7 +70,7 @@ $(SERIES_MERGED): build/extracted/%.merged.spice: build/layout/%.gds build/cells
 SIGNOFF_RUNS ?= build/signoff/driver/spec
 THD_RUN ?= $(SIGNOFF_RUNS)/thd/tt
 THD_FULL_RUN ?= $(SIGNOFF_RUNS)/thd_full/tt_vdd_1.08
-MODEL_FULL_RUN ?= $(SIGNOFF_RUNS)/model/tt_depth_0.95_frequency_hz_8000.0_start_s_5e-05_vdd_1.08
+MODEL_FULL_RUN ?= $(SIGNOFF_RUNS)/model/tt_depth_0.95_frequency_hz_8000_start_s_5e-05_vdd_1.08
 STARTUP_RUN ?= $(SIGNOFF_RUNS)/startup/tt_sample_1
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 

@@ -7,9 +7,8 @@ filter. Two integrating loops make unipolar three-level PWM against one triangle
 zero input both bridge pins switch together and no carrier current flows in the receiver. At
 enable, a successive-approximation search in SystemVerilog trims the offset of each integrator.
 The integrator core (`ota_trim`, the OTA with its 6-bit trim DAC), the comparator and the loop
-network are drawn in Magic, and every driver bench simulates them from their extraction. On that
-netlist most long whole-driver runs end in a simulator fault (`doc/benches.md`, Runs that stop).
-The datasheet is `doc/datasheet.md`.
+network are drawn in Magic, and every driver bench simulates them from their extraction. The
+datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -36,69 +35,68 @@ The channel that drives `outp` takes `inn`, because each channel inverts, so the
 follows `inp - inn` with a gain of 1.
 
 ## Results
-The figures below come from the clean-clone CI run started on 2026-12-24 at 19:52 UTC on commit
-0651a27 (the CI run of 19:52), which ran `signoff run signoff/driver.toml` on 8 cores, unless a row
+The figures below come from the clean-clone CI run started on 2026-12-25 at 06:20 UTC on commit
+4989593 (the CI run of 06:20), which ran `signoff run signoff/driver.toml` on 8 cores, unless a row
 says otherwise. Every driver bench simulates the three drawn cells from their reduced extraction
 (`doc/benches.md`, Extracted netlists) and the other blocks from their schematics (xschem
 netlists with estimated wiring). Model figures are marked as such.
 
-Most long whole-driver runs on the extracted cells end in a NaN Newton iterate, from which ngspice
-45 cannot recover with the kit's OSDI devices (`doc/benches.md`, Runs that stop). A row that holds
-such runs is listed in `signoff/pending` with a reason that begins 'tool:', and the table gives
-the runs that finished. The `thd` deck now runs at a 4 ns maximum step; in the run of 19:52 it
-still ran as the `thd_4ns` stand-in beside a 5 ns `thd` deck, which stopped at every corner.
+Every `thd` run finishes at the four corners. Two of the 32 start-up runs (tt samples 1 and 7)
+stop on a NaN Newton iterate, from which ngspice 45 cannot recover with the kit's OSDI devices
+(`doc/benches.md`, Runs that stop), so the five start-up rows are listed in `signoff/pending` with
+reasons that begin 'tool:', and the table gives the 30 runs that finished.
 
 THD is read by the `thd` bench's own measurement, whose floor is 0.009% (ideal three-level current
 at a 205 kHz carrier) to 0.013% (297 kHz), from the test cases `ideal_three_level_205k` and
-`ideal_three_level_297k`.
+`ideal_three_level_297k`. At the bench's 4 ns maximum step THD reads 0.0021 points above a 2 ns
+run at tt (0.0142 against 0.0121%, design notes, Benches).
 
 | figure | specification | typical (tt) | over the four corners | bench |
 |---|---|---|---|---|
-| THD of the load current, 2 kHz, 70% depth (floor 0.009 to 0.013%) | at most 1% | stops at 119.7 us | 0.0297% at slow_cold; slow_hot and fast_hot stop at 215.0 and 103.8 us | `thd` (4 ns step; `thd_4ns` in the run of 19:52) |
-| efficiency, bias included | at least 85% | as THD | 94.45% at slow_cold | `thd` |
-| gain | within 0.5 dB | as THD | -0.022 dB at slow_cold | `thd` |
-| THD at 8 kHz, 95% depth, 1.08 V | none (own stretch row) | stops at 69.8 us | | `thd_full` |
+| THD of the load current, 2 kHz, 70% depth (floor 0.009 to 0.013%) | at most 1% | 0.0142% | 0.0142 to 0.0437% (slow_hot) | `thd` |
+| efficiency, bias included | at least 85% | 95.44% | 94.09 (slow_hot) to 95.79% | `thd` |
+| gain | within 0.5 dB | -0.013 dB | -0.025 to -0.009 dB | `thd` |
+| THD at 8 kHz, 95% depth, 1.08 V | none (own stretch row) | 1.443% | | `thd_full` |
 | quiescent power, bridge switching | at most 120 uW | 42.6 uW | | `idle` |
 | ripple current at zero input (rms) | at most 50 uA | under 0.001 uA | | `idle` |
-| offset after calibration, each integrator | within 1 mV | -0.28 to +0.27 mV (6 of 8 samples) | -0.28 to +0.36 mV in the 21 of 32 runs that finished | `startup` |
-| bridge offset after calibration | within 8 mV | -1.94 to +0.88 mV | -1.94 to +1.86 mV in the same 21 runs | `startup` |
+| offset after calibration, each integrator | within 1 mV | -0.28 to +0.29 mV (6 of 8 samples) | -0.28 to +0.36 mV in the 30 of 32 runs that finished | `startup` |
+| bridge offset after calibration | within 8 mV | -2.97 to +2.96 mV | -2.97 to +2.96 mV in the same 30 runs | `startup` |
 | enable to ready | at most 500 us | 96.5 us | 96.5 us in every run that finished | `startup` |
-| ripple current after calibration (rms), each sample | at most 50 uA | 1.2 to 6.0 uA | 1.2 to 9.0 uA in the same 21 runs | `startup` |
-| offset after calibration under a full-scale tone | within 1 mV | -0.074 and -0.059 mV | | `startup_tone` |
-| carrier frequency | 200 to 320 kHz | 251.8 kHz | 225.4 to 283.6 kHz | `carrier` |
-| OTA phase margin in its integrator | at least 60 degrees | 65.5 deg | 64.9 to 68.0 deg | `ota_loop` |
-| OTA phase margin, Magic's extraction of the three cells | at least 60 degrees | | 66.2 to 69.8 deg | `ota_loop` in `ota_trim.toml` |
+| ripple current after calibration (rms), each sample | at most 50 uA | 2.2 to 21.5 uA | 1.1 to 22.9 uA in the same 30 runs | `startup` |
+| offset after calibration under a full-scale tone | within 1 mV | -0.074 and -0.060 mV | | `startup_tone` |
+| carrier frequency | 200 to 320 kHz | 251.6 kHz | 225.4 to 283.4 kHz | `carrier` |
+| OTA phase margin in its integrator | at least 60 degrees | 65.5 deg | 65.0 to 68.0 deg | `ota_loop` |
+| OTA phase margin, Magic's extraction of the three cells | at least 60 degrees | 66.9 deg | 66.2 to 69.8 deg | `ota_loop` in `ota_trim.toml` |
 | OTA tail current after a supply ramp of 1 us or 1 ms | at least 2 uA | 4.02 uA | 3.90 to 4.19 uA | `bias_startup` |
 | overshoot of the regulated cascode loop | at most 20% | | 0.028 to 0.053% | `regulation_loop` |
-| loop unity-gain frequency | at least 20 kHz | 38.6 kHz | 29.2 to 56.6 kHz | `loop` |
-| loop unity gain times pi over the carrier | at most 1 | 0.48 | 0.40 to 0.62 | `loop` |
+| loop unity-gain frequency | at least 20 kHz | 39.4 kHz | 28.7 to 51.5 kHz | `loop` |
+| loop unity gain times pi over the carrier | at most 1 | 0.49 | 0.40 to 0.57 | `loop` |
 | plate switch resistance, 0.15 to 0.45 V | at most 10 kOhm | | 0.42 to 3.37 kOhm | `plate_switch` |
-| comparator hysteresis | 15 to 30 mV | | 21.2 to 25.0 mV | `comparator` |
-| comparator delay at the carrier slope | at most 100 ns | | 70.3 to 83.5 ns | `comparator` |
-| largest extracted coupling from the comparator's bias line to a switching node | at most 1 fF (own row) | 0.094 fF | | `bias_coupling` |
-| model THD, 2 kHz, 70% depth | at most 1% (own row) | 0.0089% | 0.0044 to 0.0149% | `model` on the extracted cells' block parameters |
+| comparator hysteresis | 15 to 30 mV | 23.9 mV | 21.2 to 25.0 mV | `comparator` |
+| comparator delay at the carrier slope | at most 100 ns | 74.0 ns | 70.4 to 84.0 ns | `comparator` |
+| largest extracted coupling from the comparator's bias line to a switching node | at most 1 fF (own row) | 0.10 fF | | `bias_coupling` |
+| largest extracted coupling between two comparator nets that move together | at most 0.05 fF (own row) | 0.026 fF | | `inphase_coupling` |
+| model THD, 2 kHz, 70% depth | at most 1% (own row) | 0.0085% | 0.0049 to 0.0147% | `model` on the extracted cells' block parameters |
+| model agreement with `thd` at tt: THD, efficiency, gain | 0.15 points; 1 point and 0.05 dB (own goals) | 0.0057 points; 0.002 points and 0.0009 dB | | `model`, `thd` |
+| model THD over `thd_full` at 8 kHz, 95% depth, 1.08 V | within a factor of 1.5 (own goal) | 1.256% against 1.443% (1.15) | | `model`, `thd_full` |
 | calibration logic: bench failures around the model, unknown outputs after reset | 0 | 0 and 0 | | `logic_bench`, `logic_reset` |
 | routed logic: violations, worst setup and hold slack | 0, at least 0 ns | 0, 8.76 and 0.41 ns (slow), 9.51 and 0.14 ns (fast) | | `flow` |
-| input-referred noise, one channel, A-weighted (estimate) | none (own stretch row) | 71.6 uV | 70.8 to 83.6 uV | `noise`, `signoff sim` of 13:41 on 2026-12-24 |
-| dynamic range at full scale, A-weighted (estimate) | none (own stretch row) | 78.5 dB | 76.2 to 78.9 dB | `noise`, as above |
-| power with `en` low, bench bias on | none (own stretch row) | 38.1 uW | 32.7 to 50.4 uW | `standby`, `signoff sim` of 13:42 |
-| input resistance, each input | none (own stretch row) | 2.02 MOhm | 1.84 to 2.24 MOhm | `noise`, as above |
-| deepest depth with THD under 0.1% / 1%, 1.08, 1.2 and 1.32 V | none | 85% / 98% at 1.2 V | 75% / 88% at 1.08 V, 75% / 92% at 1.32 V | model sweeps of 13:34 (datasheet, Clean depth against supply) |
+| input-referred noise, one channel, A-weighted (estimate) | none (own stretch row) | 71.6 uV | 70.8 to 83.6 uV | `noise` |
+| dynamic range at full scale, A-weighted (estimate) | none (own stretch row) | 78.5 dB | 76.2 to 78.9 dB | `noise` |
+| power with `en` low, bench bias on | none (own stretch row) | 38.1 uW | 32.7 to 50.4 uW | `standby` |
+| input resistance, each input | none (own stretch row) | 2.02 MOhm | 1.84 to 2.24 MOhm | `noise` |
+| deepest depth with THD under 0.1% / 1%, 1.08, 1.2 and 1.32 V | none | 85% / 98% at 1.2 V | 75% / 88% at 1.08 V, 75% / 92% at 1.32 V | model sweeps of 13:34 on 2026-12-24 (datasheet, Clean depth against supply) |
 
-The model agreement goals cannot be judged, because the `thd` run at tt and the `thd_full` run
-stop; the model alone reads 0.0089% THD, 95.44% efficiency and -0.013 dB at tt and
-1.26% THD at 8 kHz, 95% depth and 1.08 V.
-
-`signoff/pending` lists what is not met, each with its reason, and CI prints it. The runs that stop
-and their stand-ins are listed in `doc/benches.md`. `signoff run signoff/ota_trim.toml` passes:
-DRC and LVS of the three drawn cells, and the phase margin on Magic's extraction at the four
-corners.
+`signoff/pending` lists what is not met, each with its reason, and CI prints it. The two
+start-up runs that stop are listed in `doc/benches.md` with the solves that ran away.
+`signoff run signoff/ota_trim.toml` passes: DRC and LVS of the three drawn cells, and the phase
+margin on Magic's extraction at the four corners.
 
 ## Quick start
 
 Run the THD bench, which prints THD, efficiency and gain. It runs at tt unless `CORNER` says
-otherwise; on the extracted cells the tt run stops on the NaN iterate at 119.7 us, while
-`make thd CORNER=slow_cold` ran through in 52.8 minutes in the CI run of 19:52:
+otherwise, and took 18.8 CPU minutes at tt with the machine otherwise nearly idle (step study of
+04:45 on 2026-12-25):
 
     bash scripts/setup.sh && make thd
 
@@ -109,7 +107,7 @@ Run the tests:
 `scripts/setup.sh` installs the Debian packages that the build needs (make, tcl, patch) and checks
 that ngspice, xschem, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` are
 present. `make` netlists the leaf cells from xschem, compiles the calibration logic for ngspice's
-d_cosim, draws the core with Magic (`layout/ota_trim.tcl`) and extracts it.
+d_cosim, draws the three drawn cells with Magic (`layout/`) and extracts them.
 
 ## Sign-off
 
@@ -126,16 +124,20 @@ that are not met yet are listed with their reasons in `signoff/pending`, which C
 `.ci/run` runs `scripts/setup.sh`, `make test`, prints `signoff/pending` and runs `signoff run` on
 both configurations. CI has 120 minutes.
 
-- Clean-clone run started on 2026-12-24 at 22:04 UTC on commit f333a06 (empty HOME, `CI=true`,
-  nothing else running): exit 0 after 4841 s (81 minutes). `make test` passed every
-  script (23, 35, 4107, 12, 102 and 31 cases; listed misses: two model cases of the early
-  measured period in `tests/model_tests.tcl`). Sign-off: `signoff/ota_trim.toml` SIGNOFF PASS; `signoff/driver.toml` SIGNOFF OPEN (spec 75 minutes, 23 of 31 rows met, every other one pending; goals pending; all three planted faults caught). The `thd` run at slow_cold gave no figure: beside seven other runs it passed the bench's then time-out of 60 minutes, which is now 90 minutes; that change has not yet run in CI.
-- Clean-clone run started on 2026-12-24 at 19:52 UTC on commit 0651a27 (nothing else running):
-  exit 0 after 7807 s, past the 120-minute bound. The 4 ns `thd_4ns` stand-in at slow_cold, the
-  only `thd` run that ends, started 71 minutes in and took 52.8 minutes; every other run had
-  ended at 93 minutes. The `thd` deck has since run at 4 ns itself and the 4 ns stand-ins are
-  gone, so that run starts first (design notes, Benches). Its figures are
-  the ones in the table above.
+- Clean-clone run started on 2026-12-25 at 06:20 UTC on commit 4989593 (empty HOME, `CI=true`,
+  nothing else running): exit 0 after 2165 s (36 minutes), past the 30-minute aim. `make test`
+  passed every script (23, 35, 4107, 12, 120 and 31 cases; listed misses: two model cases of the
+  early measured period in `tests/model_tests.tcl`). Sign-off: `signoff/ota_trim.toml` SIGNOFF
+  PASS; `signoff/driver.toml` SIGNOFF OPEN (spec 2022 s, 27 of 32 rows met, the five start-up
+  rows pending; goals 4 of 4; all three planted faults caught).
+- CPU: the decks of that run printed 247.0 minutes of ngspice's own CPU time for the driver
+  (`tclsh scripts/cpu_minutes.tcl build/signoff/driver`: `startup` 115.0, `thd` 73.9, `offset`
+  19.9, `loop` 18.1, the rest 20.1) and 0.3 minutes for `ota_trim`. On 8 cores that is 31 minutes
+  of the spec check's 34. On a machine of 2 cores the same simulations would take about 124
+  minutes, and with `make test` and the logic, model and flow commands CI would run past its 120
+  minutes there.
+- The 30-minute aim is missed for the same reason: the 32 start-up runs alone take 115 CPU
+  minutes, and the four `thd` runs 18 to 19 minutes each.
 
 ## Documents
 

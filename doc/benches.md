@@ -1,36 +1,34 @@
 # Benches and runs
 
 Each bench is a plain ngspice deck in `benches/`, run by `signoff` with the corner's models. The
-times are the wall time of each run at tt in the CI run of 19:52 on 0651a27 on 8 cores, with the drawn cells
-extracted; a run that stopped on the NaN iterate is marked and took less than a whole run would.
+CPU times are ngspice's own (`rusage`, printed by every deck) for the run at tt in the CI run of
+06:20 on 2026-12-25 on 4989593, with the drawn cells extracted; for `startup` and `offset` they
+span the eight samples.
 
-| bench | what it runs | rows | time at tt |
+| bench | what it runs | rows | CPU at tt |
 |---|---|---|---|
-| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms at a 4 ns maximum step, `fourier` on the receiver current over the last period (`benches/thd_run.spice`, shared with `thd_full`) | THD, efficiency, gain | stops after 9.9 min (119.7 us; run as `thd_4ns`) |
-| `thd_full` | as `thd` at a 5 ns step, 8 kHz at 95% depth, one period from 50 us, at 1.08 V | full-depth THD for the model goal | stops after 4.2 min (69.8 us) |
-| `idle` | whole driver at zero input, 20 carrier periods after 100 us (`benches/idle_run.spice`), 5 ns step | quiescent power, ripple | 10.6 min |
-| `startup` | whole driver with the calibration logic in d_cosim, enable at 10 us, offsets and load ripple over ten carrier periods after `ready`, 170 us | offsets, bridge offset, enable to ready, calibrated ripple | 10.2 to 12.3 min |
-| `startup_tone` | as `startup`, with a full-scale tone through calibration | offsets under a tone | 9.8 min |
-| `offset` | whole driver, codes at mid-scale, zero input, 115 us | untrimmed offsets (reported) | 8.1 to 9.8 min |
-| `loop` | driver core with five tones in series with Rf | loop unity gain and its ratio | 17.6 min |
-| `carrier` | reference divider, carrier and both PWM comparators as load | carrier frequency | 19 s |
-| `comparator` | one comparator on a slow ramp | hysteresis, delay | 2 s |
-| `ota_loop` | OTA in its integrator, AC loop break | phase margin | 3 s |
-| `plate_switch` | loop network, plate switch from 0.15 to 0.45 V | plate switch resistance | 1 s |
-| `trim_step` | OTA with its trim DAC swept through the codes (no row, `signoff sim` only) | code step and range (reported) | about 1 min |
-| `bias_startup` | OTA in its integrator, supply ramps of 1 us and 1 ms from zero | settled tail current | 36 s |
-| `regulation_loop` | OTA in its integrator, 2 nA step into the gate of the regulated cascode | overshoot of foldb against folda | 12 s |
-| `bias_coupling` | the comparator's extracted capacitors (`scripts/bias_coupling.tcl`) | largest coupling from `ibias` to a switching node | under 1 s |
-| `logic_bench` | self-checking Icarus bench of the calibration logic around the driver model in calibration mode | failures | 2.5 min |
-| `model` | short block decks for the 31 model parameters, then the model in Verilator | model THD, gain, efficiency | 1.3 min |
-| `logic_reset` | reset test of the calibration logic in Icarus | unknown outputs | under 1 s |
-| `flow` | OpenROAD flow of the calibration logic on ihp-sg13g2, kit DRC, slack at slow and fast | violations, slack | 5.4 min |
-
-Run alone on an otherwise idle machine (`signoff sim` of 00:40, the two runs side by side), `thd`
-at tt took 94 s of CPU to reach 31.5 us at a 5 ns step and `thd_4ns` 87 s to reach 24.8 us, about
-3.0 and 3.5 s per simulated microsecond, which puts a whole 0.75 ms run at about 37 and 44
-minutes. The driver benches with the extracted cells cost about 1.5 times the schematics' CPU per
-simulated microsecond (30 us of `offset` at tt under `rusage`: 85.6 s against 56.5 s).
+| `thd` | whole driver, codes at mid-scale, 2 kHz at 70% depth for 0.75 ms at a 4 ns maximum step, `fourier` on the receiver current over the last period (`benches/thd_run.spice`, shared with `thd_full`) | THD, efficiency, gain | 18.2 min |
+| `thd_full` | as `thd`, 8 kHz at 95% depth, one period from 50 us, at 1.08 V | full-depth THD for the model goal | 3.5 min |
+| `idle` | whole driver at zero input, 20 carrier periods after 100 us (`benches/idle_run.spice`), 5 ns step | quiescent power, ripple | 3.4 min |
+| `startup` | whole driver with the calibration logic in d_cosim, enable at 10 us, offsets and load ripple over ten carrier periods after `ready`, 170 us | offsets, bridge offset, enable to ready, calibrated ripple | 2.5 to 3.8 min (1.4 min to the stop of sample 1) |
+| `startup_tone` | as `startup`, with a full-scale tone through calibration | offsets under a tone | 3.1 min |
+| `offset` | whole driver, codes at mid-scale, zero input, 115 us | untrimmed offsets (reported) | 2.3 to 2.7 min |
+| `loop` | driver core with five tones in series with Rf | loop unity gain and its ratio | 4.5 min |
+| `carrier` | reference divider, carrier and both PWM comparators as load | carrier frequency | 8 s |
+| `comparator` | one comparator on a slow ramp | hysteresis, delay | under 1 s |
+| `ota_loop` | OTA in its integrator, AC loop break | phase margin | under 1 s |
+| `plate_switch` | loop network, plate switch from 0.15 to 0.45 V | plate switch resistance | under 1 s |
+| `trim_step` | OTA with its trim DAC swept through the codes (no row, `signoff sim` only) | code step and range (reported) | not run in CI |
+| `bias_startup` | OTA in its integrator, supply ramps of 1 us and 1 ms from zero | settled tail current | 11 s |
+| `regulation_loop` | OTA in its integrator, 2 nA step into the gate of the regulated cascode | overshoot of foldb against folda | 5 s |
+| `noise` | one channel's integrator, `.noise` | idle noise estimates, input resistance | under 1 s |
+| `standby` | whole driver with `en` low | power with `en` low | 40 s |
+| `bias_coupling` | the comparator's extracted capacitors (`scripts/bias_coupling.tcl`) | largest coupling from `ibias` to a switching node | no simulation |
+| `inphase_coupling` | the comparator's extracted capacitors (`scripts/inphase_coupling.tcl`) | largest coupling between two nets that move together | no simulation |
+| `logic_bench` | self-checking Icarus bench of the calibration logic around the driver model in calibration mode | failures | no ngspice |
+| `model` | short block decks for the 31 model parameters, then the model in Verilator | model THD, gain, efficiency | 5.0 min over its decks at every corner, the planted fault's runs included |
+| `logic_reset` | reset test of the calibration logic in Icarus | unknown outputs | no ngspice |
+| `flow` | OpenROAD flow of the calibration logic on ihp-sg13g2, kit DRC, slack at slow and fast | violations, slack | no ngspice |
 
 The start-up decks keep ngspice's default truncation tolerance with `set xtrtol=7`, because the
 XSPICE devices of the logic would otherwise cut it to 1 for the whole circuit. The kit's global
@@ -55,7 +53,7 @@ extracted` (part of the default build) so that the long whole-driver runs fit th
 | cell | Magic's extraction | simulated netlist | reduction |
 |---|---|---|---|
 | `ota_trim` | 257 devices (236 fingers, 20 tied dummies, CB), 484 capacitors | 64 devices, 484 capacitors | parallel fingers merged (`scripts/merge_fingers.tcl`) |
-| `comparator` | 30 fingers and CB, 57 capacitors | 18 devices, 57 capacitors | parallel fingers merged |
+| `comparator` | 30 fingers and CB, 56 capacitors | 18 devices, 56 capacitors | parallel fingers merged |
 | `loop_network` | 127 rppd segments, 13 MOS, 3 MIM, 1345 capacitors | 5 rppd, 13 MOS, 3 MIM, 812 capacitors | rppd segments merged into one resistor a unit (`scripts/merge_series.tcl`) |
 
 Parallel fingers that share all four nets and their size become one device with `ng` set to their

@@ -14,10 +14,10 @@ pads. It needs a 0.6 V reference, four 1 uA bias currents, a 1 MHz clock and an 
 
 - Filterless three-level PWM at about 256 kHz, closed loop with a loop gain of 13 to 30 at 2 kHz
 - Differential gain of 1 (0 dB) from `inp - inn` to the receiver voltage
-- THD of the load current 0.033% at 2 kHz and 70% depth at slow_cold on the extracted cells (0.011 to 0.025% on the schematics); the other extracted runs stop in the simulator
-- A real-number model, fed from block simulations at each corner, within 1.5 times the transistors' THD near full depth on the schematics
+- THD of the load current 0.014% at 2 kHz and 70% depth at tt, at most 0.044% over the corners, on the extracted cells
+- A real-number model, fed from block simulations at each corner, within 1.15 times the transistors' THD near full depth on the extracted cells
 - Efficiency about 95% at 3.5 mW into the receiver
-- Quiescent power about 43 uW with the bridge switching
+- Quiescent power 42.6 uW with the bridge switching
 - Power about 38 uW with `en` low, input resistance about 2 MOhm
 - Input-referred noise about 72 uV A-weighted per channel and a dynamic range of about 78 dB (estimates from `.noise`)
 - Automatic offset calibration at enable, 6 bits per channel, ready 97 us after enable
@@ -61,44 +61,47 @@ kit buffers (`sg13g2_buf_1`), and are not pins of the IP.
 Conditions: 100 Ohm and 1 mH load, input common mode 0.6 V. The corners are tt (1.2 V, 27 C),
 slow_cold (ss, 1.08 V, 0 C, worst-case passives), slow_hot (ss, 1.08 V, 70 C) and fast_hot (ff,
 1.32 V, 70 C, best-case passives). Rows with samples ran eight fixed-seed mismatch samples at each
-corner. Unless a row says otherwise, the figures come from the clean-clone CI run of 2026-12-24
-19:52 UTC on 0651a27 (`signoff run signoff/driver.toml`), with the integrator core, the comparator and the
-loop network simulated from their reduced extraction and the other blocks from their schematics.
+corner. Unless a row says otherwise, the figures come from the clean-clone CI run of 2026-12-25
+06:20 UTC on 4989593 (`signoff run signoff/driver.toml`), with the integrator core, the comparator
+and the loop network simulated from their reduced extraction and the other blocks from their
+schematics.
 
-On the extracted cells most long whole-driver runs end in a simulator fault (a NaN Newton iterate
-of ngspice 45 with the kit's OSDI devices), so several rows give only the runs that finished, or
-no figure. The benches page (`doc/benches.md`, Runs that stop) lists each stopped run.
+Two of the 32 start-up runs (tt samples 1 and 7) end in a simulator fault, a NaN Newton iterate
+of ngspice 45 with the kit's OSDI devices, so the start-up rows give the 30 runs that finished.
+The benches page (`doc/benches.md`, Runs that stop) gives the solve that ran away in each.
 
 The THD measurement has its own floor: an ideal three-level current reads 0.009% (205 kHz carrier)
 to 0.013% (297 kHz) through it.
 
 | parameter | min | typ | max | limit | source |
 |---|---|---|---|---|---|
-| THD, 2 kHz, 70% depth | | | | at most 1% | 0.0297% at slow_cold from the 4 ns deck (then `thd_4ns`, now `thd`); tt, slow_hot and fast_hot stop, so no other corner has a figure |
-| efficiency, 2 kHz, 70% depth, bias included | | | | at least 85% | 94.45% at slow_cold, as THD |
+| THD, 2 kHz, 70% depth | | 0.0142% | 0.0437% (slow_hot) | at most 1% | `thd`, 4 ns step, 0.0021 points above a 2 ns run at tt |
+| efficiency, 2 kHz, 70% depth, bias included | 94.09% (slow_hot) | 95.44% | 95.79% (fast_hot) | at least 85% | `thd` |
+| gain, 2 kHz, 70% depth | -0.025 dB (slow_hot) | -0.013 dB | -0.009 dB | within 0.5 dB | `thd` |
+| THD, 8 kHz, 95% depth, 1.08 V | | 1.443% | | none | `thd_full`, tt |
 | quiescent power, zero input, bridge switching | | 42.6 uW | | at most 120 uW | `idle`, tt |
 | ripple current at zero input, rms | | under 0.001 uA | | at most 50 uA | `idle`, tt |
-| ripple current after calibration, rms | 1.2 uA | | 9.0 uA | at most 50 uA | `startup`, 21 of 32 runs |
-| carrier frequency | 225.4 kHz | 251.8 kHz | 283.6 kHz | 200 to 320 kHz | `carrier` |
-| loop unity-gain frequency | 29.2 kHz (slow_hot) | 38.6 kHz | 56.6 kHz (fast_hot) | at least 20 kHz | `loop` |
-| OTA phase margin in the integrator | 64.9 deg | 65.5 deg | 68.0 deg | at least 60 deg | `ota_loop` on the reduced extraction; 66.2 to 69.8 deg on Magic's extraction (`signoff/ota_trim.toml`) |
+| ripple current after calibration, rms | 1.1 uA | | 22.9 uA | at most 50 uA | `startup`, 30 of 32 runs |
+| carrier frequency | 225.4 kHz | 251.6 kHz | 283.4 kHz | 200 to 320 kHz | `carrier` |
+| loop unity-gain frequency | 28.7 kHz (slow_hot) | 39.4 kHz | 51.5 kHz (fast_hot) | at least 20 kHz | `loop` |
+| OTA phase margin in the integrator | 65.0 deg | 65.5 deg | 68.0 deg | at least 60 deg | `ota_loop` on the reduced extraction; 66.2 to 69.8 deg on Magic's extraction (`signoff/ota_trim.toml`) |
 | offset before calibration, each integrator | -1.30 mV | | +3.77 mV | none | `make offsets` of 05:47, all four corners, 21 of 32 runs (tt alone: -1.22 to +3.55 mV, 6 of 8, CI run of 01:35) |
-| offset after calibration, each integrator | -0.28 mV | | +0.36 mV | within 1 mV | `startup`, 21 of 32 runs |
-| differential offset across the bridge after calibration | -1.94 mV | | +1.86 mV | within 8 mV | `startup`, 21 of 32 runs |
-| enable to ready | | 96.5 us | | at most 500 us | `startup` |
+| offset after calibration, each integrator | -0.28 mV | | +0.36 mV | within 1 mV | `startup`, 30 of 32 runs |
+| differential offset across the bridge after calibration | -2.97 mV | | +2.96 mV | within 8 mV | `startup`, 30 of 32 runs |
+| enable to ready | | 96.5 us | | at most 500 us | `startup`, 30 of 32 runs |
 | trim code step, each integrator | 0.423 mV (slow_cold) | 0.484 mV | 0.570 mV (fast_hot) | 0.5 mV | `trim_step`, `signoff sim` of 23:28 |
 | trim range, each integrator | +-13.3 mV (slow_cold) | +-15.2 mV | +-17.9 mV (fast_hot) | about +-16 mV | `trim_step`, as above |
 | comparator hysteresis | 21.2 mV | | 25.0 mV | 15 to 30 mV | `comparator` |
-| comparator delay at the carrier slope | 70.3 ns | | 83.5 ns | at most 100 ns | `comparator` |
-| model THD, 2 kHz, 70% depth | 0.0044% (fast_hot) | 0.0089% | 0.0149% (slow_hot) | at most 1% (own row) | `model`, real-number model on the extracted cells' block parameters |
-| model THD, 8 kHz, 95% depth, 1.08 V | | 1.26% | | none | `model` |
+| comparator delay at the carrier slope | 70.4 ns | | 84.0 ns | at most 100 ns | `comparator` |
+| model THD, 2 kHz, 70% depth | 0.0049% (fast_hot) | 0.0085% | 0.0147% (slow_hot) | at most 1% (own row) | `model`, real-number model on the extracted cells' block parameters |
+| model THD, 8 kHz, 95% depth, 1.08 V | | 1.256% | | none | `model` |
 | OTA tail current after a 1 us or 1 ms supply ramp | 3.90 uA | 4.02 uA | 4.19 uA | at least 2 uA | `bias_startup` |
-| power with `en` low, clock running, bench bias on | 32.7 uW (slow_cold) | 38.1 uW | 50.4 uW (fast_hot) | none | `standby`, `signoff sim` of 13:42 on 2026-12-24 |
-| input resistance, each input, 1 kHz | 1.84 MOhm (fast_hot) | 2.02 MOhm | 2.24 MOhm (slow_hot) | none | `noise`, `signoff sim` of 13:41 |
-| input-referred noise, one channel, 20 Hz to 20 kHz (estimate) | 95.5 uV | 96.5 uV | 113.0 uV (slow_hot) | none (own stretch row) | `noise`, as above |
-| the same, A-weighted (estimate) | 70.8 uV | 71.6 uV | 83.6 uV (slow_hot) | none (own stretch row) | `noise`, as above |
-| noise across the receiver, both channels, A-weighted (estimate) | 100.2 uV | 101.3 uV | 118.2 uV (slow_hot) | none (own stretch row) | `noise`, as above |
-| dynamic range, full-scale tone (vdd peak) over the A-weighted noise (estimate) | 76.2 dB (slow_hot) | 78.5 dB | 78.9 dB (fast_hot) | none (own stretch row) | `noise`, as above |
+| power with `en` low, clock running, bench bias on | 32.7 uW (slow_cold) | 38.1 uW | 50.4 uW (fast_hot) | none | `standby` |
+| input resistance, each input, 1 kHz | 1.84 MOhm (fast_hot) | 2.02 MOhm | 2.24 MOhm (slow_hot) | none | `noise` |
+| input-referred noise, one channel, 20 Hz to 20 kHz (estimate) | 95.5 uV | 96.5 uV | 113.0 uV (slow_hot) | none (own stretch row) | `noise` |
+| the same, A-weighted (estimate) | 70.8 uV | 71.6 uV | 83.6 uV (slow_hot) | none (own stretch row) | `noise` |
+| noise across the receiver, both channels, A-weighted (estimate) | 100.2 uV | 101.3 uV | 118.2 uV (slow_hot) | none (own stretch row) | `noise` |
+| dynamic range, full-scale tone (vdd peak) over the A-weighted noise (estimate) | 76.2 dB (slow_hot) | 78.5 dB | 78.9 dB (fast_hot) | none (own stretch row) | `noise` |
 
 The noise figures are an estimate from `.noise` on one channel's integrator with its loop open,
 since ngspice has no periodic noise analysis for the clocked loop. They hold the OTA, R_in, R_f
@@ -109,8 +112,8 @@ model. Each input sees R_in into the virtual ground while the loop runs; while `
 resistors are open at the virtual ground.
 
 The trim step and range follow 1/gm, because the DAC's unit current is a fixed fraction of the
-bias current while gm falls with temperature. Five sigma of the untrimmed offset at tt spans -7.4
-to +8.8 mV (12 values, an estimate), inside the narrowest range.
+bias current while gm falls with temperature. Five sigma of the untrimmed offset at tt spans -6.8
+to +8.0 mV (16 values, an estimate), inside the narrowest range.
 
 ## Offset before and after trim
 
@@ -157,19 +160,19 @@ specification asks for a 0.5 mV step and a range of about +-16 mV. The figures b
 At slow_cold the step is 15% finer and the range 17% narrower than the specification's figures,
 and at fast_hot the step is 14% coarser. The residual after calibration is held by the offset rows
 (within 1 mV at every corner and sample), which the half-step centring keeps within half a step.
-Five sigma of the untrimmed spread is a separate figure: the 12 untrimmed offsets at tt (both
-sides, 6 samples, CI run of 01:35) have a mean of +0.70 mV and a standard deviation of 1.63 mV, so
-five sigma about the mean spans -7.4 to +8.8 mV, inside the narrowest range (+-13.3 mV at
-slow_cold). Twelve values give only an estimate.
+Five sigma of the untrimmed spread is a separate figure: the 16 untrimmed offsets at tt (both
+sides, 8 samples, CI run of 06:20) have a mean of +0.57 mV and a standard deviation of 1.48 mV, so
+five sigma about the mean spans -6.8 to +8.0 mV, inside the narrowest range (+-13.3 mV at
+slow_cold). Sixteen values give only an estimate.
 
 ## Load current
 
 ![Load current over one 2 kHz period from 0.25 ms, and its harmonics](plot_load_current.png)
 
 The plot shows the load current over the last audio period of the `thd` bench at tt, 1.2 V, 70%
-depth, on the schematics (`signoff sim` of 17:23, the same figures as the sign-off run of 15:49),
-and its harmonics 2 to 10 from the bench's own fourier table. The harmonics sit 80 dB or more
-below the fundamental, at the measurement's floor. `make datasheet-plots` runs
+depth, on the extracted cells (CI run of 06:20), and its harmonics 2 to 10 from the bench's own
+fourier table. The harmonics sit 79 dB (the third) or more below the fundamental, near the
+measurement's floor. `make datasheet-plots` runs
 `scripts/datasheet_plots.tcl`, which made every plot on this page but the layout from the runs'
 own output files (`load_current.txt`, the logs and `startup_sequence.txt`, which the `thd`,
 `thd_full` and `startup` benches write) and from the model sweeps in `doc/`.
@@ -182,16 +185,15 @@ own output files (`load_current.txt`, the logs and `startup_sequence.txt`, which
 
 ![Efficiency against output power](plot_efficiency.png)
 
-The lines are the real-number model (`make model-sweeps` at 15:40 on 2026-12-23, parameters from
-the block decks at tt on the drawn cells' schematics). The CSV files now hold the sweeps of 13:34
-on 2026-12-24, on the extracted cells' block parameters, and the plots have not been redrawn from
-them. The black marks are the `thd` bench at 2 kHz, 70% depth and
-1.2 V; the red marks are the model and the `thd_full` bench at 8 kHz, 95% depth and 1.08 V
-(`signoff sim` of 17:20 and 17:14). At 1.2 V THD stays near the measurement's floor up to 85%
+The lines are the real-number model from the CSV files in `doc/` (`make model-sweeps` started at
+13:34 on 2026-12-24, block decks at tt on the extracted cells as first drawn, before the
+comparator's redraw). The black marks are the `thd` bench at 2 kHz, 70% depth and 1.2 V; the red
+marks are the model and the `thd_full` bench at 8 kHz, 95% depth and 1.08 V, all three from the
+CI run of 06:20 on the extracted cells. At 1.2 V THD stays near the measurement's floor up to 85%
 depth; at 1.08 V it rises above 75%, because each bridge pin's mean sits at 0.6 V and the pin that
 carries the signal reaches full duty sooner on the low supply. Above 0.5 kHz THD rises with
 frequency as the loop gain falls: 0.03% at 5 kHz and 0.11% at 10 kHz in the model. Efficiency
-stays above 90% from 0.5 mW into the receiver; below that the 41 uW of quiescent power dominates.
+stays above 90% from 0.5 mW into the receiver; below that the 42.6 uW of quiescent power dominates.
 
 ## Clean depth against supply
 
@@ -224,15 +226,17 @@ its measured period ended, so it gives no figure.
 | release | | `cal` falls, loop closes, both pins start at the same duty |
 | settle loop | 32 | `ready` rises |
 
-The plot is tt sample 1 of the `startup` bench in the sign-off run of 15:49: `en` rises at 10 us,
-`ready` at 96.5 us, and the load current settles within about 10 us of release.
+The plot is tt sample 2 of the `startup` bench in the CI run of 06:20 (sample 1 stops in that
+run): `en` rises at 10 us, `cal` falls at about 74 us and `ready` rises 96.5 us after `en`. The
+load current's step at release, about 20 uA peak, dies out within about 40 us and leaves the
+calibrated ripple, 9.1 uA rms in this sample.
 
 ## Layout
 
 | cell | size | area | extraction |
 |---|---|---|---|
 | `ota_trim` (OTA and 6-bit trim DAC) | 152.6 x 112.1 um | 17,109 um2 | 65 schematic devices drawn as 257 (236 fingers, 20 tied dummies and CB), 1.14 pF of wiring |
-| `comparator` | 48.0 x 22.6 um | 1,084 um2 | 19 devices in 30 fingers and a 0.5 pF MIM, 78 fF |
+| `comparator` | 46.0 x 31.4 um | 1,444 um2 | 19 devices in 30 fingers and a 0.5 pF MIM, 89 fF |
 | `loop_network` | 213.1 x 106.5 um | 22,704 um2 | 21 devices, 1.47 pF |
 
 ![ota_trim](ota_trim_layout.png)
@@ -250,7 +254,7 @@ one centroid. Each drawn cell has a page of its own: `doc/ota_trim.md`, `doc/com
   Rf/2 balance, so a common-mode error moves both pins and reduces the headroom at 1.08 V.
 - Hold the input quiet or at a low level during the 97 us after `en` rises. The loop resistors are
   open during calibration, so a tone does not disturb the trim (tested under a full-scale 2 kHz
-  tone, residuals -0.12 and -0.10 mV), but the output stays muted until `ready`.
+  tone, residuals -0.074 and -0.060 mV), but the output stays muted until `ready`.
 - Route `outp` and `outn` as a pair with low resistance. Each pin carries up to about 10 mA peak,
   and 1 Ohm of wiring costs about 1% of efficiency.
 - Supply the four bias currents from a clean reference. The OTA bias line is decoupled inside
@@ -258,11 +262,7 @@ one centroid. Each drawn cell has a page of its own: `doc/ota_trim.md`, `doc/com
 
 ## Open rows
 
-- Most long whole-driver runs on the extracted cells stop in ngspice with a NaN solution on a
-  switching edge, a limit of the simulator with the kit's OSDI devices (design notes, Drawn cells
-  in the driver). THD, efficiency and gain have no transistor figure at tt on the extraction, and
-  the model agreement goals cannot be judged there.
-- Offsets before trim and the 4 ns stand-in start-up runs have been run for every sample at every
-  corner, but many of those runs stop too (21 of 32 and 23 of 32 finished; benches page and design
-  notes).
+- Start-up tt samples 1 and 7 stop in ngspice with a NaN solution on a switching edge, a limit of
+  the simulator with the kit's OSDI devices, so the five start-up rows give the 30 runs that
+  finished (benches page, Runs that stop).
 - The bridge legs, gate drivers, carrier core and divider are not drawn yet.
