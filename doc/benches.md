@@ -84,7 +84,13 @@ them, and the redrawn comparator cut them from 52 to 81 to 2 or 3 in the first 1
 | `startup` tt sample 7 | 84.17 us | the first iterate of a 5 ns step put the negative gate driver's `a` at 4.7 kV |
 
 The five start-up rows stay pending with these runs as 'tool:' reasons. No run stands in for
-them.
+them. Outside CI, `make offsets` (07:07 on 2026-12-25, every sample at every corner) stopped in two
+of its 32 runs:
+
+| run | stop | runaway, from the diagnostic trace build |
+|---|---|---|
+| `offset` slow_cold sample 8 | 66.85 us | after three failed solves, a step in which both channels' comparators, logic buffers and gate drivers switched; the solve swung through the gate drivers' chains and diverged |
+| `offset` slow_hot sample 6 | 17.62 us | no failed solve before; on a carrier turn the carrier comparator's `dir` and the core's `mr_mid` and `rise` moved, then `riseb` went to 2.2 kV |
 
 ## Crossings
 

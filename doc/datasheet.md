@@ -85,7 +85,7 @@ to 0.013% (297 kHz) through it.
 | carrier frequency | 225.4 kHz | 251.6 kHz | 283.4 kHz | 200 to 320 kHz | `carrier` |
 | loop unity-gain frequency | 28.7 kHz (slow_hot) | 39.4 kHz | 51.5 kHz (fast_hot) | at least 20 kHz | `loop` |
 | OTA phase margin in the integrator | 65.0 deg | 65.5 deg | 68.0 deg | at least 60 deg | `ota_loop` on the reduced extraction; 66.2 to 69.8 deg on Magic's extraction (`signoff/ota_trim.toml`) |
-| offset before calibration, each integrator | -1.30 mV | | +3.77 mV | none | `make offsets` of 05:47, all four corners, 21 of 32 runs (tt alone: -1.22 to +3.55 mV, 6 of 8, CI run of 01:35) |
+| offset before calibration, each integrator | -1.30 mV | | +3.77 mV | none | `make offsets` of 07:07 on 2026-12-25, all four corners, 30 of 32 runs (tt alone: -1.22 to +3.55 mV, 8 of 8, CI run of 06:20) |
 | offset after calibration, each integrator | -0.28 mV | | +0.36 mV | within 1 mV | `startup`, 30 of 32 runs |
 | differential offset across the bridge after calibration | -2.97 mV | | +2.96 mV | within 8 mV | `startup`, 30 of 32 runs |
 | enable to ready | | 96.5 us | | at most 500 us | `startup`, 30 of 32 runs |
@@ -120,26 +120,20 @@ to +8.0 mV (16 values, an estimate), inside the narrowest range.
 
 Before trim is the `offset` bench (codes at mid-scale, closed loop, zero input) and after trim is
 the `startup` bench, both with the same eight mismatch samples at each corner. The locked rows read
-`offset` at tt only; `make offsets` runs all eight samples at every corner, at the 5 ns maximum
-step and at the 4 ns step that stands in where a 5 ns run stops. On the extracted cells many of
-these runs stop on the NaN iterate described on the benches page (Runs that stop), so each cell gives the samples that
-finished and the column names its run.
+`offset` at tt only; `make offsets` runs all eight samples at every corner. Where a run stopped on
+the NaN iterate of the benches page (Runs that stop), the cell gives the samples that finished.
 
-| corner | before trim, positive side | before trim, negative side | stopped (5 ns) | after trim, both sides | bridge after trim |
-|---|---|---|---|---|---|
-| tt | -1.22 to +3.55 mV (5 of 8) | -1.16 to +2.76 mV (5 of 8) | samples 4, 7, 8 | -0.23 to +0.27 mV (6 of 8) | -1.19 to +3.11 mV |
-| slow_cold | -1.30 to +3.49 mV (6 of 8) | -0.16 to +2.74 mV (6 of 8) | samples 1, 3 | -0.17 to +0.18 mV (6 of 8) | -1.64 to +0.71 mV |
-| slow_hot | -1.12 to +3.77 mV (6 of 8) | -1.04 to +3.03 mV (6 of 8) | samples 1, 5 | -0.22 to +0.27 mV (5 of 8) | -1.47 to +0.76 mV |
-| fast_hot | -1.02 to +3.77 mV (4 of 8) | +0.08 to +2.95 mV (4 of 8) | samples 1, 3, 7, 8 | -0.25 to +0.36 mV (3 of 8) | -1.05 to +0.52 mV |
+| corner | before trim, positive side | before trim, negative side | after trim, both sides | bridge after trim |
+|---|---|---|---|---|
+| tt | -1.22 to +3.55 mV | -1.16 to +2.76 mV | -0.28 to +0.29 mV (6 of 8) | -2.97 to +2.96 mV (6 of 8) |
+| slow_cold | -1.30 to +3.49 mV (7 of 8) | -1.20 to +2.74 mV (7 of 8) | -0.24 to +0.18 mV | -1.53 to +2.03 mV |
+| slow_hot | -1.01 to +3.77 mV (7 of 8) | -1.04 to +2.60 mV (7 of 8) | -0.22 to +0.27 mV | -1.83 to +0.61 mV |
+| fast_hot | -1.02 to +3.77 mV | -1.01 to +2.95 mV | -0.25 to +0.36 mV | -1.40 to +1.61 mV |
 
-The before-trim columns come from the 5 ns runs of `make offsets` started at 05:47 on 2026-12-24
-(the configuration of commit 99c87c1, extracted cells, with the KLU solver that was later taken
-back, see the benches page, Runs that stop): 21 of the 32 runs finished, and the 11 others stopped between 27.4 and
-112.9 us. At tt the same ranges came from the six samples that finished in the CI run of 01:35 (Sparse),
-and slow_cold sample 2 read the same +3.48 and +2.41 mV in a Sparse `signoff sim` run of 01:11.
-The 4 ns half of the target was not run in full in this session; as a check of it, `signoff sim` of 07:06 ran its tt samples 1 and 2: sample 1 stopped at
-39.5 us, and sample 2 read +3.549 and +2.490 mV against +3.549 and +2.491 mV at 5 ns. The
-after-trim columns come from the CI run of 01:35.
+The before-trim columns come from `make offsets` started at 07:07 on 2026-12-25, on the
+netlists of the CI run (the redrawn comparator, extracted cells); slow_cold sample 8 and slow_hot
+sample 6 stopped, at 66.8 and 17.6 us. The tt column matches the CI run of 06:20. The after-trim
+columns come from that CI run, in which start-up tt samples 1 and 7 stopped.
 
 ## Trim DAC
 

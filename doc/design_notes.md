@@ -127,7 +127,7 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
   So the comparator's in-phase coupling made nearly all of the failures, in the comparators and in the logic buffers that they drive. What remains sits in the gate drivers' dead-time loop (the NAND and NOR stack nodes and the chains behind them) and at the bridge pins, one to three in 100 us.
 
 - Rows judged on the redrawn comparator at the 4 ns `thd` step (`signoff sim` of `thd`, `startup`, `offset`, `idle`, `loop`, `thd_full` and `startup_tone` with all their corners and samples, started at 05:22 on 2026-12-25 on commit 6852369, seven runs side by side). Every run finished but two: `thd` at all four corners (THD 0.0142 to 0.0437%, efficiency 94.09 to 95.79%), all 32 `offset` runs, `idle`, the four `loop` runs, `thd_full` and `startup_tone`, and 30 of 32 `startup` runs. Start-up tt samples 1 and 7 stopped on the NaN iterate at 123.40 and 84.17 us, where the first drawing had stopped 11 of 32 start-up runs and every `thd` run but slow_cold. Traced: sample 1 had one failed solve (88.15 us, gate driver) before its runaway at 123.406 us, a 5 ns step in which both channels' comparators, logic buffers and gate drivers switched together at zero input after `ready`; the solve cycled for 35 iterations through those chains and then ran the gates of the loop network's calibration switches past 1e4 V. Sample 7 had none before its runaway at 84.176 us, where the first iterate of a 5 ns step put the negative gate driver's `a` at 4.7 kV (mid-transition at 0.32 V), inside the dead-time loop. No fix in this build: the two start-up runs keep 'tool:' rows.
-- Make-before-break steering in the carrier core, second attempt on the stops. Each steering pair (XMS2/XMS3 on the source, XMS0/XMS1 on the sink) was driven from two cross-coupled NAND2 gates, so that a switch opens only after its partner has closed. On the `carrier` bench the frequency moved by at most 0.12 kHz at the four corners, and the pair's gates overlapped above mid-supply for 80 to 160 ps at each turn. The premise did not show: at the deck's 5 ns step the gap of one inverter delay is not resolved, and even at a 20 ps step the unchanged core's `source` stayed within 0.45 V (the gap's few tens of ps at 1 uA move a 2 fF node only millivolts); only a 28 mV dip of `sink` below `tri` went away. The remaining runaways are not at the carrier, so the change was kept out of this build, which is judged on the netlist its rows ran on.
+- Make-before-break steering in the carrier core, second attempt on the stops. Each steering pair (XMS2/XMS3 on the source, XMS0/XMS1 on the sink) was driven from two cross-coupled NAND2 gates, so that a switch opens only after its partner has closed. On the `carrier` bench the frequency moved by at most 0.12 kHz at the four corners, and the pair's gates overlapped above mid-supply for 80 to 160 ps at each turn. The premise did not show: at the deck's 5 ns step the gap of one inverter delay is not resolved, and even at a 20 ps step the unchanged core's `source` stayed within 0.45 V (the gap's few tens of ps at 1 uA move a 2 fF node only millivolts); only a 28 mV dip of `sink` below `tri` went away. None of the runaways in the sign-off's runs is at the carrier, so the change was kept out of this build, which is judged on the netlist its rows ran on. Outside CI, `make offsets` (07:07) then stopped slow_hot sample 6 at 17.62 us on a carrier turn, where the core's `riseb` ran to 2.2 kV within one solve; that is the inverter the change replaces, so it is the first candidate for the next build.
 
 ## Calibration logic
 
