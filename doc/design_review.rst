@@ -221,7 +221,7 @@ clean-clone CI run and further ``thd`` runs on the extracted cells.
      - The ``thd`` rows run on the extraction. The bench was timed alone on it, and the
        comparator and the loop network were reduced as the core was (merged fingers, one rppd
        resistor a unit) because the extraction cost more than the sign-off's time aim allowed.
-     - ``thd`` and ``thd_4ns`` rows at four corners, the timing in the README
+     - ``thd`` rows at the four corners on the extraction, the CPU times in the README
    * - R25
      - Long whole-driver runs stop on a NaN Newton iterate that ngspice 45 retries at every
        shorter step with the PDK's OSDI devices.
