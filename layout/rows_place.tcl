@@ -367,9 +367,9 @@ proc inphase {a b} {
     return 0
 }
 
-# A vss column between two facing columns of one in-phase set, over the rows they
-# share; it lands on the vss rail of each of those rows, and its ends follow the two
-# columns (see the drawing of the columns)
+# A vss column between two facing columns of one in-phase set that have nothing
+# between them over the rows they share; it takes the rows of both, lands on the vss
+# rail of each, and reaches as far as both columns (see the drawing of the columns)
 set shielded {}
 foreach c $columns {
     foreach d $columns {

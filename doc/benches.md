@@ -75,8 +75,9 @@ returns NaN, and ngspice 45 retries every shorter step from that NaN iterate and
 receiver inductor's NaN flux, so the run cannot recover. The stop rate follows the number of
 solves that fail at their first attempt. The comparator's in-phase coupling made nearly all of
 them, and the redrawn comparator cut them from 52 to 81 to 2 or 3 in the first 100 us of `thd`
-(design notes, Drawn cells in the driver). With the redrawn comparator every `thd`, `offset`,
-`idle`, `loop`, `thd_full` and `startup_tone` run finishes, and 30 of the 32 start-up runs:
+(design notes, Drawn cells in the driver). With the redrawn comparator every `thd`, `idle`,
+`loop`, `thd_full` and `startup_tone` run of the sign-off finishes, and so do its eight `offset`
+runs at tt and 30 of its 32 start-up runs:
 
 | run | stop | runaway, from the diagnostic trace build |
 |---|---|---|
