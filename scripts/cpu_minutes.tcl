@@ -39,8 +39,10 @@ proc cpu_seconds {log} {
 set total 0.0
 set missing {}
 array set bench {}
+array set read {}
 foreach log $logs {
     set seconds [cpu_seconds $log]
+    set read($log) $seconds
     if {$seconds eq ""} { continue }
     set name [file tail [file dirname [file dirname $log]]]
     set total [expr {$total + $seconds}]
@@ -49,7 +51,8 @@ foreach log $logs {
     set bench($name) [list [expr {$sum + $seconds}] [incr count]]
 }
 foreach run $runs {
-    if {[cpu_seconds [file join $run run.log]] eq ""} {
+    set log [file join $run run.log]
+    if {![info exists read($log)] || $read($log) eq ""} {
         lappend missing [string range $run [string length $top] end]
     }
 }

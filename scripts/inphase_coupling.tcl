@@ -16,7 +16,9 @@ set caps [capacitors $subcircuit]
 # Print each of the six pairs and the largest, in fF
 set largest 0.0
 foreach set $sets {
-    foreach {a b} [list {*}[lrange $set 0 1] {*}[lrange $set 0 0] [lindex $set 2] {*}[lrange $set 1 2]] {
+    foreach {i j} {0 1 0 2 1 2} {
+        set a [lindex $set $i]
+        set b [lindex $set $j]
         set femtofarads [coupling_ff $caps $a $b]
         puts [format "%s_%s_ff = %.6g" $a $b $femtofarads]
         if {$femtofarads > $largest} { set largest $femtofarads }

@@ -17,12 +17,6 @@ proc read_file {path} {
     return $text
 }
 
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Parameter lines of a file, comments dropped
 proc parameter_lines {path} {
     if {![file exists $path]} { return {} }

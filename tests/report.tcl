@@ -29,3 +29,10 @@ proc finish {} {
     puts "$passed passed, $failed failed"
     exit [expr {$failed > 0}]
 }
+
+# Write a file whole
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}

@@ -429,11 +429,6 @@ proc cpu_case {name} {
     file copy [file join $root tests cases cpu_runs] $copy
     return $copy
 }
-proc write_log {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 puts "running the CPU sum on known runs"
 lassign [cpu_minutes [cpu_case cpu_known]] status figures
 set total [figure $figures cpu_minutes]
@@ -443,7 +438,7 @@ set model [figure $figures model_minutes]
 report cpu_known [expr {$status == 0 && [exactly $total 5.5] && [exactly $thd 4.0] && [exactly $startup 0.5] && [exactly $model 1.0]}] \
     "cpu_minutes=$total (5.5) thd=$thd (4.0, 90 + 150 s) startup=$startup (0.5) model=$model (1.0, a command's own deck log)"
 set folder [cpu_case cpu_stopped]
-write_log [file join $folder spec thd slow_cold run.log] "doAnalyses: TRAN:  Timestep too small\n"
+write_file [file join $folder spec thd slow_cold run.log] "doAnalyses: TRAN:  Timestep too small\n"
 lassign [cpu_minutes $folder] status figures output
 set total [figure $figures cpu_minutes]
 set without [figure $figures runs_without_cpu_time]
@@ -453,7 +448,7 @@ puts "running the CPU sum on bad input"
 lassign [cpu_minutes [file join $work no_such_folder]] status figures
 report cpu_missing_folder [expr {$status != 0 && ![dict size $figures]}] "must fail and print no figure"
 set folder [cpu_case cpu_garbled]
-write_log [file join $folder spec thd tt run.log] "Total analysis time (seconds) = 9x0\n"
+write_file [file join $folder spec thd tt run.log] "Total analysis time (seconds) = 9x0\n"
 lassign [cpu_minutes $folder] status figures
 report cpu_garbled [expr {$status != 0 && ![dict exists $figures cpu_minutes]}] "must fail and print no sum"
 set folder [file join $work cpu_empty]
