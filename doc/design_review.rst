@@ -367,3 +367,9 @@ benches and documents.
        its runaway; their five start-up rows stay pending with 'tool:' reasons.
      - ``thd``, ``efficiency``, ``gain`` and the model goals at every corner; the five start-up
        rows are pending; the step study and the counts in the design notes
+   * - R39
+     - ``en`` raised during the supply ramp: search bits decided below 1 V can leave a residual
+       offset above 1 mV.
+     - medium
+     - Datasheet: raise ``en`` only after supply, clock, reference and bias.
+     - Not benched; datasheet Ports and Application notes

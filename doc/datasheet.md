@@ -49,7 +49,7 @@ The channel that drives `outp` takes `inn`, because each channel inverts.
 | `vref` | input | 0.6 V through 1 kOhm | feeds the tap divider only |
 | `ibias_ota_p`, `ibias_ota_n`, `ibias_cmp`, `ibias_car` | input | 1 uA each, sunk into the cell | bias currents |
 | `clk` | input | 1 MHz logic | calibration clock |
-| `en` | input | logic | enable; a fall at any time returns the driver to its muted state |
+| `en` | input | logic | enable; raise it only once `vdd` is within 1.08 to 1.32 V and the clock, reference and bias currents run, because the calibration does not wait for the supply. A fall at any time returns the driver to its muted state. |
 | `ready` | output | logic | high once calibrated and amplifying |
 | `cmp_p`, `cmp_n` | output | logic | comparator decisions, for test |
 
@@ -246,6 +246,9 @@ one centroid. Each drawn cell has a page of its own: `doc/ota_trim.md`, `doc/com
   input both pins switch in phase and the receiver sees only the differential pulses.
 - Keep the input common mode at 0.6 V. The loop holds each bridge pin's mean at 0.6 V by the
   Rf/2 balance, so a common-mode error moves both pins and reduces the headroom at 1.08 V.
+- Raise `en` only after the supply. A calibration started while the supply is still ramping
+  decides its first bits at a low `vdd` and can leave a residual offset beyond the 1 mV that the
+  specification allows after calibration, so `en` must follow the supply.
 - Hold the input quiet or at a low level during the 97 us after `en` rises. The loop resistors are
   open during calibration, so a tone does not disturb the trim (tested under a full-scale 2 kHz
   tone, residuals -0.074 and -0.060 mV), but the output stays muted until `ready`.
