@@ -248,7 +248,7 @@ one centroid. Each drawn cell has a page of its own: `doc/ota_trim.md`, `doc/com
   Rf/2 balance, so a common-mode error moves both pins and reduces the headroom at 1.08 V.
 - Raise `en` only after the supply. A calibration started while the supply is still ramping
   decides its first bits at a low `vdd` and can leave a residual offset beyond the 1 mV that the
-  specification allows after calibration, so `en` must follow the supply.
+  specification allows after calibration.
 - Hold the input quiet or at a low level during the 97 us after `en` rises. The loop resistors are
   open during calibration, so a tone does not disturb the trim (tested under a full-scale 2 kHz
   tone, residuals -0.074 and -0.060 mV), but the output stays muted until `ready`.
