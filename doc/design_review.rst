@@ -373,3 +373,12 @@ benches and documents.
      - medium
      - Datasheet: raise ``en`` only after supply, clock, reference and bias.
      - Not benched; datasheet Ports and Application notes
+   * - R40
+     - Five parts of the core row's NMOS diffusions lie up to 22.1 um from a substrate tie,
+       against the kit's latch-up rule LU.b (20 um) applied to each part; the sign-off's DRC
+       passes a merged diffusion that comes within reach of a tie anywhere.
+     - high
+     - Not fixed in this build. Tie columns beside the tall NMOS groups (commit c01586e) meet
+       the rule and pass DRC and LVS, but with their extraction six driver sign-off runs
+       stopped on a NaN Newton iterate against two, among them ``thd`` at tt.
+     - README, Known issues; the runs on the benches page, Runs that stop

@@ -23,8 +23,6 @@ set G(sdc)       0.19   ;# gate edge to source/drain contact centre (generator)
 set G(width)     0.0    ;# least width of the rows
 set G(apartgap)  2      ;# levels between the two sides of the apart nets
 set G(halo)      8.0    ;# the extraction's side halo: metal further apart couples nothing
-set G(tiereach)  19.0   ;# NMOS diffusion to a substrate tie, 1 um inside the kit's latch-up rule LU.b (20 um)
-set G(tieclear)  0.6    ;# a tie's diffusion to an n-well or an NMOS diffusion (NW.f 0.24, pSD.d 0.18 and pSD's enclosure)
 # ---------------------------------------------------------------- helpers
 
 proc snap {v} {

@@ -726,66 +726,6 @@ foreach group $groups {
     incr k
 }
 
-# Substrate ties beside tall NMOS groups. The taps along a vss rail reach G(tiereach) up
-# the row; an NMOS group whose diffusion stands higher gets a tie column at each end,
-# G(tieclear) from its diffusion, from the rail to the top of its tallest diffusion,
-# contacted all along and strapped on Metal1 to the rail. A diffusion ends 0.15 um
-# beyond its outer strip's contact centre (half the contact and its enclosure).
-proc group_extent {group} {
-    # The x range that a group's wells and diffusions take
-    lassign $group r well gx0 gx1
-    if {$well eq ""} {return [list [expr {$gx0 - 0.15}] [expr {$gx1 + 0.15}]]}
-    if {$well eq "vdd"} {return [list [expr {$gx0 - 0.6}] [expr {$gx1 + 0.6}]]}
-    return [list [expr {$gx0 - 1.38}] [expr {$gx1 + 1.38}]]
-}
-set k 0
-foreach group $groups {
-    lassign $group r well gx0 gx1
-    set mine $k
-    incr k
-    if {$well ne ""} continue
-    set rail [expr {$ROW($r,vss) + 0.2}]
-    set top $rail
-    foreach island $islands {
-        if {[dict get $island group] == $mine} {
-            set top [expr {max($top, $ROW($r,nbot) + [dict get $island w])}]
-        }
-    }
-    if {$top - $rail <= $G(tiereach)} continue
-    lassign [group_extent $group] e0 e1
-    # The neighbours' extents in this row, or the rails' tap ends
-    set left 1.0
-    set right [expr {$xmax - 3.0}]
-    foreach other $groups {
-        if {[lindex $other 0] != $r || $other eq $group} continue
-        lassign [group_extent $other] o0 o1
-        if {$o1 <= $e0} {set left [expr {max($left, $o1)}]}
-        if {$o0 >= $e1} {set right [expr {min($right, $o0)}]}
-    }
-    if {$e0 - $left < 0.4 + 2 * $G(tieclear) || $right - $e1 < 0.4 + 2 * $G(tieclear)} {
-        error "row $ROW($r,name): no room for a substrate tie beside the NMOS group from x = $e0 to $e1"
-    }
-    set ties [list [snap [expr {$e0 - $G(tieclear) - 0.2}]] [snap [expr {$e1 + $G(tieclear) + 0.2}]]]
-    # Every island that stands above the rail's reach must lie within reach of a tie
-    foreach island $islands {
-        if {[dict get $island group] != $mine || $ROW($r,nbot) + [dict get $island w] - $rail <= $G(tiereach)} continue
-        set a [expr {[lindex [dict get $island stripx] 0] - 0.15}]
-        set b [expr {[lindex [dict get $island stripx] end] + 0.15}]
-        lassign $ties t0 t1
-        set mid [expr {min(max(($t0 + $t1) / 2.0, $a), $b)}]
-        foreach x [list $a $b $mid] {
-            if {min($x - $t0, $t1 - $x) > $G(tiereach)} {
-                error "row $ROW($r,name): an NMOS diffusion at x = $x lies beyond $G(tiereach) um of a substrate tie"
-            }
-        }
-    }
-    foreach x $ties {
-        rect psd [expr {$x - 0.2}] [expr {$ROW($r,vss) - 0.2}] [expr {$x + 0.2}] $top
-        rect psc [expr {$x - 0.08}] $ROW($r,vss) [expr {$x + 0.08}] [expr {$top - 0.1}]
-        vstrap m1 $x $ROW($r,vss) $top
-    }
-}
-
 # Columns, with a via onto each of their tracks, rails and rings; a shield reaches
 # as far as both of the columns that it parts
 array set SPAN {}

@@ -93,6 +93,30 @@ of its 32 runs:
 | `offset` slow_cold sample 8 | 66.85 us | after three failed solves, a step in which both channels' comparators, logic buffers and gate drivers switched; the solve swung through the gate drivers' chains and diverged |
 | `offset` slow_hot sample 6 | 17.62 us | no failed solve before; on a carrier turn the carrier comparator's `dir` and the core's `mr_mid` and `rise` moved, then `riseb` went to 2.2 kV |
 
+Which runs stop depends on the extracted capacitances as well as on the circuit. With substrate
+ties drawn beside the core row's NMOS (commit c01586e, README, Known issues), an extraction that
+differs from this build's only in capacitances under 0.6 fF, `signoff run signoff/driver.toml`
+(13:24 on 2026-12-26, working tree at c01586e, 8 cores) stopped in six runs against two:
+
+| run | stop | runaway, from the diagnostic trace build |
+|---|---|---|
+| `thd` tt | 202.93 us | two failed solves in the gate drivers at 28 and 40 us, both recovered; then the first iterate of a step at a carrier turn put the carrier core's `fall` at -1.3 kV |
+| `startup` tt sample 5 | 125.25 us | no failed solve before; the first iterate put `cmp_p` at -4.8 kV |
+| `startup` slow_hot sample 4 | 127.98 us | no failed solve before; the positive gate driver's `n3` went to -2.3 kV |
+| `startup_tone` tt | 90.18 us | not traced |
+| `thd_full` tt, 1.08 V | 86.50 us | not traced |
+| `offset` tt sample 2 | 56.19 us | not traced |
+
+The same `thd` deck at tt, rerun by hand from the sign-off's folders with one capacitor changed
+(from `x` to vss), ran through on this build's extraction with that capacitor raised by 0.001,
+0.01 and 0.1 fF, and read THD 0.0123, 0.0139 and 0.0134% against 0.0142% unchanged: at the 4 ns
+step the THD figure scatters by about 0.002 points with the step sequence, as the step study
+found. On the tie extraction the same deck at tt, with that capacitor set back to this
+build's 3.153 fF or raised by 0.0015 fF, ran through (THD 0.0125 and 0.0132%), so its stop at
+202.93 us hangs on a step sequence that a change of a thousandth of a femtofarad moves. These five
+runs were made by hand at 14:28 (three side by side) and 14:50 (two) on 2026-12-26 with the
+installed ngspice, a core each, and are no part of the sign-off.
+
 ## Crossings
 
 `make crossings` runs the shortest bench of each block once at the crossings of the ranges (slow

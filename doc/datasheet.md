@@ -21,7 +21,7 @@ pads. It needs a 0.6 V reference, four 1 uA bias currents, a 1 MHz clock and an 
 - Power about 38 uW with `en` low, input resistance about 2 MOhm
 - Input-referred noise about 72 uV A-weighted per channel and a dynamic range of about 78 dB (estimates from `.noise`)
 - Automatic offset calibration at enable, 6 bits per channel, ready 97 us after enable
-- Integrator core, comparator and loop network drawn in Magic, DRC clean and LVS matched
+- Integrator core, comparator and loop network drawn in Magic, LVS matched and clean under the sign-off's DRC; the core breaks the kit's latch-up rule LU.b in five places (README, Known issues)
 
 ## Block diagram
 
@@ -263,3 +263,6 @@ one centroid. Each drawn cell has a page of its own: `doc/ota_trim.md`, `doc/com
   the simulator with the kit's OSDI devices, so the five start-up rows give the 30 runs that
   finished (benches page, Runs that stop).
 - The bridge legs, gate drivers, carrier core and divider are not drawn yet.
+- Five parts of the core's NMOS diffusions lie up to 22.1 um from a substrate tie, against the
+  kit's 20 um (LU.b); the README's Known issues give the places, the cause and the fix that is
+  drawn but not in this build.

@@ -156,7 +156,7 @@ Fix: one command with `--corner a,b,c -j 2`, or a separate `--out` folder per ru
 - The kit's full rule deck flagged C_int, one 77.5 um square cap_cmim, under MIM.g (at most 5625 um2 per device), which the sign-off table does not check. Fix: C_int is two 38.72 x 77.5 um units of the same capacitance.
 - LVS found two MIM devices against one, with one top plate open. Cause: in the generator's cell TopMetal1 lies in the contact layer, so the strap that joins the plates was measured on nothing and came out 5 nm long. Fix: the plates are joined over the contact's extent.
 - With the estimates gone from the comparator and the loop network, the phase margin on the three extracted cells fell to 54.9 to 60.1 degrees and failed at three corners. Cause: the 0.9 pF bottom-plate estimate on the plate had been the OTA's load, and the drawn plate has 55 fF. Fix: a 0.5 pF cap_cmim (CCOMP) from the integrator output to vss in the loop network. The margin is 66.2 to 69.8 degrees on the extraction.
-- Five parts of the core row's NMOS diffusions (the cascodes M5/M6, MBC and MBPC) lay more than 20 um from any substrate tie, against the kit's latch-up rule LU.b, measured on each part of the diffusion. The sign-off's DRC did not flag them, because the kit's deck passes a merged diffusion that touches the reach of a tie anywhere. Cause: the row placer tied the substrate only along the vss rails, and the core row stands 44 um tall, so a band between 20 um above its rail and 20 um below the next row's rail had no tie within reach. Fix: an NMOS group that stands more than 19 um above its rail gets a contacted tie column at each end, strapped to the rail on Metal1; the placer stops with an error if a tall island would still lie beyond 19 um of a tie. Signal nets gained under 0.6 fF to vss in the extraction.
+- Five parts of the core row's NMOS diffusions (M5/M6, MBC and MBPC) lie up to 22.1 um from a substrate tie, against the kit's latch-up rule LU.b (20 um) applied to each part of the diffusion. The sign-off's DRC passes them, because the kit's deck passes a merged diffusion that touches a tie's reach anywhere. Cause: the row placer ties the substrate only along the vss rails, and the core row is 44 um tall. Fix, drawn in commit c01586e and not in this build: a contacted tie column strapped to the rail at each end of an NMOS group that stands more than 19 um above its rail (farthest part 14.4 um, DRC and LVS pass). On it six runs of the driver's sign-off stopped on a NaN Newton iterate against two on this build (benches page, Runs that stop), so the miss stands in the README's Known issues.
 
 ## Benches
 

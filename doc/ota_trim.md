@@ -76,7 +76,7 @@ tied dummies and CB) for the schematic's 65.
 | regulation amplifier MA1/MA2 | in its own n-well at `ta`, ringed by its own taps |
 | trim DAC | 72 units in six rows of six two-unit slots, with dummies at every row end. Bit 5 takes the outer ring, bits 4 and 3 are point-symmetric about the centre, the reference units (MDR) are spread across the centre, and bit 0 and the half step sit at the centre |
 | bias decoupling CB | a cap_cmim at the free end of the core row |
-| substrate ties | along every vss rail, and a contacted column at each end of the core row's two NMOS groups, whose diffusions stand up to 36 um above the rail, so that every NMOS diffusion lies within 20 um of a tie (LU.b) |
+| substrate ties | along the vss rails only; five parts of the core row's NMOS (M5/M6, MBC, MBPC) lie up to 22.1 um from a tie, against the kit's 20 um (LU.b, README, Known issues) |
 
 The script places every finger with Magic's IHP generators through the shared row placer
 (`layout/rows.tcl`) and joins the nets with straight straps on a fixed track grid. The ports are
