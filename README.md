@@ -97,21 +97,21 @@ margin on Magic's extraction at the four corners.
 Rules of the kit that this build breaks, though `signoff` does not report them:
 
 - `ota_trim:drc:ota_trim/LU.b`, the kit's latch-up rule LU.b (at most 20 um from any part of an
-  N+Activ outside the n-wells to a substrate tie), applied to each part of the diffusion: five
-  parts of the core row's NMOS, in the cascodes M5/M6, in MBC and in MBPC, at (85.91, 53.88),
-  (25.8, 54.03), (31.12, 54.03) and two more, lie up to 22.1 um from a tie. The kit's deck, as
-  `signoff` runs it, passes a merged diffusion that comes within reach of a tie anywhere. Cause:
-  the row placer ties the substrate only along the vss rails, and the core row is 44 um tall, so
-  a band from 20 to 24 um above its rail has no tie within reach. The figures come from a KLayout
-  script run by hand on `build/layout/ota_trim.gds`, which grows the ties until they reach every
-  part; it is not in the repository. A fix is drawn in commit c01586e, whose changes this build
-  does not carry: a contacted tie column, strapped to the rail on Metal1, at each end of an NMOS
-  group that stands more than 19 um above its rail. On it the farthest part lies 14.4 um from a
+  N+Activ outside the n-wells to a substrate tie), applied to each part of the diffusion: five parts
+  of the core row's NMOS, in the cascodes M5/M6, in MBC and in MBPC, at (85.91, 53.88), (25.8,
+  54.03), (31.12, 54.03) and two more, lie up to 22.1 um from a tie. The kit's deck, as `signoff`
+  runs it, passes a merged diffusion that comes within reach of a tie anywhere. Cause: the row
+  placer ties the substrate only along the vss rails, and the core row is 44 um tall, so a band from
+  20 to 24 um above its rail has no tie within reach. The figures come from the drawn layout,
+  measured by a KLayout script run by hand at 14:29 on 2026-12-26 on `build/layout/ota_trim.gds` of
+  commit fe26032 (this build's layout) and of c01586e, which grows the ties until they reach every
+  part; the script is not in the repository. A fix is drawn in commit c01586e, whose changes this
+  build does not carry: a contacted tie column, strapped to the rail on Metal1, at each end of an
+  NMOS group that stands more than 19 um above its rail. On it the farthest part lies 14.4 um from a
   tie, and DRC and LVS pass, but six runs of `signoff run signoff/driver.toml` stopped on a NaN
-  Newton iterate where this build has two, among them `thd` at tt, `startup_tone` and
-  `thd_full`, so rows and goals that this build meets gave no figure (benches page, Runs that
-  stop). Its extraction differs from this build's only in capacitances, none by more than
-  0.6 fF.
+  Newton iterate where this build has two, among them `thd` at tt, `startup_tone` and `thd_full`, so
+  rows and goals that this build meets gave no figure (benches page, Runs that stop). Its extraction
+  differs from this build's only in capacitances, none by more than 0.6 fF.
 
 ## Quick start
 

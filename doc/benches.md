@@ -107,15 +107,15 @@ differs from this build's only in capacitances under 0.6 fF, `signoff run signof
 | `thd_full` tt, 1.08 V | 86.50 us | not traced |
 | `offset` tt sample 2 | 56.19 us | not traced |
 
-The same `thd` deck at tt, rerun by hand from the sign-off's folders with one capacitor changed
-(from `x` to vss), ran through on this build's extraction with that capacitor raised by 0.001,
-0.01 and 0.1 fF, and read THD 0.0123, 0.0139 and 0.0134% against 0.0142% unchanged: at the 4 ns
-step the THD figure scatters by about 0.002 points with the step sequence, as the step study
-found. On the tie extraction the same deck at tt, with that capacitor set back to this
-build's 3.153 fF or raised by 0.0015 fF, ran through (THD 0.0125 and 0.0132%), so its stop at
-202.93 us hangs on a step sequence that a change of a thousandth of a femtofarad moves. These five
-runs were made by hand at 14:28 (three side by side) and 14:50 (two) on 2026-12-26 with the
-installed ngspice, a core each, and are no part of the sign-off.
+The same `thd` deck at tt on the extracted cells, rerun by hand from the sign-off's folders with
+one capacitor changed (from `x` to vss), ran through on this build's extraction with that
+capacitor raised by 0.001, 0.01 and 0.1 fF, and read THD 0.0123, 0.0139 and 0.0134% against
+0.0142% unchanged: at the 4 ns step the THD figure scatters by about 0.002 points with the step
+sequence, as the step study found. On the tie extraction the same deck at tt, with that capacitor
+set back to this build's 3.153 fF or raised by 0.0015 fF, ran through (THD 0.0125 and 0.0132%), so
+its stop at 202.93 us hangs on a step sequence that a change of a thousandth of a femtofarad
+moves. These five runs were made by hand at 14:28 (three side by side) and 14:50 (two) on
+2026-12-26 with the installed ngspice, a core each, and are no part of the sign-off.
 
 ## Crossings
 
